@@ -1,0 +1,29 @@
+* saruwb S-parameters with test low
+.include ../ip/saruwb.spice
+
+* supply and test input
+vdd vdd 0 {vdd}
+vtest testdrive 0 0
+rtest testdrive test 1k
+
+* 50 ohm ports
+vin rfin 0 dc 0 ac 1 portnum 1 z0 50
+vout rfout 0 dc 0 ac 0 portnum 2 z0 50
+.csparam Rbase=50
+
+* tester pin on atest
+catest atest 0 10p
+ratest atest 0 1meg
+
+x1 rfin rfout test atest vdd 0 saruwb
+
+.control
+op
+let idd = -i(vdd)
+echo $&idd > supply.txt
+let vb2_headroom_v = v(vdd) - v(x1.xcore.vb2)
+print vb2_headroom_v
+sp lin 200 0.1G 20G
+wrs2p sparam.s2p
+.endc
+.end

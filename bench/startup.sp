@@ -1,0 +1,30 @@
+* saruwb start-up from a 10 us supply ramp
+.include ../ip/saruwb.spice
+
+* 10 us supply ramp
+vdd vdd 0 pwl(0 0 10u {vdd})
+
+* The tester's idle driver leaks 10 Mohm to vdd, and the weak pull-down must
+* still hold test low.
+rtest vdd test 10meg
+
+* 50 ohm ports, no signal
+vin source 0 0
+rsource source rfin 50
+rload rfout 0 50
+
+* tester pin on atest
+catest atest 0 10p
+ratest atest 0 1meg
+
+x1 rfin rfout test atest vdd 0 saruwb
+
+.control
+save i(vdd) @m.x1.xcore.xbias.xstart.msky130_fd_pr__nfet_01v8[id] @m.x1.xcore.xbias.xcore_n_diode.msky130_fd_pr__nfet_01v8[id]
+tran 10n 14u 0 10n
+let isup = -i(vdd)
+let istart = @m.x1.xcore.xbias.xstart.msky130_fd_pr__nfet_01v8[id]
+let iref = @m.x1.xcore.xbias.xcore_n_diode.msky130_fd_pr__nfet_01v8[id]
+wrdata startup.txt isup istart iref
+.endc
+.end

@@ -1,0 +1,170 @@
+Design review of saruwb
+=======================
+
+The plan was reviewed before any circuit existed, and a second review added
+four cases later. Every finding below was checked against the circuit as it
+now stands. The "Covered by" column names the run or test, and where a figure
+is given it comes from the schematic (``signoff run signoff/saruwb.toml``
+unless another command is named). No limit of the specification was eased.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A series-resonant input with loaded Q 1.5 has 77 ohm of reactance at
+       3.0 and 5.0 GHz, so S11 is about -4.3 dB at both edges.
+     - serious
+     - Loaded Q near 0.7: about 3.3 nH (Lg1 2.63 nH, Ls1 0.66 nH) against
+       about 600 fF (Cex 420 fF with Cgs of M1), with M1 at 210 um.
+     - Row s11, sparam bench: -8.46 dB at tt. Missed at ss_hot (-4.77 dB),
+       listed as open.
+   * - R2
+     - An interstage tuned at 5 GHz shorts d1 there and droops the top of
+       the band by 2 to 13 dB.
+     - serious
+     - Stagger-tuned interstage with M2 narrowed to 100 um, whose Miller
+       capacitance had pulled the series resonance down. The parallel peaks
+       of L1 sit near 2.5 and 5.5 GHz around the series resonance, and the
+       shunt-peaked load rises with frequency.
+     - Rows s21 and flatness, sparam bench at tt: S21 at least 16.85 dB,
+       flatness 3.86 dB (a stretch row, missed).
+   * - R3
+     - Without a cascode, Cgd of M1 sees the inductive d1 node and the input
+       resistance goes negative below the band, worst at ff_cold.
+     - serious
+     - Common-gate cascode M1c, gate bypassed by MIM locally and in the bias
+       block.
+     - Rows rollett_k, delta and s11 from 0.1 GHz, sparam bench at ff_cold:
+       K at least 54.2, abs(delta) at most 0.897, S11 at most -7.56 dB.
+   * - R4
+     - A common-source detector with its load to vdd falls with tone level,
+       and an abs() in the measurement would hide it.
+     - serious
+     - The detector current is folded through a pfet mirror into a load to
+       vss, so atest rises. The slope keeps its sign in the measurement.
+     - Rows det_monotonic and det_slope, detector bench at tt: slopes 13.3 to
+       41.1 mV/dB, all rising. pytest cases test_detector_slopes with a
+       falling step, worst first and last.
+   * - R5
+     - A dead bias passes the start-up and small-signal benches, because
+       settle_us is measured against its own final value and an .op can land
+       in the zero state.
+     - serious
+     - The start-up acts in DC. Every bench withholds its figures when the
+       supply current lies outside half to twice the corner's expected
+       value, and the start-up bench also withholds idd_ma and settle_us
+       then, and settle_us while the start-up device carries more than 1% of
+       the reference.
+     - Start-up bench at ss_cold: settle_us -0.82 us, start-up current
+       3.5e-12 of the reference. Planted fault startup_gate: all five corners
+       give no settle_us, so row bias_settle catches it.
+   * - R6
+     - Threshold mismatch of a small detector moves the slope by 15% a sigma,
+       and the worst of 20 samples nears 2.6 mV/dB.
+     - serious
+     - Detector, replica and mirror input each 20 um^2 of gate. The mirror
+       gain was set to 6 for the LNA's gain of about 17 dB.
+     - Row det_slope, 20 fixed-seed samples at tt: least 9.07 mV/dB.
+   * - R7
+     - Settling of atest and the detector bench's CPU time were
+       underestimated.
+     - moderate
+     - Load, filter and gates about 1.55 kohm at tt (18.5 ns with the 10 pF
+       pin), 160 ns a level, tones from the operating point, 1 us of run.
+     - Detector bench CPU time in the README.
+   * - R8
+     - The follower loses about 7 dB, and S22 caps Zout near 26 ohm.
+     - moderate
+     - M3 narrowed to 50 um at 3.5 mA so Zout stays near 50 ohm. Cout is
+       10 pF.
+     - Rows s21 and s22 at ss_cold: 15.06 dB and -16.35 dB.
+   * - R9
+     - The constant-gm current falls at ss_cold and the buffer clips earlier.
+     - moderate
+     - Headroom checked at each corner's own current. The current ratios of
+       this bias are 0.66 at ss_cold and 1.46 at ff_hot, not the plan's 0.55
+       and 1.7. The pass window is not built yet.
+     - Detector bench at ss_cold: monotonic, least slope 8.64 mV/dB.
+   * - R10
+     - K was judged on coils that never resonate.
+     - moderate
+     - The coil model puts 12.5 fF per nH at each port through 25 ohm to
+       the substrate. Self-resonances are listed in the README.
+     - Rows rollett_k and delta, sparam bench at ff_cold: K at least 54.2.
+   * - R11
+     - An undriven test input half-enables the detector.
+     - moderate
+     - Weak pull-down (nfet 0.42/15, about 4 uA) on test.
+     - Start-up bench, with test leaking 10 Mohm to vdd: supply current
+       9.36 mA at tt, the test-off value.
+   * - R12
+     - A circuit value that the model reads moves model and transistors
+       together, so row model_s21 cannot catch it.
+     - moderate
+     - The interstage fault is to be caught by row s21, with the model's S21
+       shown to move with it.
+     - Not built yet, listed as open.
+   * - R13
+     - A noisy 50 ohm load adds to the output noise, and a matched attenuator
+       would read twice its loss.
+     - minor
+     - The noise bench's source resistor and load are noiseless, and the
+       290 K source noise is added in the measurement.
+     - Row nf. pytest case test_attenuator_noise_from_ngspice: a 6 dB pi
+       attenuator reads 6.02 dB.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - The detector's rise scales with a constant that moves with the
+       corner, so a window set by the weakest corner passes parts well below
+       9 dB at other corners.
+     - serious
+     - Not built yet. The window is to be set at a fixed test temperature
+       and supply, from the greatest rise at S21 of 9 dB over the process
+       corners, and low-gain copies must fail it.
+     - Listed as open (pass_window).
+   * - C2
+     - An oscillation around M2 (inductive gate, capacitive source) can hide
+       behind smooth .sp figures.
+     - serious
+     - Held. With Cbyp at 4 pF, S21 peaked to 27 to 31 dB near 6 GHz and K
+       fell to 3.3. Cbyp is now 10 pF. The main bench kicks the input with
+       a 20 ps pulse before the tone, at every corner, and withholds gain_db
+       unless g2, s2 and rfout ring down.
+     - Rows main_gain and main_gain_tt: greatest ring-down ratio 3.3e-5 at
+       tt, gain 16.59 dB.
+   * - C3
+     - M2's gate bias must sit at or above vdd at ss_cold, and the replica
+       that makes it loses its current.
+     - serious
+     - Held for a stack of replica gate-source voltages. vb2 is 12/13 of vdd
+       from a resistor divider, so it stays vdd/13 below the rail, and s2 is
+       0.58 V at ss_cold.
+     - Own row vb2_headroom, at least 0.1 V: 0.132 V at ss_cold and ss_hot.
+   * - C4
+     - A loaded Q of 0.95 leaves no S11 margin at typical and misses -7 dB
+       at corners.
+     - serious
+     - Held. Loaded Q near 0.7, as in R1.
+     - Row s11: -8.46 dB at tt, -7.10 dB at ff_hot. Missed at ss_hot, listed
+       as open.

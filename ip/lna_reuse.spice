@@ -1,0 +1,33 @@
+* saruwb current-reuse stage
+
+.subckt lna_reuse d1 s2 cs1 g2 d2 ld vb2 vss
+
+* drive the gate through the series branch
+xcs1 d1 cs1 sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 $ 1.5 pF, in series with coil Lg2
+xrb2 vb2 g2 vss sky130_fd_pr__res_high_po_0p35 l=10 $ 11 kohm gate feed
+
+* second gain device on the stack current
+* M2 is kept at 100 um because its Miller capacitance sets the interstage impedance.
+xm2 d2 g2 s2 vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 $ 45 mS at the stack current
+
+* bypass the source
+* M2's source current flows into Cbyp, and a smaller one gives the gate a
+* negative resistance -gm2/(w^2 Cgs2 Cbyp) that peaks S21 near 6 GHz.
+xcbyp1 s2 vss sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4 $ 1.1 pF unit, nine for 10 pF
+xcbyp2 s2 vss sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4 $ bypass unit
+xcbyp3 s2 vss sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4 $ bypass unit
+xcbyp4 s2 vss sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4 $ bypass unit
+xcbyp5 s2 vss sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4 $ bypass unit
+xcbyp6 s2 vss sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4 $ bypass unit
+xcbyp7 s2 vss sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4 $ bypass unit
+xcbyp8 s2 vss sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4 $ bypass unit
+xcbyp9 s2 vss sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4 $ bypass unit
+
+* shunt-peaked load with coil Ld
+xrd1 ld d2 vss sky130_fd_pr__res_high_po_5p73 l=0.83 $ 120 ohm leg, five for 24 ohm
+xrd2 ld d2 vss sky130_fd_pr__res_high_po_5p73 l=0.83 $ load leg
+xrd3 ld d2 vss sky130_fd_pr__res_high_po_5p73 l=0.83 $ load leg
+xrd4 ld d2 vss sky130_fd_pr__res_high_po_5p73 l=0.83 $ load leg
+xrd5 ld d2 vss sky130_fd_pr__res_high_po_5p73 l=0.83 $ load leg
+
+.ends lna_reuse

@@ -1,0 +1,539 @@
+# saruwb bench measurements
+
+import argparse
+import io
+import math
+import os
+import re
+import sys
+
+import numpy as np
+import skrf
+
+BOLTZMANN = 1.380649e-23
+REFERENCE_TEMPERATURE = 290.0
+
+PASSBAND = (3.0e9, 5.0e9)
+STABILITY_BAND = (0.1e9, 20.0e9)
+BAND_TOLERANCE = 1e-3
+
+# Expected supply current with TEST low (mA)
+EXPECTED_SUPPLY_MA = {
+    "tt": 8.5,
+    "ss_cold": 4.7,
+    "ss_hot": 5.0,
+    "ff_cold": 13.0,
+    "ff_hot": 14.6,
+}
+
+NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+
+
+class MeasureError(Exception):
+    """Raised when a bench output cannot be measured."""
+
+
+def report(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+# Readers
+
+def read_text(path):
+    try:
+        with open(path, encoding="ascii") as stream:
+            text = stream.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if not text.strip():
+        raise MeasureError(f"{path} is empty")
+
+    # Reject a file without a final newline. ngspice ends every row with one,
+    # and a file without it was cut, possibly inside a number.
+    if not text.endswith("\n"):
+        raise MeasureError(f"{path} does not end with a newline, so its last row is cut off")
+    return text
+
+
+def parse_row(line, count, where):
+    tokens = line.split()
+    if len(tokens) != count:
+        raise MeasureError(f"{where} should have {count} columns but has {len(tokens)}")
+    values = []
+    for token in tokens:
+        if not NUMBER.fullmatch(token):
+            raise MeasureError(f"{where} holds '{token}', which is not a number")
+        value = float(token)
+        if not math.isfinite(value):
+            raise MeasureError(f"{where} holds '{token}', which overflows")
+        values.append(value)
+    return values
+
+
+def read_table(path, count):
+    rows = []
+    for number, line in enumerate(read_text(path).splitlines(), 1):
+        rows.append(parse_row(line, count, f"{path} line {number}"))
+    return np.array(rows)
+
+
+def check_rising(values, path, what, strict):
+    steps = np.diff(values)
+    bad = np.nonzero(steps <= 0 if strict else steps < 0)[0]
+    if bad.size:
+        raise MeasureError(f"{path}: {what} does not rise after row {bad[0] + 1}")
+
+
+def read_traces(path, count):
+    """Read wrdata output that repeats the time column before every vector."""
+    table = read_table(path, 2 * count)
+    time = table[:, 0]
+    for index in range(1, count):
+        if not np.array_equal(table[:, 2 * index], time):
+            raise MeasureError(f"{path}: time column {index + 1} differs from the first")
+
+    # Allow repeated times because wrdata rounds to nine digits.
+    check_rising(time, path, "time", strict=False)
+    if time[-1] <= time[0]:
+        raise MeasureError(f"{path} spans no time")
+    return time, [table[:, 2 * index + 1] for index in range(count)]
+
+
+def read_touchstone(path):
+    text = read_text(path)
+    option = None
+    frequency = []
+    for number, line in enumerate(text.splitlines(), 1):
+        where = f"{path} line {number}"
+        content = line.split("!", 1)[0].strip()
+        if not content:
+            continue
+        if content.startswith("#"):
+            tokens = content[1:].lower().split()
+            if option is not None or frequency:
+                raise MeasureError(f"{where} is a second option line or comes after data")
+            if tokens[:4] != ["hz", "s", "ri", "r"] or len(tokens) != 5:
+                raise MeasureError(f"{where} is '{content}', expected '# Hz S RI R 50'")
+            option = parse_row(tokens[4], 1, where)[0]
+            continue
+        if option is None:
+            raise MeasureError(f"{where} holds data before the option line")
+        frequency.append(parse_row(content, 9, where)[0])
+    if not frequency:
+        raise MeasureError(f"{path} holds no data rows")
+    frequency = np.array(frequency)
+    check_rising(frequency, path, "frequency", strict=True)
+
+    # Parse the checked text rather than reading the file again.
+    try:
+        network = skrf.Network(io.StringIO(text), name="bench.s2p")
+    except Exception as error:
+        raise MeasureError(f"scikit-rf cannot read {path}: {error}") from None
+    if network.nports != 2 or not np.allclose(network.f, frequency, rtol=1e-12, atol=0):
+        raise MeasureError(f"scikit-rf read {path} differently from its rows")
+    return network
+
+
+def read_supply(path):
+    lines = [line for line in read_text(path).splitlines() if line.strip()]
+    if len(lines) != 1:
+        raise MeasureError(f"{path} must hold one number, found {len(lines)} lines")
+    return parse_row(lines[0], 1, f"{path}")[0]
+
+
+# Windows and bands
+
+def band_mask(frequency, band, path):
+    low, high = band
+    for edge in band:
+        if not np.any(np.abs(frequency - edge) <= BAND_TOLERANCE * edge):
+            raise MeasureError(
+                f"{path} has no point at {edge / 1e9:g} GHz, so it does not cover "
+                f"{low / 1e9:g} to {high / 1e9:g} GHz")
+    return (frequency >= low * (1 - BAND_TOLERANCE)) & (frequency <= high * (1 + BAND_TOLERANCE))
+
+
+def check_covered(time, start, stop, path, what):
+    if not stop > start:
+        raise MeasureError(f"{what} window {start:g} to {stop:g} s is empty")
+
+    # Allow the rounding of wrdata's nine digits at the window edges.
+    slack = max(1e-6 * (stop - start), 1e-8 * max(abs(start), abs(stop)))
+    if time[0] > start + slack or time[-1] < stop - slack:
+        raise MeasureError(
+            f"{path} spans {time[0]:g} to {time[-1]:g} s, which does not cover the "
+            f"{what} window {start:g} to {stop:g} s")
+
+
+def window_samples(time, values, start, stop):
+    inside = (time > start) & (time < stop)
+    edges = np.interp([start, stop], time, values)
+    window_time = np.concatenate(([start], time[inside], [stop]))
+    window_values = np.concatenate(([edges[0]], values[inside], [edges[1]]))
+    return window_time, window_values
+
+
+def window_mean(time, values, start, stop):
+    window_time, window_values = window_samples(time, values, start, stop)
+    return np.trapezoid(window_values, window_time) / (stop - start)
+
+
+def tone_amplitudes(time, values, start, stop, frequencies):
+    """Peak amplitudes by DFT, for a window holding whole periods of every tone."""
+    duration = stop - start
+    for frequency in frequencies:
+        periods = duration * frequency
+        if abs(periods - round(periods)) > 1e-4 or round(periods) < 1:
+            raise MeasureError(
+                f"window {start:g} to {stop:g} s holds {periods:.6g} periods of "
+                f"{frequency:g} Hz, not a whole number")
+
+    # Resample at least 64 points a period of the highest tone and no coarser than the data.
+    inside = np.count_nonzero((time >= start) & (time <= stop))
+    count = max(64 * math.ceil(duration * max(frequencies)), inside)
+    grid = start + duration * np.arange(count) / count
+    resampled = np.interp(grid, time, values)
+    return [2 * abs(np.dot(resampled, np.exp(-2j * np.pi * frequency * (grid - start)))) / count
+            for frequency in frequencies]
+
+
+def decibels(value):
+    return 20 * np.log10(np.abs(value))
+
+
+def dbm(amplitude, load):
+    return 10 * math.log10(amplitude ** 2 / (2 * load) / 1e-3)
+
+
+# Supply check
+
+def resolve_corner(name):
+    corner = name or os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise MeasureError("no corner given: pass --corner or set SIGNOFF_CORNER")
+    if corner not in EXPECTED_SUPPLY_MA:
+        raise MeasureError(f"unknown corner '{corner}', expected one of {', '.join(EXPECTED_SUPPLY_MA)}")
+    return corner
+
+
+def supply_fault(current, corner):
+    expected = EXPECTED_SUPPLY_MA[corner]
+    measured = current * 1e3
+    if measured < expected / 2:
+        return f"supply current {measured:.4g} mA is below half the {expected:g} mA expected at {corner}"
+    if measured > 2 * expected:
+        return f"supply current {measured:.4g} mA is above twice the {expected:g} mA expected at {corner}"
+    return None
+
+
+def check_supply(options):
+    """Return the supply figure and the reason to withhold the rest, if any."""
+    if options.supply is None:
+        return [], None
+    corner = resolve_corner(options.corner)
+    current = read_supply(options.supply)
+    report(f"{options.command}: supply current {current * 1e3:.4g} mA from {options.supply}, corner {corner}")
+    return [("idd_ma", current * 1e3)], supply_fault(current, corner)
+
+
+# Measurements
+
+def measure_sparam(options):
+    path = options.file
+    network = read_touchstone(path)
+    frequency = network.f
+    report(f"sparam: read {len(frequency)} points from {frequency[0]:g} to {frequency[-1]:g} Hz in {path}")
+
+    # Take the passband figures
+    passband = band_mask(frequency, PASSBAND, path)
+    s11 = decibels(network.s[passband, 0, 0])
+    s21 = decibels(network.s[passband, 1, 0])
+    s22 = decibels(network.s[passband, 1, 1])
+    figures = [
+        ("s21_min_db", s21.min()),
+        ("s11_max_db", s11.max()),
+        ("s22_max_db", s22.max()),
+        ("flatness_db", s21.max() - s21.min()),
+    ]
+
+    # Take stability over the wide band
+    wide = band_mask(frequency, STABILITY_BAND, path)
+    stability = network.stability[wide]
+    if np.isnan(stability).any():
+        raise MeasureError(f"{path}: Rollett K is undefined at some points")
+
+    # Withhold k_min when it is infinite. scikit-rf returns K = inf wherever
+    # S12 S21 is exactly zero, and inf is not a figure the sign-off can judge.
+    if np.isfinite(stability.min()):
+        figures.append(("k_min", stability.min()))
+    else:
+        report("sparam: k_min withheld, S12 S21 is exactly zero at every point from 0.1 to 20 GHz so K is infinite")
+
+    s = network.s[wide]
+    delta = np.abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0])
+    figures.append(("delta_max", delta.max()))
+    return figures
+
+
+def measure_shift(options):
+    low, high = read_touchstone(options.file), read_touchstone(options.other)
+    report(f"shift: read {len(low.f)} and {len(high.f)} points from {options.file} and {options.other}")
+    if len(low.f) != len(high.f) or not np.allclose(low.f, high.f, rtol=1e-9, atol=0):
+        raise MeasureError(f"{options.file} and {options.other} do not share their frequencies")
+
+    # Keep the greatest move of S21 either way
+    passband = band_mask(low.f, PASSBAND, options.file)
+    change = decibels(high.s[passband, 1, 0]) - decibels(low.s[passband, 1, 0])
+    return [("s21_shift_db", np.abs(change).max())]
+
+
+def measure_noise(options):
+    path = options.file
+    table = read_table(path, 2)
+    frequency, voltage = table[:, 0], table[:, 1]
+    report(f"noise: read {len(frequency)} points from {frequency[0]:g} to {frequency[-1]:g} Hz in {path}")
+    check_rising(frequency, path, "frequency", strict=True)
+    if options.rs <= 0:
+        raise MeasureError(f"source resistance {options.rs:g} ohm must be positive")
+
+    passband = band_mask(frequency, PASSBAND, path)
+    source = 4 * BOLTZMANN * REFERENCE_TEMPERATURE * options.rs
+    figure = 10 * np.log10(1 + voltage[passband] ** 2 / source)
+    return [("nf_max_db", figure.max())]
+
+
+def measure_detector(options):
+    path = options.file
+    table = read_table(path, 2)
+    time, atest = table[:, 0], table[:, 1]
+    report(f"detector: read {len(time)} samples from {time[0]:g} to {time[-1]:g} s in {path}")
+    check_rising(time, path, "time", strict=False)
+    levels = options.levels
+    if len(levels) < 2:
+        raise MeasureError("detector needs at least two levels to form a slope")
+    if options.dwell <= 0 or not 0 < options.window <= 1:
+        raise MeasureError("dwell must be positive and the window a fraction in (0, 1]")
+
+    # Average each level over the end of its dwell
+    values = []
+    for index in range(len(levels)):
+        stop = options.start + (index + 1) * options.dwell
+        start = stop - options.window * options.dwell
+        check_covered(time, start, stop, path, f"level {index + 1}")
+        values.append(window_mean(time, atest, start, stop) * 1e3)
+
+    # Form slopes between adjacent levels
+    slopes = []
+    for index in range(len(levels) - 1):
+        step = levels[index + 1] - levels[index]
+        if step == 0:
+            raise MeasureError(f"levels {index + 1} and {index + 2} are equal")
+        slopes.append((values[index + 1] - values[index]) / step)
+
+    figures = [(f"atest_mv_{index + 1}", value) for index, value in enumerate(values)]
+    figures += [(f"slope_mv_per_db_{index + 1}", slope) for index, slope in enumerate(slopes)]
+    figures.append(("slope_min_mv_per_db", min(slopes)))
+    return figures
+
+
+def ringdown_ratio(time, values, start, stop, node):
+    fifth = (stop - start) / 5
+    settled = window_mean(time, values, stop - fifth, stop)
+    early = window_samples(time, values, start, start + fifth)[1]
+    late = window_samples(time, values, stop - fifth, stop)[1]
+    early_peak = np.abs(early - settled).max()
+    late_peak = np.abs(late - settled).max()
+    if early_peak == 0:
+        raise MeasureError(f"{node} does not move in the first fifth after the pulse")
+    return late_peak / early_peak
+
+
+def measure_main(options):
+    path = options.file
+    nodes = ["v(rfout)", "v(x1.g2)", "v(x1.s2)"]
+    time, traces = read_traces(path, len(nodes))
+    report(f"main: read {len(time)} samples of {', '.join(nodes)} from {time[0]:g} to {time[-1]:g} s in {path}")
+
+    # Measure ring-down after the pulse
+    check_covered(time, options.pulse_from, options.pulse_to, path, "pulse")
+    ratios = [ringdown_ratio(time, trace, options.pulse_from, options.pulse_to, node)
+              for node, trace in zip(nodes, traces)]
+    for node, ratio in zip(nodes, ratios):
+        report(f"main: {node} ring-down ratio {ratio:.4g}")
+    figures = [("ringdown_ratio_max", max(ratios))]
+
+    # Measure gain over whole periods ending at tone-to
+    check_covered(time, options.tone_from, options.tone_to, path, "tone")
+    periods = math.floor((options.tone_to - options.tone_from) * options.freq + 1e-6)
+    if periods < 1:
+        raise MeasureError(f"tone window holds less than one period of {options.freq:g} Hz")
+    start = options.tone_to - periods / options.freq
+    amplitude = tone_amplitudes(time, traces[0], start, options.tone_to, [options.freq])[0]
+    report(f"main: v(rfout) amplitude {amplitude:.4g} V over {periods} periods from {start:g} s")
+    gain = 4 * options.rs * amplitude ** 2 / (options.rl * options.source_peak ** 2)
+
+    if max(ratios) <= options.ring_ratio:
+        figures.append(("gain_db", 10 * math.log10(gain)))
+    else:
+        report(f"main: gain_db withheld, a node still rings (ratio {max(ratios):.4g} above {options.ring_ratio:g})")
+    return figures
+
+
+def measure_iip3(options):
+    path = options.file
+    time, (rfout,) = read_traces(path, 1)
+    report(f"iip3: read {len(time)} samples from {time[0]:g} to {time[-1]:g} s in {path}")
+    f1, f2 = options.f1, options.f2
+    if not 0 < 2 * f1 - f2 < f1 < f2:
+        raise MeasureError(f"tones {f1:g} and {f2:g} Hz must satisfy 0 < 2 f1 - f2 < f1 < f2")
+
+    check_covered(time, options.start, options.stop, path, "two-tone")
+
+    # Convert tone amplitudes to dBm into RL
+    tones = [f1, f2, 2 * f1 - f2, 2 * f2 - f1]
+    amplitudes = tone_amplitudes(time, rfout, options.start, options.stop, tones)
+    power = [dbm(amplitude, options.rl) for amplitude in amplitudes]
+    fundamental = (power[0] + power[1]) / 2
+    intermod = (power[2] + power[3]) / 2
+    return [
+        ("pout_f1_dbm", power[0]),
+        ("pout_f2_dbm", power[1]),
+        ("pim3_lower_dbm", power[2]),
+        ("pim3_upper_dbm", power[3]),
+        ("iip3_lower_dbm", options.pin_dbm + (power[0] - power[2]) / 2),
+        ("iip3_upper_dbm", options.pin_dbm + (power[1] - power[3]) / 2),
+        ("iip3_dbm", options.pin_dbm + (fundamental - intermod) / 2),
+    ]
+
+
+def settle_time(time, current, settled, band):
+    """Return the last time the current lies outside the band, or None if it ends outside."""
+    limit = band * abs(settled)
+    outside = np.nonzero(np.abs(current - settled) > limit)[0]
+    if outside.size == 0:
+        raise MeasureError("supply current never leaves the settling band, so the run shows no start-up")
+    last = outside[-1]
+    if last == len(time) - 1:
+        return None
+
+    # Interpolate to the band edge it crosses on the way in
+    edge = settled + limit if current[last] > settled else settled - limit
+    fraction = (edge - current[last]) / (current[last + 1] - current[last])
+    return time[last] + fraction * (time[last + 1] - time[last])
+
+
+def measure_startup(options):
+    path = options.file
+    time, (supply, start_current, reference) = read_traces(path, 3)
+    report(f"startup: read {len(time)} samples from {time[0]:g} to {time[-1]:g} s in {path}")
+    corner = resolve_corner(options.corner)
+    if not time[0] <= options.ramp_end < time[-1]:
+        raise MeasureError(f"ramp end {options.ramp_end:g} s lies outside the run")
+    if not 0 < options.band < 1:
+        raise MeasureError(f"settling band {options.band:g} must be a fraction in (0, 1)")
+
+    # Take the settled current over the last tenth of the run
+    duration = time[-1] - time[0]
+    settled = window_mean(time, supply, time[-1] - duration / 10, time[-1])
+    report(f"startup: settled supply current {settled * 1e3:.4g} mA, corner {corner}")
+    if reference[-1] == 0:
+        raise MeasureError(f"{path}: reference current is zero at the end")
+    ratio = start_current[-1] / reference[-1]
+    figures = [("idd_ma", settled * 1e3), ("istart_ratio", ratio)]
+
+    # Withhold settling while the start-up device still conducts
+    exit_time = settle_time(time, supply, settled, options.band)
+    if abs(ratio) > 0.01:
+        report(f"startup: settle_us withheld, start-up current is {abs(ratio):.3g} of the reference at the end")
+    elif exit_time is None:
+        report("startup: settle_us withheld, supply current is still outside the band at the end of the run")
+    else:
+        figures.append(("settle_us", (exit_time - options.ramp_end) * 1e6))
+    return figures, supply_fault(settled, corner)
+
+
+# Command line
+
+def build_parser():
+    parser = argparse.ArgumentParser(prog="python3 -m saruwb.measure", description="Measure saruwb bench outputs.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    def command(name, measure, help_text, supply=True):
+        sub = commands.add_parser(name, help=help_text)
+        sub.set_defaults(measure=measure)
+        sub.add_argument("file")
+        if supply:
+            sub.add_argument("--supply", help="file holding the supply current in A")
+        sub.add_argument("--corner", help="corner name, default $SIGNOFF_CORNER")
+        return sub
+
+    command("sparam", measure_sparam, "S-parameters and stability from a wrs2p Touchstone file")
+
+    shift = command("shift", measure_shift, "greatest change of S21 between two Touchstone files")
+    shift.add_argument("other")
+
+    noise = command("noise", measure_noise, "noise figure from inoise_spectrum")
+    noise.add_argument("--rs", type=float, required=True)
+
+    detector = command("detector", measure_detector, "detector levels and slopes from v(atest)")
+    detector.add_argument("--start", type=float, required=True)
+    detector.add_argument("--dwell", type=float, required=True)
+    detector.add_argument("--levels", type=float, nargs="+", required=True)
+    detector.add_argument("--window", type=float, default=0.25)
+
+    main_bench = command("main", measure_main, "ring-down and transducer gain of the whole circuit")
+    main_bench.add_argument("--freq", type=float, required=True)
+    main_bench.add_argument("--tone-from", type=float, required=True)
+    main_bench.add_argument("--tone-to", type=float, required=True)
+    main_bench.add_argument("--source-peak", type=float, required=True)
+    main_bench.add_argument("--rs", type=float, default=50.0)
+    main_bench.add_argument("--rl", type=float, default=50.0)
+    main_bench.add_argument("--pulse-from", type=float, required=True)
+    main_bench.add_argument("--pulse-to", type=float, required=True)
+    main_bench.add_argument("--ring-ratio", type=float, default=0.1)
+
+    iip3 = command("iip3", measure_iip3, "two-tone IIP3")
+    iip3.add_argument("--f1", type=float, required=True)
+    iip3.add_argument("--f2", type=float, required=True)
+    iip3.add_argument("--from", dest="start", type=float, required=True)
+    iip3.add_argument("--to", dest="stop", type=float, required=True)
+    iip3.add_argument("--pin-dbm", type=float, required=True)
+    iip3.add_argument("--rl", type=float, default=50.0)
+
+    startup = command("startup", measure_startup, "settled supply current and bias settling", supply=False)
+    startup.add_argument("--ramp-end", type=float, required=True)
+    startup.add_argument("--band", type=float, default=0.05)
+    return parser
+
+
+def publish(figures, fault, command, kept=("idd_ma",)):
+    if fault:
+        withheld = [name for name, _ in figures if name not in kept]
+        report(f"{command}: {', '.join(withheld)} withheld, {fault}")
+        figures = [(name, value) for name, value in figures if name in kept]
+    for name, value in figures:
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is {value}, not a finite number")
+    for name, value in figures:
+        print(f"{name} = {float(value):.6g}")
+
+
+def main(arguments=None):
+    options = build_parser().parse_args(arguments)
+    try:
+        # The start-up bench's idd_ma is a judged figure, so a dead or runaway
+        # bias withholds it too.
+        if options.command == "startup":
+            figures, fault = options.measure(options)
+            publish(figures, fault, options.command, kept=())
+        else:
+            supply, fault = check_supply(options)
+            publish(supply + options.measure(options), fault, options.command)
+    except MeasureError as error:
+        print(f"{options.command}: error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

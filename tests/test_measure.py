@@ -1,0 +1,648 @@
+# saruwb measurement tests
+
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+# Put the repository root on the path so a bare `pytest` finds the package.
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from saruwb import measure  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+SOURCE_NOISE = 4 * 1.380649e-23 * 290 * 50
+FIGURE_LINE = re.compile(r"[a-z0-9_]+ = [-+]?[0-9.]+(e[-+]?[0-9]+)?")
+
+
+# Helpers
+
+def run(capsys, *arguments):
+    status = measure.main([str(argument) for argument in arguments])
+    captured = capsys.readouterr()
+    figures = {}
+    for line in captured.out.splitlines():
+        assert FIGURE_LINE.fullmatch(line), f"not a figure line: {line!r}"
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return status, figures, captured.err
+
+
+def expect_error(capsys, *arguments):
+    status, figures, messages = run(capsys, *arguments)
+    assert status == 2
+    assert figures == {}
+    lines = [line for line in messages.splitlines() if ": error: " in line]
+    assert len(lines) == 1, messages
+    return lines[0]
+
+
+def uneven_time(stop, low_step, high_step, seed, marks=()):
+    generator = np.random.default_rng(seed)
+    steps = generator.uniform(low_step, high_step, int(stop / low_step) + 10)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.union1d(np.append(time[time < stop], stop), marks)
+
+
+def write_traces(path, time, *traces):
+    """Write columns the way wrdata does, with time before every vector."""
+    with open(path, "w") as stream:
+        for index, moment in enumerate(time):
+            stream.write("".join(f" {moment:.8e}  {trace[index]:.8e} " for trace in traces) + "\n")
+    return path
+
+
+def noise_figure(voltage):
+    return 10 * math.log10(1 + voltage ** 2 / SOURCE_NOISE)
+
+
+# Noise of a matched 6 dB attenuator
+
+def test_attenuator_noise_from_ngspice(tmp_path, capsys):
+    shutil.copy(CASES / "atten6db_noise.sp", tmp_path)
+    result = subprocess.run(["ngspice", "-b", "atten6db_noise.sp"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    status, figures, _ = run(capsys, "noise", tmp_path / "atten6db_inoise.txt", "--rs", 50)
+    assert status == 0
+    assert figures["nf_max_db"] == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
+def test_attenuator_noise_from_written_file(capsys):
+    status, figures, _ = run(capsys, "noise", CASES / "atten6db_inoise.txt", "--rs", 50)
+    assert status == 0
+    assert figures == {"nf_max_db": pytest.approx(6.0206, abs=1e-4)}
+
+
+@pytest.mark.parametrize("name", ["noise_worst_first.txt", "noise_worst_last.txt"])
+def test_noise_greatest_in_band(name, capsys):
+    # Rows at 2.9 and 5.1 GHz are noisier still but lie outside the band.
+    status, figures, _ = run(capsys, "noise", CASES / name, "--rs", 50)
+    assert status == 0
+    assert figures["nf_max_db"] == pytest.approx(noise_figure(1.54994492e-09), abs=1e-4)
+
+
+def test_noise_source_resistance_scales(capsys):
+    status, figures, _ = run(capsys, "noise", CASES / "atten6db_inoise.txt", "--rs", 100)
+    assert status == 0
+    assert figures["nf_max_db"] == pytest.approx(10 * math.log10(2.5), abs=1e-4)
+
+
+def test_noise_band_edge_tolerance(tmp_path, capsys):
+    voltage = math.sqrt(SOURCE_NOISE)
+    near = write_traces(tmp_path / "near.txt", [2.998e9, 4e9, 5.004e9], [voltage] * 3)
+    status, figures, _ = run(capsys, "noise", near, "--rs", 50)
+    assert status == 0
+    assert figures["nf_max_db"] == pytest.approx(10 * math.log10(2), abs=1e-4)
+
+    short = write_traces(tmp_path / "short.txt", [3.01e9, 4e9, 5e9], [voltage] * 3)
+    assert "3 GHz" in expect_error(capsys, "noise", short, "--rs", 50)
+
+
+# S-parameters
+
+def rollett(s11, s21, s12, s22):
+    delta = s11 * s22 - s12 * s21
+    k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
+    return k, abs(delta)
+
+
+def test_unilateral_two_port(capsys):
+    s11, s21, s12, s22 = 0.3 - 0.4j, -2.4 + 3.2j, 0.006 + 0.008j, -0.24 + 0.32j
+    k, delta = rollett(s11, s21, s12, s22)
+    assert k == pytest.approx(7.951, abs=1e-3)
+    status, figures, _ = run(capsys, "sparam", CASES / "unilateral.s2p")
+    assert status == 0
+    assert figures["s21_min_db"] == pytest.approx(20 * math.log10(4), abs=1e-4)
+    assert figures["s11_max_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-4)
+    assert figures["s22_max_db"] == pytest.approx(20 * math.log10(0.4), abs=1e-4)
+    assert figures["flatness_db"] == pytest.approx(0, abs=1e-6)
+    assert figures["k_min"] == pytest.approx(k, rel=1e-4)
+    assert figures["delta_max"] == pytest.approx(delta, rel=1e-4)
+
+
+def test_unilateral_two_port_swapped(capsys):
+    _, straight, _ = run(capsys, "sparam", CASES / "unilateral.s2p")
+    status, swapped, _ = run(capsys, "sparam", CASES / "unilateral_swapped.s2p")
+    assert status == 0
+    assert swapped["s21_min_db"] == pytest.approx(20 * math.log10(0.01), abs=1e-4)
+    assert swapped["s11_max_db"] == pytest.approx(straight["s22_max_db"], abs=1e-4)
+    assert swapped["s22_max_db"] == pytest.approx(straight["s11_max_db"], abs=1e-4)
+    assert swapped["k_min"] == pytest.approx(straight["k_min"], rel=1e-5)
+    assert swapped["delta_max"] == pytest.approx(straight["delta_max"], rel=1e-5)
+
+
+def test_exactly_unilateral_withholds_k(capsys):
+    status, figures, messages = run(capsys, "sparam", CASES / "unilateral_exact.s2p")
+    assert status == 0
+    assert "k_min" not in figures
+    assert "k_min withheld" in messages
+    assert figures["delta_max"] == pytest.approx(0.2, rel=1e-5)
+    assert figures["s21_min_db"] == pytest.approx(20 * math.log10(4), abs=1e-4)
+
+
+@pytest.mark.parametrize("name", ["worst_first.s2p", "worst_last.s2p"])
+def test_sparam_worst_in_band(name, capsys):
+    # Each file holds worse rows just outside both bands, which must not count.
+    k, delta = rollett(0.6, 3.0, 0.02, 0.5)
+    status, figures, _ = run(capsys, "sparam", CASES / name)
+    assert status == 0
+    assert figures["s21_min_db"] == pytest.approx(20 * math.log10(2), abs=1e-4)
+    assert figures["s11_max_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-4)
+    assert figures["s22_max_db"] == pytest.approx(20 * math.log10(0.4), abs=1e-4)
+    assert figures["flatness_db"] == pytest.approx(20 * math.log10(4 / 2), abs=1e-4)
+    assert figures["k_min"] == pytest.approx(k, rel=1e-4)
+    assert figures["delta_max"] == pytest.approx(delta, rel=1e-4)
+
+
+# Detector
+
+DETECTOR_START = 1e-6
+DETECTOR_DWELL = 1e-6
+DETECTOR_LEVELS = [-30, -28, -26, -24, -22, -20]
+
+
+def write_detector(path, values_mv):
+    """Write atest with a wrong value early in each dwell and a ramp over its end.
+
+    The ramp runs from 0.6 to 1.02 of the dwell and is centred on the level's value
+    at 0.875, so only the time-weighted mean over the last quarter gives that value.
+    Samples are dense before the centre and sparse after it.
+    """
+    fractions = np.concatenate([np.arange(0, 0.6, 0.05), np.arange(0.6023, 0.875, 0.005),
+                                np.arange(0.8801, 1.0, 0.03)])
+    count = len(values_mv)
+    positions = np.concatenate([[-1.0, -0.5]] + [index + fractions for index in range(count)] + [[count]])
+
+    def atest(position):
+        level = math.floor(position - 0.02)
+        fraction = position - level
+        if level < 0:
+            return 0.0
+        if fraction < 0.6:
+            return 0.5
+        return values_mv[level] * 1e-3 + 2e-3 * (fraction - 0.875) / 0.125
+
+    time = DETECTOR_START + positions * DETECTOR_DWELL
+    return write_traces(path, time, [atest(position) for position in positions])
+
+
+def detector_arguments(path):
+    return ["detector", path, "--start", DETECTOR_START, "--dwell", DETECTOR_DWELL,
+            "--levels", *DETECTOR_LEVELS]
+
+
+@pytest.mark.parametrize("values, slope_min", [
+    ([100, 110, 120, 115, 125, 135], -2.5),
+    ([100, 98, 110, 120, 130, 140], -1.0),
+    ([100, 110, 120, 130, 140, 139], -0.5),
+], ids=["falls_in_middle", "worst_first", "worst_last"])
+def test_detector_slopes(values, slope_min, tmp_path, capsys):
+    path = write_detector(tmp_path / "atest.txt", values)
+    status, figures, _ = run(capsys, *detector_arguments(path))
+    assert status == 0
+    for index, value in enumerate(values):
+        assert figures[f"atest_mv_{index + 1}"] == pytest.approx(value, abs=1e-4)
+    for index in range(len(values) - 1):
+        slope = (values[index + 1] - values[index]) / 2
+        assert figures[f"slope_mv_per_db_{index + 1}"] == pytest.approx(slope, abs=1e-4)
+    assert figures["slope_min_mv_per_db"] == pytest.approx(slope_min, abs=1e-4)
+
+
+def test_detector_window_fraction(tmp_path, capsys):
+    # Half the dwell reaches back into the 0.5 V settling part.
+    path = write_detector(tmp_path / "atest.txt", [100, 110, 120, 130, 140, 150])
+    status, figures, _ = run(capsys, *detector_arguments(path), "--window", 0.5)
+    assert status == 0
+    assert figures["atest_mv_1"] > 150
+
+
+# Ring-down and gain of the whole circuit
+
+PULSE_FROM, PULSE_TO = 2e-9, 12e-9
+TONE_FROM, TONE_TO = 14e-9, 39.9e-9
+TONE_AMPLITUDE = 0.05
+SOURCE_PEAK = 0.02
+
+
+def ring(time, ratio):
+    """Return a 1 GHz ring from the pulse whose last fifth peaks at ratio times its start."""
+    elapsed = time - PULSE_FROM
+    envelope = ratio ** (elapsed / (0.8 * (PULSE_TO - PULSE_FROM)))
+    return np.where(elapsed >= 0, envelope * np.cos(2 * np.pi * 1e9 * elapsed), 0.0)
+
+
+def write_main(path, ratios, gate_tail=0.0):
+    time = uneven_time(40e-9, 2e-12, 4e-12, seed=3, marks=[PULSE_FROM])
+    tone = np.where(time >= TONE_FROM,
+                    TONE_AMPLITUDE * np.sin(2 * np.pi * 4e9 * time + 0.3)
+                    + 0.02 * TONE_AMPLITUDE * np.sin(2 * np.pi * 1.3e9 * time), 0.0)
+    rfout = 0.01 + tone + 0.1 * np.where(time < TONE_FROM, ring(time, ratios[0]), 0.0)
+    elapsed = time - PULSE_FROM
+    tail = np.where(elapsed >= 0, gate_tail * np.exp(-elapsed / 0.5e-9), 0.0)
+    gate = 0.7 + 0.05 * ring(time, ratios[1]) + tail
+    source = 0.3 + 0.02 * ring(time, ratios[2])
+    return write_traces(path, time, rfout, gate, source)
+
+
+def main_arguments(path):
+    return ["main", path, "--freq", 4e9, "--tone-from", TONE_FROM, "--tone-to", TONE_TO,
+            "--source-peak", SOURCE_PEAK, "--pulse-from", PULSE_FROM, "--pulse-to", PULSE_TO]
+
+
+@pytest.mark.parametrize("ratios", [[0.05, 0.02, 0.01], [0.01, 0.02, 0.05]],
+                         ids=["worst_first", "worst_last"])
+def test_main_gain_of_known_sine(ratios, tmp_path, capsys):
+    path = write_main(tmp_path / "main.txt", ratios)
+    status, figures, _ = run(capsys, *main_arguments(path))
+    assert status == 0
+    assert figures["ringdown_ratio_max"] == pytest.approx(0.05, rel=0.03)
+
+    # Transducer gain 4 Rs Vout^2 / (RL VS^2) with Rs = RL
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(2 * TONE_AMPLITUDE / SOURCE_PEAK), abs=0.01)
+
+
+def test_main_load_resistance(tmp_path, capsys):
+    path = write_main(tmp_path / "main.txt", [0.05, 0.02, 0.01])
+    status, figures, _ = run(capsys, *main_arguments(path), "--rl", 100)
+    assert status == 0
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(2 * TONE_AMPLITUDE / SOURCE_PEAK) - 3.0103, abs=0.01)
+
+
+def test_main_ringdown_about_settled_value(tmp_path, capsys):
+    # A fast tail doubles the gate's first deviation, which halves its ratio of
+    # 0.1 to 0.05, but only when deviations are taken from the last fifth's mean.
+    path = write_main(tmp_path / "main.txt", [0.01, 0.1, 0.01], gate_tail=0.05)
+    status, figures, _ = run(capsys, *main_arguments(path))
+    assert status == 0
+    assert figures["ringdown_ratio_max"] == pytest.approx(0.05, rel=0.03)
+    assert "gain_db" in figures
+
+
+@pytest.mark.parametrize("ratios, expected", [([0.05, 0.02, 1.0], 1.0), ([0.05, 2.0, 0.01], 2.0)],
+                         ids=["sustained", "growing"])
+def test_main_ringing_withholds_gain(ratios, expected, tmp_path, capsys):
+    path = write_main(tmp_path / "main.txt", ratios)
+    status, figures, messages = run(capsys, *main_arguments(path))
+    assert status == 0
+    assert figures == {"ringdown_ratio_max": pytest.approx(expected, rel=0.03)}
+    assert "gain_db withheld" in messages
+
+
+# Supply check
+
+def write_supply(tmp_path, current):
+    path = tmp_path / "supply.txt"
+    path.write_text(f"{current:.6e}\n")
+    return path
+
+
+@pytest.mark.parametrize("current, corner, kept", [
+    (8.0e-3, "tt", True),
+    (3.0e-3, "tt", False),
+    (18.0e-3, "tt", False),
+    (3.0e-3, "ss_cold", True),
+    (2.0e-3, "ss_cold", False),
+    (25.0e-3, "ff_cold", True),
+    (27.0e-3, "ff_cold", False),
+])
+def test_supply_check_on_main(current, corner, kept, tmp_path, capsys):
+    path = write_main(tmp_path / "main.txt", [0.05, 0.02, 0.01])
+    supply = write_supply(tmp_path, current)
+    status, figures, messages = run(capsys, *main_arguments(path), "--supply", supply, "--corner", corner)
+    assert status == 0
+    assert figures["idd_ma"] == pytest.approx(current * 1e3, rel=1e-6)
+    assert ("gain_db" in figures) == kept
+    assert ("ringdown_ratio_max" in figures) == kept
+    if not kept:
+        assert set(figures) == {"idd_ma"}
+        assert "withheld" in messages
+
+
+def test_supply_check_on_sparam(tmp_path, capsys):
+    supply = write_supply(tmp_path, 1e-3)
+    status, figures, _ = run(capsys, "sparam", CASES / "unilateral.s2p", "--supply", supply, "--corner", "tt")
+    assert status == 0
+    assert figures == {"idd_ma": pytest.approx(1.0)}
+
+
+def test_supply_corner_from_environment(tmp_path, capsys, monkeypatch):
+    supply = write_supply(tmp_path, 14e-3)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff_hot")
+    status, figures, _ = run(capsys, "noise", CASES / "atten6db_inoise.txt", "--rs", 50, "--supply", supply)
+    assert status == 0
+    assert set(figures) == {"idd_ma", "nf_max_db"}
+
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    status, figures, _ = run(capsys, "noise", CASES / "atten6db_inoise.txt", "--rs", 50, "--supply", supply)
+    assert set(figures) == {"idd_ma"}
+
+
+def test_supply_needs_a_corner(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    supply = write_supply(tmp_path, 8e-3)
+    assert "corner" in expect_error(capsys, "noise", CASES / "atten6db_inoise.txt", "--rs", 50, "--supply", supply)
+    assert "unknown corner" in expect_error(capsys, "noise", CASES / "atten6db_inoise.txt", "--rs", 50,
+                                            "--supply", supply, "--corner", "typical")
+
+
+@pytest.mark.parametrize("text", ["", "8.5e-3 mA\n", "nan\n", "8.5e-3\n8.6e-3\n", "8.5e-3"],
+                         ids=["empty", "unit", "nan", "two_lines", "no_newline"])
+def test_supply_file_garbled(text, tmp_path, capsys):
+    supply = tmp_path / "supply.txt"
+    supply.write_text(text)
+    expect_error(capsys, "noise", CASES / "atten6db_inoise.txt", "--rs", 50, "--supply", supply, "--corner", "tt")
+
+
+# Two-tone IIP3
+
+IIP3_TONES = (3.9e9, 4.1e9)
+
+
+def write_cubic(path, linear, cubic, amplitude, upper_spur=0.0):
+    f1, f2 = IIP3_TONES
+    time = uneven_time(14e-9, 1e-12, 2e-12, seed=5)
+    drive = amplitude * (np.cos(2 * np.pi * f1 * time) + np.cos(2 * np.pi * f2 * time))
+    spur = upper_spur * np.cos(2 * np.pi * (2 * f2 - f1) * time)
+    return write_traces(path, time, linear * drive - cubic * drive ** 3 + spur)
+
+
+def test_iip3_of_cubic(tmp_path, capsys):
+    linear, cubic, amplitude, load = 3.0, 4.0, 0.03, 50.0
+    f1, f2 = IIP3_TONES
+    path = write_cubic(tmp_path / "rfout.txt", linear, cubic, amplitude)
+
+    # Tone amplitude at the intercept, as power into a matched 50 ohm input
+    intercept = math.sqrt(4 * linear / (3 * cubic))
+    expected = 10 * math.log10(intercept ** 2 / (2 * load) / 1e-3)
+    pin = 10 * math.log10(amplitude ** 2 / (2 * load) / 1e-3)
+
+    status, figures, _ = run(capsys, "iip3", path, "--f1", f1, "--f2", f2, "--from", 2e-9, "--to", 12e-9,
+                             "--pin-dbm", pin)
+    assert status == 0
+    assert figures["iip3_dbm"] == pytest.approx(expected, abs=0.2)
+    assert figures["iip3_lower_dbm"] == pytest.approx(expected, abs=0.2)
+    assert figures["iip3_upper_dbm"] == pytest.approx(expected, abs=0.2)
+    assert figures["pout_f1_dbm"] == pytest.approx(10 * math.log10((linear * amplitude) ** 2 / (2 * load) / 1e-3),
+                                                   abs=0.1)
+
+    # A window of 9.9 ns holds 38.61 periods of f1
+    assert "whole number" in expect_error(capsys, "iip3", path, "--f1", f1, "--f2", f2, "--from", 2e-9,
+                                          "--to", 11.9e-9, "--pin-dbm", pin)
+
+
+def test_iip3_sides(tmp_path, capsys):
+    # A spur equal to the cubic's own upper product, in phase with it, doubles
+    # that product, so the upper side loses 3 dB and the mean 1.5 dB.
+    linear, cubic, amplitude, load = 3.0, 4.0, 0.03, 50.0
+    f1, f2 = IIP3_TONES
+    path = write_cubic(tmp_path / "rfout.txt", linear, cubic, amplitude,
+                       upper_spur=-0.75 * cubic * amplitude ** 3)
+    expected = 10 * math.log10(4 * linear / (3 * cubic) / (2 * load) / 1e-3)
+    pin = 10 * math.log10(amplitude ** 2 / (2 * load) / 1e-3)
+    status, figures, _ = run(capsys, "iip3", path, "--f1", f1, "--f2", f2, "--from", 2e-9, "--to", 12e-9,
+                             "--pin-dbm", pin)
+    assert status == 0
+    assert figures["pim3_upper_dbm"] - figures["pim3_lower_dbm"] == pytest.approx(20 * math.log10(2), abs=0.1)
+    assert figures["iip3_lower_dbm"] == pytest.approx(expected, abs=0.2)
+    assert figures["iip3_upper_dbm"] == pytest.approx(expected - 10 * math.log10(2), abs=0.2)
+    assert figures["iip3_dbm"] == pytest.approx(expected - 5 * math.log10(2), abs=0.2)
+
+
+# Start-up
+
+RAMP_END = 10e-6
+SETTLED_CURRENT = 8.5e-3
+
+
+def write_startup(path, onset, constant, overshoot=False, current=SETTLED_CURRENT, start_final=0.2e-6):
+    time = uneven_time(40e-6, 5e-9, 20e-9, seed=7)
+    elapsed = np.clip(time - onset, 0, None)
+    decay = np.exp(-elapsed / constant)
+    if overshoot:
+        supply = current * (1 + 0.5 * decay)
+    else:
+        supply = current * (1 - decay)
+    supply = np.where(time >= onset, supply, 0.0)
+    reference = 100e-6 * np.clip(time / RAMP_END, 0, 1)
+    start = start_final + 50e-6 * np.exp(-elapsed / 0.2e-6)
+    return write_traces(path, time, supply, start, reference)
+
+
+@pytest.mark.parametrize("onset, overshoot, expected", [
+    (10e-6, False, 0.5 * math.log(20)),
+    (5e-6, False, 0.5 * math.log(20) - 5),
+    (10e-6, True, 0.5 * math.log(10)),
+], ids=["after_ramp", "before_ramp", "overshoot"])
+def test_startup_settling(onset, overshoot, expected, tmp_path, capsys):
+    path = write_startup(tmp_path / "startup.txt", onset, 0.5e-6, overshoot)
+    status, figures, _ = run(capsys, "startup", path, "--ramp-end", RAMP_END, "--corner", "tt")
+    assert status == 0
+    assert figures["idd_ma"] == pytest.approx(8.5, rel=1e-4)
+    assert figures["istart_ratio"] == pytest.approx(0.002, rel=1e-3)
+    assert figures["settle_us"] == pytest.approx(expected, abs=0.005)
+
+
+def test_startup_band(tmp_path, capsys):
+    path = write_startup(tmp_path / "startup.txt", 10e-6, 0.5e-6)
+    status, figures, _ = run(capsys, "startup", path, "--ramp-end", RAMP_END, "--corner", "tt", "--band", 0.01)
+    assert status == 0
+    assert figures["settle_us"] == pytest.approx(0.5 * math.log(100), abs=0.005)
+
+
+@pytest.mark.parametrize("start_final", [50e-6, 2e-6])
+def test_startup_current_high_withholds_settling(start_final, tmp_path, capsys):
+    path = write_startup(tmp_path / "startup.txt", 10e-6, 0.5e-6, start_final=start_final)
+    status, figures, messages = run(capsys, "startup", path, "--ramp-end", RAMP_END, "--corner", "tt")
+    assert status == 0
+    assert figures == {"idd_ma": pytest.approx(8.5, rel=1e-4),
+                       "istart_ratio": pytest.approx(start_final / 100e-6, rel=1e-3)}
+    assert "settle_us withheld" in messages
+
+
+def test_startup_still_drifting_withholds_settling(tmp_path, capsys):
+    # The current still climbs at the end, so its last sample lies above the band.
+    time = uneven_time(40e-6, 5e-9, 20e-9, seed=7)
+    supply = SETTLED_CURRENT * time / 40e-6
+    path = write_traces(tmp_path / "startup.txt", time, supply, np.full_like(time, 0.1e-6),
+                        np.full_like(time, 100e-6))
+    status, figures, messages = run(capsys, "startup", path, "--ramp-end", RAMP_END, "--corner", "tt")
+    assert status == 0
+    assert set(figures) == {"idd_ma", "istart_ratio"}
+    assert figures["idd_ma"] == pytest.approx(0.95 * 8.5, rel=1e-3)
+    assert "still outside the band" in messages
+
+
+@pytest.mark.parametrize("current, corner, kept", [(3e-3, "tt", False), (8.5e-3, "ss_cold", True),
+                                                   (8.5e-3, "ff_hot", True), (2e-3, "ss_hot", False)])
+def test_startup_supply_check(current, corner, kept, tmp_path, capsys):
+    path = write_startup(tmp_path / "startup.txt", 10e-6, 0.5e-6, current=current)
+    status, figures, _ = run(capsys, "startup", path, "--ramp-end", RAMP_END, "--corner", corner)
+    assert status == 0
+    assert ("idd_ma" in figures) == kept
+    if kept:
+        assert figures["idd_ma"] == pytest.approx(current * 1e3, rel=1e-4)
+    assert ("settle_us" in figures) == kept
+    assert ("istart_ratio" in figures) == kept
+
+
+# Truncated and garbled files
+
+def detector_case(tmp_path):
+    path = write_detector(tmp_path / "atest.txt", [100, 110, 120, 130, 140, 150])
+    return path, detector_arguments(path)
+
+
+def main_case(tmp_path):
+    path = write_main(tmp_path / "main.txt", [0.05, 0.02, 0.01])
+    return path, main_arguments(path)
+
+
+def iip3_case(tmp_path):
+    time = uneven_time(14e-9, 2e-12, 4e-12, seed=5)
+    drive = 0.03 * (np.cos(2 * np.pi * 3.9e9 * time) + np.cos(2 * np.pi * 4.1e9 * time))
+    path = write_traces(tmp_path / "rfout.txt", time, 3 * drive - 4 * drive ** 3)
+    return path, ["iip3", path, "--f1", 3.9e9, "--f2", 4.1e9, "--from", 2e-9, "--to", 12e-9, "--pin-dbm", -30]
+
+
+def startup_case(tmp_path):
+    path = write_startup(tmp_path / "startup.txt", 10e-6, 0.5e-6)
+    return path, ["startup", path, "--ramp-end", RAMP_END, "--corner", "tt"]
+
+
+def copied_case(name, arguments):
+    def build(tmp_path):
+        path = tmp_path / name
+        shutil.copy(CASES / name, path)
+        return path, [arguments[0], path, *arguments[1:]]
+    return build
+
+
+# Keep this fraction of rows to stop each file before its band end, last
+# window or ramp end
+READERS = {
+    "sparam": (copied_case("worst_first.s2p", ["sparam"]), 0.8),
+    "noise": (copied_case("noise_worst_first.txt", ["noise", "--rs", 50]), 0.7),
+    "detector": (detector_case, 0.97),
+    "main": (main_case, 0.9),
+    "iip3": (iip3_case, 0.75),
+    "startup": (startup_case, 0.2),
+}
+
+
+def damage(text, how):
+    lines = text.splitlines(keepends=True)
+    middle = len(lines) // 2
+    if how == "cut_mid_row":
+        return "".join(lines[:middle]) + lines[middle][: len(lines[middle]) // 2]
+    if how == "cut_mid_row_with_newline":
+        return "".join(lines[:middle]) + lines[middle][: len(lines[middle]) // 2].rstrip() + "\n"
+    tokens = lines[middle].split()
+    if how == "garbled":
+        tokens[1] = "0.1x3"
+    elif how == "nan":
+        tokens[1] = "nan"
+    return "".join(lines[:middle]) + " " + "  ".join(tokens) + " \n" + "".join(lines[middle + 1:])
+
+
+@pytest.mark.parametrize("how", ["cut_mid_row", "cut_mid_row_with_newline", "stops_early", "garbled", "nan"])
+@pytest.mark.parametrize("reader", list(READERS))
+def test_damaged_file_fails(reader, how, tmp_path, capsys):
+    build, kept = READERS[reader]
+    path, arguments = build(tmp_path)
+    status, _, _ = run(capsys, *arguments)
+    assert status == 0, "the undamaged case must pass first"
+
+    text = path.read_text()
+    if how == "stops_early":
+        lines = text.splitlines(keepends=True)
+        damaged = "".join(lines[: int(len(lines) * kept)])
+    else:
+        damaged = damage(text, how)
+    path.write_text(damaged)
+    expect_error(capsys, *arguments)
+
+
+@pytest.mark.parametrize("build", [main_case, startup_case], ids=["main", "startup"])
+def test_time_columns_must_agree(build, tmp_path, capsys):
+    path, arguments = build(tmp_path)
+    lines = path.read_text().splitlines(keepends=True)
+    middle = len(lines) // 2
+    tokens = lines[middle].split()
+    tokens[2] = f"{float(tokens[2]) * 1.001:.8e}"
+    lines[middle] = " " + "  ".join(tokens) + " \n"
+    path.write_text("".join(lines))
+    assert "time column" in expect_error(capsys, *arguments)
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    expect_error(capsys, "noise", tmp_path / "absent.txt", "--rs", 50)
+
+
+# Command line
+
+def test_command_line_prints_figures():
+    result = subprocess.run([sys.executable, "-m", "saruwb.measure", "noise", "tests/cases/atten6db_inoise.txt",
+                             "--rs", "50"], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0
+    assert result.stdout == "nf_max_db = 6.0206\n"
+    assert "atten6db_inoise.txt" in result.stderr
+
+
+def test_command_line_error_is_one_line(tmp_path):
+    garbled = tmp_path / "garbled.s2p"
+    garbled.write_text(damage((CASES / "worst_first.s2p").read_text(), "garbled"))
+    result = subprocess.run([sys.executable, "-m", "saruwb.measure", "sparam", str(garbled)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    errors = [line for line in result.stderr.splitlines() if ": error: " in line]
+    assert len(errors) == 1 and "not a number" in errors[0]
+
+
+# S21 shift between two Touchstone files
+
+def shifted_copy(path, changes_db):
+    """Copy worst_first.s2p with S21 scaled by the given dB at the given frequencies."""
+    lines = []
+    for line in (CASES / "worst_first.s2p").read_text().splitlines():
+        tokens = line.split()
+        if tokens and not line.lstrip().startswith(("!", "#")):
+            frequency = float(tokens[0])
+            scale = 10 ** (changes_db.get(frequency, 0.0) / 20)
+            tokens[3] = f"{float(tokens[3]) * scale:.9g}"
+            line = " " + "  ".join(tokens)
+        lines.append(line)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("changes", [{3.5e9: 0.3, 4.5e9: -0.1}, {3.5e9: 0.1, 4.5e9: -0.3}, {3.0e9: -0.3, 5.0e9: 0.1}],
+                         ids=["largest_first", "largest_last_falling", "band_edges"])
+def test_shift_greatest_in_band(changes, tmp_path, capsys):
+    # A larger move at 6 GHz lies outside the band and must not count.
+    high = shifted_copy(tmp_path / "high.s2p", changes | {6.0e9: 2.0})
+    for first, second in ((CASES / "worst_first.s2p", high), (high, CASES / "worst_first.s2p")):
+        status, figures, _ = run(capsys, "shift", first, second)
+        assert status == 0
+        assert figures["s21_shift_db"] == pytest.approx(0.3, abs=1e-5)
+
+
+def test_shift_needs_the_same_frequencies(tmp_path, capsys):
+    other = tmp_path / "other.s2p"
+    other.write_text((CASES / "worst_first.s2p").read_text().replace(" 4.0e+09 ", " 4.1e+09 "))
+    assert "frequencies" in expect_error(capsys, "shift", CASES / "worst_first.s2p", other)
+
+
+@pytest.mark.parametrize("how", ["cut_mid_row", "garbled"])
+def test_shift_damaged_file_fails(how, tmp_path, capsys):
+    damaged = tmp_path / "damaged.s2p"
+    text = (CASES / "worst_first.s2p").read_text()
+    damaged.write_text(text[: len(text) // 2] if how == "cut_mid_row" else damage(text, "garbled"))
+    expect_error(capsys, "shift", CASES / "worst_first.s2p", damaged)

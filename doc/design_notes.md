@@ -1,0 +1,67 @@
+# saruwb design notes
+
+Each entry is a failure met while the design was built, with its cause and the fix. Figures are from ngspice on the schematic at the typical corner (tt, 1.80 V, 27 C) unless an entry says otherwise. The early entries were found with the RF path alone and ideal bias references in a scratch deck, before the bias block existed.
+
+## Input match missed S11 at 3 GHz
+
+With the plan's loaded Q near 0.95 (Cex 400 fF, Lg1 2.5 nH, Ls1 0.5 nH) S11 was -5.8 dB at 3.0 GHz. The reactance of the input loop moved by about 70 ohm across the band, so one edge always fell outside -7 dB. The fix follows the second review's case on the input Q: the loop now has about 3.4 nH (Lg1 2.57 nH, Ls1 0.80 nH) against about 600 fF (Cex 420 fF plus Cgs of M1), a loaded Q near 0.7. S11 is now -8.5 dB at the worst edge.
+
+## Gain fell by 9 dB across the band
+
+The first interstage (M2 200 um wide, L1 5 nH, Cs1 0.5 pF, Lg2 5 nH) gave S21 of 24 dB at 3 GHz and 15.8 dB at 5 GHz. M2's Miller capacitance pulled the series resonance of Cs1, Lg2 and Cgs2 down to 4 GHz, where it shorts d1, and left too little transimpedance above it. M2 was narrowed to 100 um and the interstage retuned by a seeded random search over L1, Lg2, Cs1, Ld and Rd. The parallel peaks of the interstage now sit near 2.5 and 5.5 GHz with the series resonance between them, and the shunt-peaked load rises with frequency to fill the top of the band.
+
+## Noise figure over 5.5 dB at 5 GHz
+
+Three attempts were needed.
+
+| Attempt | Change | NF at 5 GHz |
+|---|---|---|
+| 1 | M1 160 um at about 3.8 mA, buffer 1.7 mA, coil ports through 100 ohm to the substrate | 6.7 dB |
+| 2 | Stack current raised, M1 widened to 210 um, M1c narrowed to 140 um | 5.1 to 5.5 dB |
+| 3 | Coil port loss brought inside the coil's Q (substrate resistance 25 ohm) | 4.8 dB |
+
+The cause is the input's effective transit frequency. Cex, which the match needs, adds to Cgs, so gm1/(Cgs + Cex) is only about 12 GHz, and M1's channel noise grows with the square of frequency across the band. More current in M1 is the strongest lever. The first coil model also placed 100 ohm in series with each port capacitance, a loss that came on top of the series loss that sets the Q of 8 at 4 GHz and whose noise added about 0.3 dB at 5 GHz. The customer's Q of 8 is the coil's whole loss, so the substrate resistance was cut to 25 ohm, where the port loss is small.
+
+## Output clipped at the main tone
+
+With 21 dB of gain and 1.7 mA in the buffer, the -30 dBm tone gave 89 mV at rfout, at the clipping level I(M4) x 50 ohm, and the transient gain read 1.2 dB below S21. The buffer current was raised to 3.5 mA with M3 narrowed to 50 um, so that Zout stays near 50 ohm, and Ld was cut from 3.4 nH to 2.0 nH, which brought S21 down to about 16 dB without moving the noise figure.
+
+## |delta| reached 0.955 at 0.1 GHz
+
+With a 5 pF Cout, both ports are nearly open at 0.1 GHz (S11 0.994, S22 0.961), and |S11 S22 - S12 S21| came within 5% of its limit of 1. Cout was doubled to 10 pF, which brings S22 there to about 0.85 and |delta| to 0.86 at tt and 0.90 at ff_cold.
+
+## S21 peaked near 6 GHz
+
+With the real bias block in place, S21 rose to 27 to 31 dB at 5.8 GHz and K fell to 3.3 at tt and 2.1 at ff_cold. The 4 pF bypass at s2 was only 13 ohm at 3 GHz against 1/gm2 of 22 ohm, so M2 carried capacitive source degeneration, which gives its inductive gate the negative resistance -gm2/(w^2 Cgs2 Cbyp). Cbyp was raised to 10 pF and the coils retuned. K is now at least 54 at every corner and the peak is 22.6 dB at tt, at the cost of in-band ripple (flatness 3.9 dB at tt, a stretch row).
+
+## Detector output ran into the rail
+
+The detector was first sized for 6 mV/dB with S21 of 9 dB, with a mirror gain of 24. The LNA gives about 17 dB, so the top tone put atest at 1.69 V at tt, above the vdd - 0.4 V ceiling, and the last step compressed to 37 mV/dB. The mirror gain was cut to 6. atest now spans 208 to 474 mV at tt, with a least slope of 13.3 mV/dB.
+
+## Detector levels depended on the time step
+
+At the default reltol the detector's gate charge drifted by a few millivolts over the run and gave a false rise at the first level. At reltol 1e-5 the levels agree between 10 ps and 5 ps steps. The bench uses 1e-4, which agrees with 1e-5 within 0.2 mV/dB at tt.
+
+## Detector bench too slow for 20 mismatch samples
+
+With a 1 us supply ramp and 1.5 us before the first tone, all at a 10 ps maximum step, one run took 111 s. The bench now starts from the operating point, which the start-up reaches in DC, and holds each level for 160 ns, eight time constants of the pin. One run takes about 34 s.
+
+## Bias replica and corner problems
+
+A plain diode replica of M1 at L=0.15 ran M1 28% below its target because of the output conductance at the different drain voltages, so the replica now closes its loop through its own cascode. Generating vb2 as vdd less a reference-current drop put M1c out of saturation at ss_hot, where that drop grows, so vb2 is now 12/13 of vdd from a divider. Replicas narrower than 7 um tracked M1 poorly because they fall into another model bin, so the M1 replica is 8 um in two fingers. Some geometries stop the models with a fatal parameter check at the slow corner (nfet 4/1, pfet 0.42/20, and the test pull-down at l=20 at -40 C), so l=15 is used for the pull-down.
+
+## Start-up bench passed a dead bias on idd_ma
+
+With the planted start-up fault the bench printed idd_ma of 0.011 mA, which is inside the supply row's maximum of 10 mA and was stopped only by the sign-off's unit check. The start-up measurement now withholds idd_ma as well as settle_us when the settled current is outside half to twice the corner's expected value.
+
+## S11 and noise figure missed at ss_hot
+
+At ss_hot S11 is -4.77 dB at 5 GHz and the noise figure is 6.59 dB, while both rows hold at the other four corners. With d1 shorted to ground the input reactance at 5 GHz is 35.5 ohm at ss_hot against 28 ohm at tt, so the input resonance moves up with the slow process. With the interstage in place the reactance reaches 51 ohm, so M1c also isolates d1 less when hot, where its gm is lower and its drain-source margin is only a few millivolts. The noise follows M1's gm, which is 0.88 of typical there, at 85 C. The figures below are from the scratch copies of the blocks at ss_hot, with the coils unchanged.
+
+| Attempt | Change | S11 at ss_hot | NF at ss_hot | Cost at tt |
+|---|---|---|---|---|
+| 1 | Cbyp 10 pF and coils retuned | -4.77 dB | 6.59 dB | none (the committed design) |
+| 2 | M2 140 um and the replica shift cut from l=4.5 to 3.8, 70 mV more for M1c | -5.4 dB | 6.64 dB | S11 -7.7 dB |
+| 3 | M1c widened to 210 um, then 280 um | -6.2 dB, then -7.6 dB | 6.83 dB, then 7.31 dB | flatness 6.6 dB, then 8.9 dB |
+
+A wider cascode recovers S11 but detunes the interstage and costs noise, so the interstage must be retuned with it. Both rows stay open until the corners are closed.
