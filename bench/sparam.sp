@@ -21,8 +21,8 @@ x1 rfin rfout test atest vdd 0 saruwb
 op
 let idd = -i(vdd)
 echo $&idd > supply.txt
-let vb2_headroom_v = v(vdd) - v(x1.xcore.vb2)
-print vb2_headroom_v
+let headroom = v(vdd) - v(x1.xcore.vb2)
+echo $&headroom > headroom.txt
 sp lin 200 0.1G 20G
 wrs2p sparam.s2p
 .endc

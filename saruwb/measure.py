@@ -272,6 +272,10 @@ def measure_sparam(options):
     s = network.s[wide]
     delta = np.abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0])
     figures.append(("delta_max", delta.max()))
+
+    # Take the gate bias headroom of M2 from the operating point
+    if options.headroom is not None:
+        figures.append(("vb2_headroom_v", read_supply(options.headroom)))
     return figures
 
 
@@ -467,7 +471,8 @@ def build_parser():
         sub.add_argument("--corner", help="corner name, default $SIGNOFF_CORNER")
         return sub
 
-    command("sparam", measure_sparam, "S-parameters and stability from a wrs2p Touchstone file")
+    sparam = command("sparam", measure_sparam, "S-parameters and stability from a wrs2p Touchstone file")
+    sparam.add_argument("--headroom", help="file holding vdd less the gate bias of M2 in V")
 
     shift = command("shift", measure_shift, "greatest change of S21 between two Touchstone files")
     shift.add_argument("other")

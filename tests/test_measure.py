@@ -646,3 +646,19 @@ def test_shift_damaged_file_fails(how, tmp_path, capsys):
     text = (CASES / "worst_first.s2p").read_text()
     damaged.write_text(text[: len(text) // 2] if how == "cut_mid_row" else damage(text, "garbled"))
     expect_error(capsys, "shift", CASES / "worst_first.s2p", damaged)
+
+
+# Gate bias headroom beside the S-parameters
+
+def test_headroom_printed_and_withheld(tmp_path, capsys):
+    headroom = tmp_path / "headroom.txt"
+    headroom.write_text("0.138\n")
+    arguments = ["sparam", CASES / "unilateral.s2p", "--headroom", headroom, "--corner", "tt"]
+    status, figures, _ = run(capsys, *arguments, "--supply", write_supply(tmp_path, 8.5e-3))
+    assert status == 0
+    assert figures["vb2_headroom_v"] == pytest.approx(0.138, abs=1e-9)
+    status, figures, _ = run(capsys, *arguments, "--supply", write_supply(tmp_path, 1e-5))
+    assert status == 0
+    assert "vb2_headroom_v" not in figures and "idd_ma" in figures
+    headroom.write_text("0.1.38\n")
+    expect_error(capsys, *arguments, "--supply", write_supply(tmp_path, 8.5e-3))

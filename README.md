@@ -111,4 +111,4 @@ Every bench is a plain ngspice deck in bench/ that includes ip/saruwb.spice, dri
 | detload | .sp with test low and high | s21_shift_db | 1.1 s |
 | iip3 | two-tone transient from the operating point, 3.95 and 4.05 GHz, -35 dBm each | iip3_dbm | 7.5 s |
 
-Times are the wall time of `signoff sim` for one run on one core. The whole `signoff run` takes about 4 minutes on 8 cores, most of it the 25 detector runs and the five main runs.
+Times are the wall time of `signoff sim` for one run on one core. The whole `signoff run` takes about 3.5 minutes on 8 cores, most of it the 25 detector runs and the five main runs, and `.ci/run` on a fresh clone with an empty HOME took 240 s in all, including the package installs and the Python environment.
