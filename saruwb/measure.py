@@ -134,7 +134,7 @@ def read_touchstone(path):
     return network
 
 
-def read_supply(path):
+def read_number(path):
     lines = [line for line in read_text(path).splitlines() if line.strip()]
     if len(lines) != 1:
         raise MeasureError(f"{path} must hold one number, found {len(lines)} lines")
@@ -231,7 +231,7 @@ def check_supply(options):
     if options.supply is None:
         return [], None
     corner = resolve_corner(options.corner)
-    current = read_supply(options.supply)
+    current = read_number(options.supply)
     report(f"{options.command}: supply current {current * 1e3:.4g} mA from {options.supply}, corner {corner}")
     return [("idd_ma", current * 1e3)], supply_fault(current, corner)
 
@@ -275,7 +275,7 @@ def measure_sparam(options):
 
     # Take the gate bias headroom of M2 from the operating point
     if options.headroom is not None:
-        figures.append(("vb2_headroom_v", read_supply(options.headroom)))
+        figures.append(("vb2_headroom_v", read_number(options.headroom)))
     return figures
 
 
