@@ -7,7 +7,7 @@ export PATH := $(abspath $(BIN)):$(PATH)
 
 BENCHES := sparam noise startup main detector detload iip3
 
-.PHONY: setup main test pytest signoff clean
+.PHONY: setup main test pytest signoff crossings gds layout-png clean
 
 # set up the Python environment
 $(BIN)/python: requirements.txt
@@ -31,8 +31,28 @@ test: pytest signoff
 pytest: setup
 	$(BIN)/python -m pytest -q tests
 
-signoff: setup
-	signoff run signoff/saruwb.toml
+# Run every configuration, so one failure does not hide the others
+signoff: setup gds
+	@status=0; \
+	for configuration in signoff/saruwb.toml signoff/core.toml signoff/crossings.toml; do \
+		echo "== signoff run $$configuration"; \
+		signoff run $$configuration || status=1; \
+	done; \
+	exit $$status
+
+# judge the crossings and write their page
+crossings: setup gds
+	@status=0; signoff run signoff/crossings.toml || status=1; \
+	$(BIN)/python -m saruwb.crossings build/signoff/crossings || status=1; \
+	exit $$status
+
+# draw the core layout
+gds: setup
+	$(BIN)/python layout/saruwb_core.py build/gds/saruwb_core.gds
+
+# render the drawn core for the docs
+layout-png: gds
+	$(BIN)/python layout/plot_layout.py build/gds/saruwb_core.gds doc/layout.png
 
 clean:
 	rm -rf build spec

@@ -19,12 +19,12 @@ ratest atest 0 1meg
 
 x1 rfin rfout test atest vdd 0 saruwb
 
+* Read the start-up gate, not the start-up current, because the extracted
+* core keeps the names of its top-level nets but not of its devices.
 .control
-save i(vdd) @m.x1.xcore.xbias.xstart.msky130_fd_pr__nfet_01v8[id] @m.x1.xcore.xbias.xcore_n_diode.msky130_fd_pr__nfet_01v8[id]
+save i(vdd) v(x1.xcore.kick)
 tran 10n 14u 0 10n
 let isup = -i(vdd)
-let istart = @m.x1.xcore.xbias.xstart.msky130_fd_pr__nfet_01v8[id]
-let iref = @m.x1.xcore.xbias.xcore_n_diode.msky130_fd_pr__nfet_01v8[id]
-wrdata startup.txt isup istart iref
+wrdata startup.txt isup v(x1.xcore.kick)
 .endc
 .end

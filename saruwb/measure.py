@@ -17,13 +17,18 @@ PASSBAND = (3.0e9, 5.0e9)
 STABILITY_BAND = (0.1e9, 20.0e9)
 BAND_TOLERANCE = 1e-3
 
+# Slope of a bias line, and its lobes as fractions of the steepest slope
+SLOPE_SPACING = 0.5e-9
+LOBE_BAND = 0.01
+LOBE_FLOOR = 0.1
+
 # Expected supply current with TEST low (mA)
 EXPECTED_SUPPLY_MA = {
-    "tt": 8.5,
-    "ss_cold": 4.7,
-    "ss_hot": 5.0,
-    "ff_cold": 13.0,
-    "ff_hot": 14.6,
+    "tt": 8.9,
+    "ss_cold": 5.9,
+    "ss_hot": 8.6,
+    "ff_cold": 8.5,
+    "ff_hot": 12.9,
 }
 
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
@@ -211,13 +216,29 @@ def resolve_corner(name):
     corner = name or os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise MeasureError("no corner given: pass --corner or set SIGNOFF_CORNER")
-    if corner not in EXPECTED_SUPPLY_MA:
-        raise MeasureError(f"unknown corner '{corner}', expected one of {', '.join(EXPECTED_SUPPLY_MA)}")
+    expected_supply_ma(corner)
     return corner
 
 
+def expected_supply_ma(corner):
+    """Take a sign-off corner's current from the table, and any other corner's from its expected_supply_ma param."""
+    if corner in EXPECTED_SUPPLY_MA:
+        return EXPECTED_SUPPLY_MA[corner]
+    given = os.environ.get("SIGNOFF_EXPECTED_SUPPLY_MA")
+    if given is None:
+        raise MeasureError(f"unknown corner '{corner}', expected one of {', '.join(EXPECTED_SUPPLY_MA)} "
+                           "or a corner with an expected_supply_ma param")
+    try:
+        expected = float(given)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_EXPECTED_SUPPLY_MA is '{given}', not a number") from None
+    if not math.isfinite(expected) or expected <= 0:
+        raise MeasureError(f"SIGNOFF_EXPECTED_SUPPLY_MA is {given}, not a positive current in mA")
+    return expected
+
+
 def supply_fault(current, corner):
-    expected = EXPECTED_SUPPLY_MA[corner]
+    expected = expected_supply_ma(corner)
     measured = current * 1e3
     if measured < expected / 2:
         return f"supply current {measured:.4g} mA is below half the {expected:g} mA expected at {corner}"
@@ -304,6 +325,23 @@ def measure_noise(options):
     source = 4 * BOLTZMANN * REFERENCE_TEMPERATURE * options.rs
     figure = 10 * np.log10(1 + voltage[passband] ** 2 / source)
     return [("nf_max_db", figure.max())]
+
+
+def measure_stack(options):
+    path = options.file
+    table = read_table(path, 4)
+    if len(table) != 1:
+        raise MeasureError(f"{path} must hold one row, found {len(table)}")
+    m1_vds, m1_vdsat, m1c_vds, m1c_vdsat = table[0]
+    report(f"stack: M1 Vds {m1_vds:.4g} V, Vdsat {m1_vdsat:.4g} V; "
+           f"M1c Vds {m1c_vds:.4g} V, Vdsat {m1c_vdsat:.4g} V from {path}")
+    if not (m1_vdsat > 0 and m1c_vdsat > 0):
+        raise MeasureError(f"{path}: a saturation voltage is not positive")
+
+    # Keep the tighter of the two devices
+    m1 = m1_vds - m1_vdsat
+    m1c = m1c_vds - m1c_vdsat
+    return [("m1_headroom_v", m1), ("m1c_headroom_v", m1c), ("stack_headroom_v", min(m1, m1c))]
 
 
 def measure_detector(options):
@@ -428,32 +466,108 @@ def settle_time(time, current, settled, band):
 
 def measure_startup(options):
     path = options.file
-    time, (supply, start_current, reference) = read_traces(path, 3)
+    time, (supply, kick) = read_traces(path, 2)
     report(f"startup: read {len(time)} samples from {time[0]:g} to {time[-1]:g} s in {path}")
     corner = resolve_corner(options.corner)
     if not time[0] <= options.ramp_end < time[-1]:
         raise MeasureError(f"ramp end {options.ramp_end:g} s lies outside the run")
     if not 0 < options.band < 1:
         raise MeasureError(f"settling band {options.band:g} must be a fraction in (0, 1)")
+    if not options.kick_max > 0:
+        raise MeasureError(f"start-up gate limit {options.kick_max:g} V must be positive")
 
-    # Take the settled current over the last tenth of the run
+    # Take the settled current and the start-up gate over the last tenth of the run
     duration = time[-1] - time[0]
-    settled = window_mean(time, supply, time[-1] - duration / 10, time[-1])
-    report(f"startup: settled supply current {settled * 1e3:.4g} mA, corner {corner}")
-    if reference[-1] == 0:
-        raise MeasureError(f"{path}: reference current is zero at the end")
-    ratio = start_current[-1] / reference[-1]
-    figures = [("idd_ma", settled * 1e3), ("istart_ratio", ratio)]
+    tenth = time[-1] - duration / 10
+    settled = window_mean(time, supply, tenth, time[-1])
+    kick_end = window_samples(time, kick, tenth, time[-1])[1].max()
+    report(f"startup: settled supply current {settled * 1e3:.4g} mA, start-up gate at most "
+           f"{kick_end:.4g} V at the end, corner {corner}")
+    figures = [("idd_ma", settled * 1e3), ("kick_v", kick_end)]
 
     # Withhold settling while the start-up device still conducts
     exit_time = settle_time(time, supply, settled, options.band)
-    if abs(ratio) > 0.01:
-        report(f"startup: settle_us withheld, start-up current is {abs(ratio):.3g} of the reference at the end")
+    if kick_end > options.kick_max:
+        report(f"startup: settle_us withheld, start-up gate {kick_end:.4g} V is above "
+               f"{options.kick_max:g} V at the end, so the start-up device still conducts")
     elif exit_time is None:
         report("startup: settle_us withheld, supply current is still outside the band at the end of the run")
     else:
         figures.append(("settle_us", (exit_time - options.ramp_end) * 1e6))
     return figures, supply_fault(settled, corner)
+
+
+def lobe_peaks(signal, band):
+    """Split a signal into lobes of one sign beyond the band, with each lobe's sign, peak and index."""
+    lobes = []
+    for index, value in enumerate(signal):
+        sign = 1 if value > band else -1 if value < -band else 0
+        if sign and (not lobes or sign != lobes[-1][0]):
+            lobes.append([sign, abs(value), index])
+        elif lobes and lobes[-1][0] * value > lobes[-1][1]:
+            lobes[-1][1:] = [lobes[-1][0] * value, index]
+    return lobes
+
+
+def slope_count(start, stop):
+    count = round((stop - start) / SLOPE_SPACING)
+    if count < 10:
+        raise MeasureError(f"window {start:g} to {stop:g} s is too short for a slope every {SLOPE_SPACING:g} s")
+    return count
+
+
+def ring_ratio(time, values, start, stop, node):
+    """Return the greatest decay per half period of the ringing in a trace's slope, and the lobe count."""
+    count = slope_count(start, stop)
+
+    # Take lobes of the slope, not of the deviation from the final value.
+    # Ringing on top of a slow settle never crosses the final value, but its
+    # slope turns every half period, and for a two-pole loop the slope's
+    # lobes fall by the same ratio as the overshoot does.
+    grid = np.linspace(start, stop, count + 1)
+    slope = np.diff(np.interp(grid, time, values)) / np.diff(grid)
+    steepest = np.abs(slope).max()
+    if steepest == 0:
+        raise MeasureError(f"{node} does not move after the kick")
+
+    # Compare each lobe with the next one of its sign, a full period later,
+    # and take the square root. A bump or a slow tail turns the slope only
+    # once and so reads zero, and a settle under the ringing adds to both
+    # lobes alike.
+    lobes = lobe_peaks(slope, LOBE_BAND * steepest)
+    ratios = [math.sqrt(lobes[number + 2][1] / peak)
+              for number, (_, peak, _) in enumerate(lobes[:-2]) if peak >= LOBE_FLOOR * steepest]
+    return max(ratios, default=0.0), len(lobes)
+
+
+def measure_biaskick(options):
+    path = options.file
+    nodes = ["vb1", "vb1c", "pgate", "ngate"]
+    time, traces = read_traces(path, len(nodes))
+    report(f"biaskick: read {len(time)} samples of {', '.join(nodes)} from {time[0]:g} to {time[-1]:g} s in {path}")
+    check_covered(time, options.start, options.stop, path, "settling")
+
+    slope_count(options.start, options.stop)
+    if options.floor <= 0:
+        raise MeasureError(f"excursion floor {options.floor:g} V must be positive")
+
+    # Compare the lobes of each slope after the kick. A line that moves less
+    # than the floor in the window has settled with the edge, and the turns of
+    # its slope are solver wiggles of microvolts, so it reads zero.
+    ratios = []
+    for node, trace in zip(nodes, traces):
+        window = window_samples(time, trace, options.start, options.stop)[1]
+        excursion = window.max() - window.min()
+        if excursion == 0:
+            raise MeasureError(f"{node} does not move after the kick")
+        if excursion < options.floor:
+            report(f"biaskick: {node} moves {excursion * 1e3:.3g} mV after the edge, under the floor, ring ratio 0")
+            ratios.append(0.0)
+            continue
+        ratio, count = ring_ratio(time, trace, options.start, options.stop, node)
+        report(f"biaskick: {node} slope has {count} lobes, ring ratio {ratio:.4g}")
+        ratios.append(ratio)
+    return [("ring_ratio_max", max(ratios))]
 
 
 # Command line
@@ -476,6 +590,8 @@ def build_parser():
 
     shift = command("shift", measure_shift, "greatest change of S21 between two Touchstone files")
     shift.add_argument("other")
+
+    command("stack", measure_stack, "headroom of M1 and M1c from their Vds and Vdsat")
 
     noise = command("noise", measure_noise, "noise figure from inoise_spectrum")
     noise.add_argument("--rs", type=float, required=True)
@@ -508,6 +624,13 @@ def build_parser():
     startup = command("startup", measure_startup, "settled supply current and bias settling", supply=False)
     startup.add_argument("--ramp-end", type=float, required=True)
     startup.add_argument("--band", type=float, default=0.05)
+    startup.add_argument("--kick-max", type=float, required=True,
+                         help="highest start-up gate voltage at the end of the run, in V")
+
+    biaskick = command("biaskick", measure_biaskick, "ringing of the bias lines after a supply kick")
+    biaskick.add_argument("--from", dest="start", type=float, required=True)
+    biaskick.add_argument("--to", dest="stop", type=float, required=True)
+    biaskick.add_argument("--floor", type=float, required=True, help="least excursion in V that is judged")
     return parser
 
 

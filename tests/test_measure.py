@@ -309,8 +309,8 @@ def write_supply(tmp_path, current):
     (18.0e-3, "tt", False),
     (3.0e-3, "ss_cold", True),
     (2.0e-3, "ss_cold", False),
-    (25.0e-3, "ff_cold", True),
-    (27.0e-3, "ff_cold", False),
+    (16.5e-3, "ff_cold", True),
+    (17.5e-3, "ff_cold", False),
 ])
 def test_supply_check_on_main(current, corner, kept, tmp_path, capsys):
     path = write_main(tmp_path / "main.txt", [0.05, 0.02, 0.01])
@@ -350,6 +350,27 @@ def test_supply_needs_a_corner(tmp_path, capsys, monkeypatch):
     assert "corner" in expect_error(capsys, "noise", CASES / "atten6db_inoise.txt", "--rs", 50, "--supply", supply)
     assert "unknown corner" in expect_error(capsys, "noise", CASES / "atten6db_inoise.txt", "--rs", 50,
                                             "--supply", supply, "--corner", "typical")
+
+
+def test_supply_window_of_a_crossing(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_EXPECTED_SUPPLY_MA", "12")
+    arguments = ["noise", CASES / "atten6db_inoise.txt", "--rs", 50, "--corner", "ss_low_rc_hot", "--supply"]
+    for current, kept in [(6.5e-3, True), (5.5e-3, False), (23e-3, True), (25e-3, False)]:
+        status, figures, _ = run(capsys, *arguments, write_supply(tmp_path, current))
+        assert status == 0
+        assert ("nf_max_db" in figures) == kept
+
+    # a locked corner keeps its own window whatever the environment says
+    status, figures, _ = run(capsys, "noise", CASES / "atten6db_inoise.txt", "--rs", 50, "--corner", "tt",
+                             "--supply", write_supply(tmp_path, 5e-3))
+    assert "nf_max_db" in figures
+
+
+@pytest.mark.parametrize("given", ["", "twelve", "nan", "-3", "0"])
+def test_supply_window_of_a_crossing_garbled(given, tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_EXPECTED_SUPPLY_MA", given)
+    expect_error(capsys, "noise", CASES / "atten6db_inoise.txt", "--rs", 50, "--corner", "ss_low_rc_hot",
+                 "--supply", write_supply(tmp_path, 8e-3))
 
 
 @pytest.mark.parametrize("text", ["", "8.5e-3 mA\n", "nan\n", "8.5e-3\n8.6e-3\n", "8.5e-3"],
@@ -419,10 +440,12 @@ def test_iip3_sides(tmp_path, capsys):
 
 RAMP_END = 10e-6
 SETTLED_CURRENT = 8.5e-3
+KICK_MAX = 0.3
 
 
-def write_startup(path, onset, constant, overshoot=False, current=SETTLED_CURRENT, start_final=0.2e-6):
-    time = uneven_time(40e-6, 5e-9, 20e-9, seed=7)
+def write_startup(path, onset, constant, overshoot=False, current=SETTLED_CURRENT, kick_final=2e-3, bumps=()):
+    """Write the supply current and the start-up gate, with gate bumps given as (time, height)."""
+    time = uneven_time(40e-6, 5e-9, 20e-9, seed=7, marks=[moment for moment, _ in bumps])
     elapsed = np.clip(time - onset, 0, None)
     decay = np.exp(-elapsed / constant)
     if overshoot:
@@ -430,9 +453,14 @@ def write_startup(path, onset, constant, overshoot=False, current=SETTLED_CURREN
     else:
         supply = current * (1 - decay)
     supply = np.where(time >= onset, supply, 0.0)
-    reference = 100e-6 * np.clip(time / RAMP_END, 0, 1)
-    start = start_final + 50e-6 * np.exp(-elapsed / 0.2e-6)
-    return write_traces(path, time, supply, start, reference)
+    kick = kick_final + np.where(time >= onset, 1.2 * np.exp(-elapsed / 0.2e-6), np.clip(time / RAMP_END, 0, 1))
+    for moment, height in bumps:
+        kick = kick + height * np.exp(-((time - moment) / 50e-9) ** 2)
+    return write_traces(path, time, supply, kick)
+
+
+def startup_arguments(path, corner="tt", kick_max=KICK_MAX):
+    return ["startup", path, "--ramp-end", RAMP_END, "--corner", corner, "--kick-max", kick_max]
 
 
 @pytest.mark.parametrize("onset, overshoot, expected", [
@@ -442,39 +470,67 @@ def write_startup(path, onset, constant, overshoot=False, current=SETTLED_CURREN
 ], ids=["after_ramp", "before_ramp", "overshoot"])
 def test_startup_settling(onset, overshoot, expected, tmp_path, capsys):
     path = write_startup(tmp_path / "startup.txt", onset, 0.5e-6, overshoot)
-    status, figures, _ = run(capsys, "startup", path, "--ramp-end", RAMP_END, "--corner", "tt")
+    status, figures, _ = run(capsys, *startup_arguments(path))
     assert status == 0
     assert figures["idd_ma"] == pytest.approx(8.5, rel=1e-4)
-    assert figures["istart_ratio"] == pytest.approx(0.002, rel=1e-3)
+    assert figures["kick_v"] == pytest.approx(2e-3, abs=1e-5)
     assert figures["settle_us"] == pytest.approx(expected, abs=0.005)
 
 
 def test_startup_band(tmp_path, capsys):
     path = write_startup(tmp_path / "startup.txt", 10e-6, 0.5e-6)
-    status, figures, _ = run(capsys, "startup", path, "--ramp-end", RAMP_END, "--corner", "tt", "--band", 0.01)
+    status, figures, _ = run(capsys, *startup_arguments(path), "--band", 0.01)
     assert status == 0
     assert figures["settle_us"] == pytest.approx(0.5 * math.log(100), abs=0.005)
 
 
-@pytest.mark.parametrize("start_final", [50e-6, 2e-6])
-def test_startup_current_high_withholds_settling(start_final, tmp_path, capsys):
-    path = write_startup(tmp_path / "startup.txt", 10e-6, 0.5e-6, start_final=start_final)
-    status, figures, messages = run(capsys, "startup", path, "--ramp-end", RAMP_END, "--corner", "tt")
+@pytest.mark.parametrize("kick_final, kept", [(0.25, True), (0.35, False), (0.6, False), (-0.05, True)])
+def test_startup_gate_limit(kick_final, kept, tmp_path, capsys):
+    path = write_startup(tmp_path / "startup.txt", 10e-6, 0.5e-6, kick_final=kick_final)
+    status, figures, messages = run(capsys, *startup_arguments(path))
     assert status == 0
-    assert figures == {"idd_ma": pytest.approx(8.5, rel=1e-4),
-                       "istart_ratio": pytest.approx(start_final / 100e-6, rel=1e-3)}
-    assert "settle_us withheld" in messages
+    assert figures["kick_v"] == pytest.approx(kick_final, abs=1e-5)
+    assert figures["idd_ma"] == pytest.approx(8.5, rel=1e-4)
+    assert ("settle_us" in figures) == kept
+    if not kept:
+        assert "start-up gate" in messages and "settle_us withheld" in messages
+
+
+def test_startup_gate_limit_scales(tmp_path, capsys):
+    # A gate at 0.35 V passes a limit of 0.6 V and fails one of 0.3 V.
+    path = write_startup(tmp_path / "startup.txt", 10e-6, 0.5e-6, kick_final=0.35)
+    _, figures, _ = run(capsys, *startup_arguments(path, kick_max=0.6))
+    assert "settle_us" in figures
+    _, figures, _ = run(capsys, *startup_arguments(path, kick_max=0.3))
+    assert "settle_us" not in figures
+
+
+@pytest.mark.parametrize("bumps", [[(36.5e-6, 0.4), (39.0e-6, 0.2)], [(36.5e-6, 0.2), (39.0e-6, 0.4)]],
+                         ids=["highest_first", "highest_last"])
+def test_startup_gate_highest_in_last_tenth(bumps, tmp_path, capsys):
+    # A taller bump at 30 us lies before the last tenth and must not count.
+    path = write_startup(tmp_path / "startup.txt", 10e-6, 0.5e-6, bumps=[(30e-6, 0.9)] + bumps)
+    status, figures, _ = run(capsys, *startup_arguments(path))
+    assert status == 0
+    assert figures["kick_v"] == pytest.approx(0.402, abs=1e-3)
+    assert "settle_us" not in figures
+
+
+def test_startup_gate_limit_must_be_given(tmp_path, capsys):
+    path = write_startup(tmp_path / "startup.txt", 10e-6, 0.5e-6)
+    assert "positive" in expect_error(capsys, *startup_arguments(path, kick_max=0))
+    with pytest.raises(SystemExit):
+        measure.main([str(argument) for argument in startup_arguments(path)[:-2]])
 
 
 def test_startup_still_drifting_withholds_settling(tmp_path, capsys):
     # The current still climbs at the end, so its last sample lies above the band.
     time = uneven_time(40e-6, 5e-9, 20e-9, seed=7)
     supply = SETTLED_CURRENT * time / 40e-6
-    path = write_traces(tmp_path / "startup.txt", time, supply, np.full_like(time, 0.1e-6),
-                        np.full_like(time, 100e-6))
-    status, figures, messages = run(capsys, "startup", path, "--ramp-end", RAMP_END, "--corner", "tt")
+    path = write_traces(tmp_path / "startup.txt", time, supply, np.full_like(time, 2e-3))
+    status, figures, messages = run(capsys, *startup_arguments(path))
     assert status == 0
-    assert set(figures) == {"idd_ma", "istart_ratio"}
+    assert set(figures) == {"idd_ma", "kick_v"}
     assert figures["idd_ma"] == pytest.approx(0.95 * 8.5, rel=1e-3)
     assert "still outside the band" in messages
 
@@ -483,13 +539,223 @@ def test_startup_still_drifting_withholds_settling(tmp_path, capsys):
                                                    (8.5e-3, "ff_hot", True), (2e-3, "ss_hot", False)])
 def test_startup_supply_check(current, corner, kept, tmp_path, capsys):
     path = write_startup(tmp_path / "startup.txt", 10e-6, 0.5e-6, current=current)
-    status, figures, _ = run(capsys, "startup", path, "--ramp-end", RAMP_END, "--corner", corner)
+    status, figures, _ = run(capsys, *startup_arguments(path, corner=corner))
     assert status == 0
     assert ("idd_ma" in figures) == kept
     if kept:
         assert figures["idd_ma"] == pytest.approx(current * 1e3, rel=1e-4)
     assert ("settle_us" in figures) == kept
-    assert ("istart_ratio" in figures) == kept
+    assert ("kick_v" in figures) == kept
+
+
+def test_startup_needs_two_traces(tmp_path, capsys):
+    # A file with the start-up and reference currents as extra traces is refused.
+    time = uneven_time(40e-6, 5e-9, 20e-9, seed=7)
+    path = write_traces(tmp_path / "startup.txt", time, np.full_like(time, SETTLED_CURRENT),
+                        np.full_like(time, 0.1e-6), np.full_like(time, 100e-6))
+    assert "columns" in expect_error(capsys, *startup_arguments(path))
+
+
+# Bias lines after a supply kick
+
+KICK_FROM, KICK_TO = 55e-9, 1.05e-6
+KICK_FLOOR = 0.1e-3
+RING_FREQUENCY = 20e6
+BIAS_LEVELS = [0.89, 1.22, 0.62, 0.86]
+
+
+def second_order(time, onset, ratio, amplitude):
+    """Step response of a two-pole loop whose overshoot, and each later peak over the one before, is ratio."""
+    elapsed = np.clip(time - onset, 0, None)
+    omega = 2 * np.pi * RING_FREQUENCY
+    sigma = -math.log(ratio) * omega / math.pi
+    return amplitude * (1 - np.exp(-sigma * elapsed) * (np.cos(omega * elapsed) + sigma / omega * np.sin(omega * elapsed)))
+
+
+def first_order(time, onset, constant, amplitude):
+    return amplitude * (1 - np.exp(-np.clip(time - onset, 0, None) / constant))
+
+
+def write_biaskick(path, lines):
+    """Write the four bias lines, each a level, a fast kick that ends before the window and a response."""
+    time = uneven_time(KICK_TO, 0.2e-9, 0.5e-9, seed=11, marks=[50e-9, 60e-9])
+    kick = np.where((time > 50e-9) & (time < 53e-9), 3e-3 * np.sin(2 * np.pi * 1e9 * (time - 50e-9)), 0.0)
+    traces = [level + kick + response(time) for level, response in zip(BIAS_LEVELS, lines)]
+    return write_traces(path, time, *traces)
+
+
+def biaskick_arguments(path):
+    return ["biaskick", path, "--from", KICK_FROM, "--to", KICK_TO, "--floor", KICK_FLOOR]
+
+
+def ringing(ratio, amplitude=-2e-3):
+    return lambda time: second_order(time, 60e-9, ratio, amplitude)
+
+
+def settling(constant=20e-9, amplitude=1e-3):
+    return lambda time: first_order(time, 60e-9, constant, amplitude)
+
+
+@pytest.mark.parametrize("lines", [
+    [ringing(0.3), ringing(0.12), settling(), settling()],
+    [settling(), settling(), ringing(0.12), ringing(0.3)],
+    [settling(), ringing(0.3, amplitude=2e-3), settling(), ringing(0.12, amplitude=-20e-3)],
+], ids=["worst_first", "worst_last", "rising_and_large"])
+def test_biaskick_ratio_of_two_pole_loop(lines, tmp_path, capsys):
+    path = write_biaskick(tmp_path / "biaskick.txt", lines)
+    status, figures, _ = run(capsys, *biaskick_arguments(path))
+    assert status == 0
+    assert figures == {"ring_ratio_max": pytest.approx(0.3, abs=0.01)}
+
+
+@pytest.mark.parametrize("ratio", [0.15, 0.23, 0.45])
+def test_biaskick_ratio_follows_damping(ratio, tmp_path, capsys):
+    path = write_biaskick(tmp_path / "biaskick.txt", [settling(), ringing(ratio), settling(), settling()])
+    _, figures, _ = run(capsys, *biaskick_arguments(path))
+    assert figures["ring_ratio_max"] == pytest.approx(ratio, abs=0.01)
+
+
+def test_biaskick_reads_zero_below_a_tenth(tmp_path, capsys):
+    # A ratio of 0.05 leaves the third lobe of the slope at 0.25% of the first,
+    # inside the band that rounding may fill.
+    path = write_biaskick(tmp_path / "biaskick.txt", [settling(), ringing(0.05), settling(), settling()])
+    _, figures, _ = run(capsys, *biaskick_arguments(path))
+    assert figures["ring_ratio_max"] == 0
+
+
+def test_biaskick_independent_of_kick_size(tmp_path, capsys):
+    small = write_biaskick(tmp_path / "small.txt", [ringing(0.2, 0.5e-3), settling(), settling(), settling()])
+    large = write_biaskick(tmp_path / "large.txt", [ringing(0.2, 50e-3), settling(), settling(), settling()])
+    _, first, _ = run(capsys, *biaskick_arguments(small))
+    _, second, _ = run(capsys, *biaskick_arguments(large))
+    assert first["ring_ratio_max"] == pytest.approx(0.2, abs=0.01)
+    assert second["ring_ratio_max"] == pytest.approx(first["ring_ratio_max"], abs=1e-3)
+
+
+def test_biaskick_monotonic_settle(tmp_path, capsys):
+    lines = [settling(20e-9, 1e-3), settling(40e-9, -3e-3), settling(5e-9, 0.2e-3), settling(60e-9, 1.5e-3)]
+    path = write_biaskick(tmp_path / "biaskick.txt", lines)
+    status, figures, _ = run(capsys, *biaskick_arguments(path))
+    assert status == 0
+    assert figures == {"ring_ratio_max": 0}
+
+
+def overshoot(time):
+    """Rise in 5 ns to 37% past the final value, then fall back in 20 ns."""
+    return 1e-3 * (first_order(time, 60e-9, 5e-9, 2) - first_order(time, 60e-9, 20e-9, 1))
+
+
+def bump(time):
+    """Rise in 5 ns and fall back to the start in 20 ns."""
+    return 1e-3 * (first_order(time, 60e-9, 5e-9, 1) - first_order(time, 60e-9, 20e-9, 1))
+
+
+@pytest.mark.parametrize("shape", [overshoot, bump], ids=["overshoot", "bump"])
+def test_biaskick_one_turn_is_not_ringing(shape, tmp_path, capsys):
+    path = write_biaskick(tmp_path / "biaskick.txt", [settling(), settling(), shape, settling()])
+    status, figures, messages = run(capsys, *biaskick_arguments(path))
+    assert status == 0
+    assert figures == {"ring_ratio_max": 0}
+    assert "pgate slope has 2 lobes" in messages
+
+
+def test_biaskick_ringing_on_a_slow_settle(tmp_path, capsys):
+    # Ringing of ratio 0.3 on a settle ten times its size never crosses the final
+    # value, but its slope outruns the settle's and still turns every half period.
+    def riding(time):
+        return first_order(time, 60e-9, 1e-6, 20e-3) + second_order(time, 60e-9, 0.3, 2e-3)
+
+    path = write_biaskick(tmp_path / "biaskick.txt", [settling(), riding, settling(), settling()])
+    _, figures, _ = run(capsys, *biaskick_arguments(path))
+    assert 0.29 < figures["ring_ratio_max"] < 0.5
+
+
+@pytest.mark.parametrize("ratio", [1.0, 1.3], ids=["sustained", "growing"])
+def test_biaskick_undamped(ratio, tmp_path, capsys):
+    def oscillation(time):
+        elapsed = np.clip(time - 60e-9, 0, None)
+        growth = ratio ** (elapsed * 2 * RING_FREQUENCY)
+        return 1e-3 * growth * np.sin(2 * np.pi * RING_FREQUENCY * elapsed)
+
+    path = write_biaskick(tmp_path / "biaskick.txt", [settling(), settling(), oscillation, settling()])
+    _, figures, _ = run(capsys, *biaskick_arguments(path))
+    assert figures["ring_ratio_max"] >= ratio - 0.01
+
+
+def test_biaskick_line_that_does_not_move(tmp_path, capsys):
+    path = write_biaskick(tmp_path / "biaskick.txt", [settling(), settling(), lambda time: 0 * time, settling()])
+    assert "pgate does not move" in expect_error(capsys, *biaskick_arguments(path))
+
+
+def test_biaskick_window_too_short(tmp_path, capsys):
+    path = write_biaskick(tmp_path / "biaskick.txt", [ringing(0.3), settling(), settling(), settling()])
+    assert "too short" in expect_error(capsys, "biaskick", path, "--from", KICK_FROM, "--to", 58e-9,
+                                       "--floor", KICK_FLOOR)
+
+
+def test_biaskick_floor(tmp_path, capsys):
+    # The same ringing reads zero under the floor and its ratio above it.
+    small = write_biaskick(tmp_path / "small.txt", [settling(), settling(), ringing(0.4, 0.05e-3), settling()])
+    large = write_biaskick(tmp_path / "large.txt", [settling(), settling(), ringing(0.4, 1e-3), settling()])
+    _, below, messages = run(capsys, *biaskick_arguments(small))
+    assert below["ring_ratio_max"] == 0
+    assert "pgate moves" in messages and "under the floor" in messages
+    _, above, _ = run(capsys, *biaskick_arguments(large))
+    assert above["ring_ratio_max"] == pytest.approx(0.4, abs=0.01)
+
+
+@pytest.mark.parametrize("floor", [0, -1e-3])
+def test_biaskick_floor_must_be_positive(floor, tmp_path, capsys):
+    path = write_biaskick(tmp_path / "biaskick.txt", [ringing(0.3), settling(), settling(), settling()])
+    assert "floor" in expect_error(capsys, "biaskick", path, "--from", KICK_FROM, "--to", KICK_TO, "--floor", floor)
+
+
+def test_biaskick_supply_check(tmp_path, capsys):
+    path = write_biaskick(tmp_path / "biaskick.txt", [ringing(0.3), settling(), settling(), settling()])
+    status, figures, messages = run(capsys, *biaskick_arguments(path), "--supply", write_supply(tmp_path, 1e-3),
+                                    "--corner", "tt")
+    assert status == 0
+    assert figures == {"idd_ma": pytest.approx(1.0)}
+    assert "ring_ratio_max" in messages and "withheld" in messages
+
+
+# Stack headroom of M1 and M1c
+
+@pytest.mark.parametrize("row, m1, m1c, least", [
+    ("0.30 0.12 0.35 0.15", 0.18, 0.20, 0.18),
+    ("0.35 0.15 0.30 0.12", 0.20, 0.18, 0.18),
+    ("0.24 0.14 0.175 0.197", 0.10, -0.022, -0.022),
+], ids=["m1_tighter", "m1c_tighter", "m1c_out_of_saturation"])
+def test_stack_headroom(row, m1, m1c, least, tmp_path, capsys):
+    path = tmp_path / "stack.txt"
+    path.write_text(f"{row}\n")
+    status, figures, _ = run(capsys, "stack", path)
+    assert status == 0
+    assert figures == {"m1_headroom_v": pytest.approx(m1, abs=1e-9), "m1c_headroom_v": pytest.approx(m1c, abs=1e-9),
+                       "stack_headroom_v": pytest.approx(least, abs=1e-9)}
+
+
+@pytest.mark.parametrize("text", ["", "0.30 0.12 0.35\n", "0.30 0.12 0.35 0.15 0.2\n", "0.30 0.12 0.35 0.15",
+                                  "0.30 0.12 0.35 0.15\n0.30 0.12 0.35 0.15\n", "0.30 0.12 0.35 nan\n",
+                                  "0.30 0.12 0.35 0.15V\n", "0.30 0 0.35 0.15\n", "0.30 0.12 0.35 -0.15\n"],
+                         ids=["empty", "three", "five", "no_newline", "two_rows", "nan", "unit", "zero_vdsat",
+                              "negative_vdsat"])
+def test_stack_file_garbled(text, tmp_path, capsys):
+    path = tmp_path / "stack.txt"
+    path.write_text(text)
+    expect_error(capsys, "stack", path)
+
+
+def test_stack_supply_check(tmp_path, capsys):
+    path = tmp_path / "stack.txt"
+    path.write_text("0.30 0.12 0.35 0.15\n")
+    status, figures, _ = run(capsys, "stack", path, "--supply", write_supply(tmp_path, 8.5e-3), "--corner", "tt")
+    assert status == 0
+    assert figures["stack_headroom_v"] == pytest.approx(0.18, abs=1e-9)
+    status, figures, messages = run(capsys, "stack", path, "--supply", write_supply(tmp_path, 1e-5), "--corner", "tt")
+    assert status == 0
+    assert figures == {"idd_ma": pytest.approx(0.01)}
+    assert "stack_headroom_v" in messages
 
 
 # Truncated and garbled files
@@ -513,7 +779,18 @@ def iip3_case(tmp_path):
 
 def startup_case(tmp_path):
     path = write_startup(tmp_path / "startup.txt", 10e-6, 0.5e-6)
-    return path, ["startup", path, "--ramp-end", RAMP_END, "--corner", "tt"]
+    return path, startup_arguments(path)
+
+
+def biaskick_case(tmp_path):
+    path = write_biaskick(tmp_path / "biaskick.txt", [ringing(0.3), settling(), settling(), settling()])
+    return path, biaskick_arguments(path)
+
+
+def stack_case(tmp_path):
+    path = tmp_path / "stack.txt"
+    path.write_text(" 0.30  0.12  0.35  0.15 \n")
+    return path, ["stack", path]
 
 
 def copied_case(name, arguments):
@@ -533,6 +810,8 @@ READERS = {
     "main": (main_case, 0.9),
     "iip3": (iip3_case, 0.75),
     "startup": (startup_case, 0.2),
+    "biaskick": (biaskick_case, 0.9),
+    "stack": (stack_case, 0.5),
 }
 
 
@@ -569,7 +848,7 @@ def test_damaged_file_fails(reader, how, tmp_path, capsys):
     expect_error(capsys, *arguments)
 
 
-@pytest.mark.parametrize("build", [main_case, startup_case], ids=["main", "startup"])
+@pytest.mark.parametrize("build", [main_case, startup_case, biaskick_case], ids=["main", "startup", "biaskick"])
 def test_time_columns_must_agree(build, tmp_path, capsys):
     path, arguments = build(tmp_path)
     lines = path.read_text().splitlines(keepends=True)

@@ -1,0 +1,65 @@
+* saruwb_core stack headroom
+.include ../ip/saruwb_core.spice
+
+* supply and test input
+vdd vdd 0 {vdd}
+vtest testdrive 0 0
+rtest testdrive test 1k
+
+* coils as their series loss at DC, 2 pi 4 GHz L / 8 for a Q of 8
+rlg1 rfin lg1 {2*3.14159265*4e9*2.63n/8}
+rls1 s1 0 {2*3.14159265*4e9*0.70n/8}
+rl1 d1 s2 {2*3.14159265*4e9*6.33n/8}
+rlg2 cs1 g2 {2*3.14159265*4e9*4.84n/8}
+rld ld vdd {2*3.14159265*4e9*1.27n/8}
+
+* 50 ohm ports
+rsource rfin 0 50
+rload rfout 0 50
+
+* tester pin on atest
+catest atest 0 10p
+ratest atest 0 1meg
+
+x1 lg1 s1 d1 s2 cs1 g2 ld rfout test atest vdd 0 saruwb_core
+
+* The extracted core renumbers its devices, so Vds and Vdsat of M1 and M1c
+* cannot be read there. Each probe is one 5 um finger of the device, held
+* outside the core at that device's terminal voltages, and reports the
+* device's own internal Vds and Vdsat.
+vprobe1_drain probe1_drain 0 0
+vprobe1_gate probe1_gate 0 0
+vprobe1_source probe1_source 0 0
+xprobe1 probe1_drain probe1_gate probe1_source 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vprobe1c_drain probe1c_drain 0 0
+vprobe1c_gate probe1c_gate 0 0
+vprobe1c_source probe1c_source 0 0
+xprobe1c probe1c_drain probe1c_gate probe1c_source 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+.control
+op
+let idd = -i(vdd)
+echo $&idd > supply.txt
+
+* copy M1's and M1c's terminals onto the probes
+let m1_drain = v(x1.n1)
+let m1_gate = v(x1.g1)
+let m1_source = v(s1)
+let m1c_drain = v(d1)
+let m1c_gate = v(x1.vb1c)
+alter vprobe1_drain dc = m1_drain
+alter vprobe1_gate dc = m1_gate
+alter vprobe1_source dc = m1_source
+alter vprobe1c_drain dc = m1c_drain
+alter vprobe1c_gate dc = m1c_gate
+alter vprobe1c_source dc = m1_drain
+op
+
+* write Vds and Vdsat of each
+let m1_vds = @m.xprobe1.msky130_fd_pr__nfet_01v8[vds]
+let m1_vdsat = @m.xprobe1.msky130_fd_pr__nfet_01v8[vdsat]
+let m1c_vds = @m.xprobe1c.msky130_fd_pr__nfet_01v8[vds]
+let m1c_vdsat = @m.xprobe1c.msky130_fd_pr__nfet_01v8[vdsat]
+echo $&m1_vds $&m1_vdsat $&m1c_vds $&m1c_vdsat > stack.txt
+.endc
+.end

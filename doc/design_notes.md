@@ -65,3 +65,34 @@ At ss_hot S11 is -4.77 dB at 5 GHz and the noise figure is 6.59 dB, while both r
 | 3 | M1c widened to 210 um, then 280 um | -6.2 dB, then -7.6 dB | 6.83 dB, then 7.31 dB | flatness 6.6 dB, then 8.9 dB |
 
 A wider cascode recovers S11 but detunes the interstage and costs noise, so the interstage must be retuned with it. Both rows stay open until the corners are closed.
+
+## Cascode out of saturation at ss_hot
+
+With M2's body at vss, body effect lifted M2's gate-source voltage to about 1 V, so s2 sat at 0.55 V at ss_hot and d1, one coil drop lower, at 0.44 V. M1c was left with 0.18 V across it at 1.0 V of gate-source voltage, below its saturation voltage of 0.20 V, and d1 lost its isolation from the input. Tying M2's body to s2 in an isolated p-well (deep n-well, n-well ring on vdd) lowered M2's threshold by about 0.1 V, and on its own raised d1 by 73 mV and brought S11 at ss_hot from -4.77 to -6.34 dB. The rest came from the retune below, which runs M1 at a lower current density, so its saturation voltage falls to 0.11 to 0.15 V. The stack headroom (least of Vds less Vdsat over M1 and M1c) is now at least 0.076 V on the schematic at every locked corner (M1c at ss_hot), from the operating points of `signoff sim signoff/saruwb.toml` decks, and signoff/core.toml holds it at 0.05 V on the core alone.
+
+## Noise figure and S11 at ss_hot, with margin
+
+The first circuit gave 6.59 dB and -4.77 dB at ss_hot. The aim on the schematic was 5.2 dB and -7.5 dB at every locked corner, with S21 of at least 12 dB, so that extraction has room. M1's channel noise was half of the output noise at 5 GHz, and its gm follows the bias resistor, which is 14% high at the slow corners. All figures below are from ngspice on the schematic, in scratch copies of ip/ driven by the project's own sparam and noise decks.
+
+| Attempt | Change | NF at ss_hot | S11 at ss_hot | Other result |
+|---|---|---|---|---|
+| 1 | M2's body tied to s2 | 6.46 dB | -6.34 dB | headroom of M1c 0.04 V |
+| 2 | M1 widened to 420 um at the same current, Cex cut to 260 fF, coils unchanged | 6.38 dB | -6.53 dB | gm of M1 up from 52 to 70 mS, but the match moved |
+| 3 | Seeded (1+1) search over M1, Cex, the five coils, Cs1, M2, Rd, the buffer and the bias currents, worst case over the five corners | 4.80 dB | -9.51 dB | S21 of 29 dB at 3 GHz and flatness of 7.6 dB, too much gain for the detector |
+| 4 | The same search with S21 at 4 GHz held under 18.5 dB | 5.25 dB | -8.7 dB | 0.05 dB over the 5.2 dB aim |
+| 5 | The same search with six crossings added (ss and ff with the other resistor corner, ff hot at 1.71 V, the coils 5% off with their port capacitance 20% off) | 5.06 dB | -8.9 dB | K fell to 0.05 at ss with low resistors at 85 C, where M1c left saturation and the interstage peaked at 25 dB near 5.4 GHz |
+| 6 | Attempt 5 with K of at least 3 at every crossing in the search, M1 at 375 um, the buffer at 2.9 mA and M3 at 50 um for S22 | 4.93 dB | -9.44 dB | the design now in ip/ |
+
+The levers were, in order of effect: M1 at 14 uA/um instead of 25 uA/um, so gm rose from 52 to 66 mS at 5.2 mA; Cex cut from 420 to 105 fF, so the gate sees less capacitance for the same Q; and an interstage whose series resonance sits near 6.6 GHz, which lifts the top of the band. The price is gain tilt. Flatness, a stretch row, went from 3.9 dB to 6.6 dB at tt, because the gain at 3 GHz rose with the interstage. The search's weight on flatness was kept low because every attempt to hold it near 4 dB cost 0.3 to 0.5 dB of noise at ss_hot (attempt 4, and a run with flatness held at 3.5 dB that stood at 5.57 dB when it was stopped).
+
+## Supply current spread under mismatch
+
+Over 30 mismatch seeds at tt the supply current of the first circuit spread from 8.03 to 10.39 mA (sigma 0.51 mA). The spread was common to M1 and M4 (correlation 0.77), and both followed pgate (correlation -0.87), so the reference and its pfet mirror set most of it, not the replicas alone. The beta multiplier's nfets went from 2/2 to 4/4 um, the pfet mirror from 8/1 to l=2 units of four 4/2 fingers, M1's replica from one 8 um device to four of M1's 5 um fingers, and M4's replica from 2 to 4 um. In a scratch operating-point run over seeds 1 to 30, sigma fell to 0.27 mA at a mean of 8.78 mA, greatest 9.35 mA.
+
+## Crossings of the first circuit
+
+`make crossings` on the first circuit missed S11 at ten of the fourteen crossings (worst -3.62 dB, ss with low resistors and capacitors at 85 C) and the noise figure at six (worst 7.12 dB, ff with high resistors and capacitors at 85 C). Every crossing is now a case in signoff/crossings.toml, held to the specification's rows, and doc/crossings.md records the current figures.
+
+## Bias-kick figure read solver wiggles
+
+The ring figure of the biaskick bench compares lobes of each bias line's slope. At ff_hot, pgate settles within 1 ns of the supply edge and then moves by only 50 uV, and the turns of that residue read as a ring ratio of 0.43. A line whose excursion after the edge stays under 0.5 mV, 1% of the 50 mV kick, now reads zero, and a line that does not move at all is an error. After the change pgate reads 0 at ff_hot.
