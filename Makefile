@@ -5,7 +5,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 export PATH := $(abspath $(BIN)):$(PATH)
 
-BENCHES := sparam noise startup main detector detload iip3
+BENCHES := sparam noise startup biaskick main detector detload iip3
 
 .PHONY: setup main test pytest signoff crossings gds layout-png clean
 
@@ -19,11 +19,13 @@ $(BIN)/python: requirements.txt
 setup: $(BIN)/python
 
 # run every bench of the whole circuit at the typical corner
-main: setup
+main: setup gds
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at tt"; \
 		signoff sim signoff/saruwb.toml $$bench --corner tt --samples 0 --out build/main/$$bench || exit 1; \
 	done
+	@echo "== headroom at tt"
+	@signoff sim signoff/core.toml headroom --corner tt --out build/main/headroom
 
 # measurement tests, then the whole sign-off
 test: pytest signoff

@@ -168,3 +168,120 @@ Cases of the second review
      - Held. Loaded Q near 0.7, as in R1.
      - Row s11: -8.46 dB at tt, -7.10 dB at ff_hot. Missed at ss_hot, listed
        as open.
+
+Findings of the review of the first circuit
+-------------------------------------------
+
+These cases were measured on the first circuit. Figures in the "Covered by"
+column come from the extracted core unless they say "schematic", from
+``signoff sim signoff/saruwb.toml BENCH --corner C`` (or
+``signoff/core.toml`` for the headroom bench), and the same rows are judged
+by ``signoff run`` in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R14
+     - At ss_hot M1c held 0.18 V at 1.0 V of gate-source voltage, out of
+       saturation, because M2's body at vss lifted its gate-source voltage
+       to 1 V. S11 reached -4.77 dB.
+     - serious
+     - M2's body is tied to s2 in an isolated p-well, and M1 runs at
+       14 uA/um, so its saturation voltage falls to 0.11 to 0.15 V. The
+       stack is held at saturation plus 50 mV on the core alone.
+     - Row stack_headroom of signoff/core.toml, headroom bench, all five
+       corners: least 0.076 V (M1c at ss_hot). Row s11 at ss_hot:
+       -9.55 dB.
+   * - R15
+     - The noise figure rose from 4.92 dB at tt to 6.59 dB at ss_hot, set
+       by M1's gm over the input capacitance.
+     - serious
+     - M1 widened to 375 um at the same 5.2 mA (gm 52 to 66 mS at tt), Cex
+       cut from 420 to 105 fF, the interstage retuned, and the buffer
+       brought to 2.9 mA to pay for the current. Six attempts are recorded
+       in the design notes.
+     - Row nf, noise bench: greatest 4.92 dB, at ss_hot. On the schematic
+       every locked corner is at most 4.93 dB, inside the 5.2 dB aim.
+   * - R16
+     - The supply current spread from 8.03 to 10.39 mA over 30 mismatch
+       seeds, so about one part in ten failed the 10 mA limit.
+     - serious
+     - The reference and its mirror set most of the spread. The beta
+       multiplier's nfets went to 4/4 um, the pfet mirror to 16/2 um units,
+       M1's replica to four 5 um fingers and M4's to 4 um.
+     - Own row idd_mismatch, 30 samples at tt (with s21_mismatch,
+       s11_mismatch and nf_mismatch). Schematic: 8.19 to 9.35 mA.
+   * - R17
+     - With every coil 10% high, S11 at tt was -6.17 dB.
+     - moderate
+     - The crossings hold the coils 5% below and above their values with
+       their port capacitance 20% off, at tt and at the ss_hot conditions,
+       and the README states that tolerance.
+     - signoff/crossings.toml, rows s21, nf, s11, s22, rollett_k and delta
+       at the eight coil crossings, recorded in doc/crossings.md by
+       ``make crossings``.
+   * - R18
+     - L1 and Lg2 resonated at 7.0 and 5.9 GHz, so their Q at 4 GHz was 4.7
+       and 3.6 and the tuning leaned on an estimated port capacitance.
+     - moderate
+     - Lg2 is now 4.84 nH and resonates at 9.3 GHz. L1 (6.33 nH, 7.1 GHz)
+       still works near its resonance. The README's coil table gives each
+       coil's value, self-resonance, Q at 4 GHz, port capacitance and
+       tolerance.
+     - README coil table, from an AC run of ip/coil.spice. Coil crossings
+       with the port capacitance 20% off.
+   * - R19
+     - The coil model's comment named a 100 ohm substrate resistance while
+       the model used 25 ohm.
+     - minor
+     - Comment mended.
+     - Reading of ip/coil.spice.
+   * - R20
+     - No run showed the bias loops' stability.
+     - moderate
+     - Bench biaskick steps vdd by 50 mV with a 0.5 ns edge from the
+       operating point and compares successive lobes of the slope of vb1,
+       vb1c, pgate and ngate. A two-pole loop with 45 degrees of phase
+       margin reads 0.23.
+     - Own row bias_ring at tt, ss_cold and ff_cold, at most 0.23: 0 at
+       every corner. pytest cases test_biaskick_* with two-pole responses of
+       known ratio, a monotonic settle and garbled files.
+   * - R21
+     - The README's single-bench command failed outside make, because the
+       bench's post needs scikit-rf.
+     - minor
+     - The README puts the project's environment first on PATH before any
+       ``signoff sim``.
+     - Reading of the README, Getting started.
+   * - R22
+     - Benches that read device currents inside the core cannot run on the
+       extracted netlist, which renumbers devices.
+     - serious
+     - g1, n1, pgate, ngate and kick are nets of the core's top level. The
+       startup bench reads the start-up gate kick and holds settling while
+       it is above 0.3 V, where the start-up device carries at most 0.016%
+       of the reference. The headroom bench copies node voltages onto probe
+       transistors of its own.
+     - First run of every bench on the extracted core: each prints its
+       figures at all five corners.
+   * - R23
+     - A fault planted in the schematic of the core no longer reaches the
+       simulated netlist once the core is extracted.
+     - serious
+     - tests/faults/startup_gate.patch changes the layout script as well as
+       ip/bias.spice, and its fault entry rebuilds the layout with
+       ``make gds``. tests/faults/missing_via.patch removes the via that
+       joins M1c's gate to vb1c.
+     - The faults check of ``signoff run``: bias_settle catches the start-up
+       fault, lvs catches the missing via.
+   * - R26
+     - A configuration of kind analog with two slow corners cannot run.
+     - moderate
+     - signoff/core.toml holds all five corners, with the headroom row.
+     - ``signoff run signoff/core.toml`` in CI.

@@ -2,8 +2,8 @@
 .subckt bias vdd vss vb1 vb1c vb2 vb3 ibd pgate ngate kick
 
 * Mirror the core current from the top
-xcore_p_diode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 10 uA mirror unit, l=2 and 32 um^2 for matching
-xcore_p_out ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ mirror unit
+xcore_p_diode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA mirror unit, l=2 and 32 um^2 for matching
+xcore_p_out ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror unit
 
 * Set the reference with the degenerated pair
 xcore_n_diode ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ nfet unit, strong inversion, 16 um^2 for matching
@@ -19,7 +19,7 @@ xstart_sense kick ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 a
 xstart pgate kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks about 0.1 mA when kicked
 
 * Source the detector current
-xibd_source ibd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ two mirror units, 20 uA
+xibd_source ibd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ two mirror units, 20 uA
 
 * Replicate the input device and its cascode
 * Close the replica's diode loop through its own cascode, so that its drain
@@ -28,13 +28,13 @@ xibd_source ibd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5
 * Draw the replica in M1's 5 um fingers to share its model bin, four of
 * them, because the first 8 um replica spread the supply current by 0.5 mA
 * (one sigma) under mismatch.
-xrep1_source vb1c pgate vdd vdd sky130_fd_pr__pfet_01v8 w=624 l=2 nf=156 ad=90.48 as=91.64 pd=669.2 ps=677.8 $ 39 mirror units, 5.2 mA in M1 at tt
+xrep1_source vb1c pgate vdd vdd sky130_fd_pr__pfet_01v8 w=624 l=2 nf=39 ad=92.8 as=92.8 pd=651.6 ps=651.6 $ 39 mirror units, 5.2 mA in M1 at tt
 xrep1_shift vb1c vb1 vss sky130_fd_pr__res_high_po_1p41 l=3.77 $ about 1.1 kohm, sets the drain voltage of M1
 xrep1c vb1 vb1c replica_mid vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ M1c's 5 um finger, four of them for matching
 xrep1 replica_mid vb1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ M1's 5 um finger, four of them for matching
 
 * Replicate the buffer sink
-xrep4_source vb3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=2 nf=80 ad=46.4 as=47.56 pd=343.2 ps=351.8 $ 20 mirror units, 2.9 mA in M4 at tt
+xrep4_source vb3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=2 nf=20 ad=46.4 as=51.04 pd=325.8 ps=358.4 $ 20 mirror units, 2.9 mA in M4 at tt
 xrep4 vb3 vb3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ M4 over 15
 
 * Divide the supply for the upper gate

@@ -3,7 +3,7 @@
 .subckt buffer d2 rfout vb3 vdd vss
 
 * follow d2 into 50 ohm
-xm3 vdd d2 n3 vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ narrow, so Zout stays near 50 ohm at 2.9 mA
+xm3 vdd d2 n3 vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=9 ad=7.25 as=7.25 pd=52.9 ps=52.9 $ narrow, so Zout stays near 50 ohm at 2.9 mA
 * I(M4) x 50 ohm sets the output clipping level, 145 mV at the typical corner.
 xm4 n3 vb3 vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ 2.9 mA sink, L=0.25 for output resistance
 

@@ -11,7 +11,7 @@ xinvp en enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=
 
 * bias the gate from a replica
 xibdswitch ibd en bias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small drop at 20 uA
-xreplica bias bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ copy of detector
+xreplica bias bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ copy of detector
 xbiasoff bias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 xrbias bias gate vss sky130_fd_pr__res_high_po_0p35 l=20 $ 21 kohm, far above the 4 GHz gate impedance
 
@@ -20,11 +20,11 @@ xrbias bias gate vss sky130_fd_pr__res_high_po_0p35 l=20 $ 21 kohm, far above th
 xcdet gate rfout sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.59 pF, under the 0.6 pF limit
 * Use a long clamp, so it stays near 6 kohm and rfout sees almost the same load with test low.
 xgateoff gate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 6 kohm on
-xdet fold gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ moderate inversion, 20 um^2
+xdet fold gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ moderate inversion, 20 um^2
 
 * fold into the load
-xmirrorin fold fold vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 20 um^2 for matching
-xmirrorout load fold vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5 $ gain of 6, set for the LNA gain near 17 dB
+xmirrorin fold fold vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 20 um^2 for matching
+xmirrorout load fold vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=12 ad=34.8 as=40.6 pd=243.5 ps=284.1 $ gain of 6, set for the LNA gain near 17 dB
 xmirroroff fold en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch
 xrload load vss vss sky130_fd_pr__res_high_po_2p85 l=9.3 $ 1.2 kohm
 

@@ -9,16 +9,16 @@ import klayout.db as db
 SIZES = dict(
     m1=(375, 0.15, 75), m1c=(105, 0.15, 21), cex=7.15, cin=(27, 2), cbc=(22.2, 2), rb1=(0.35, 10),
     m2=(130, 0.15, 26), cs1=24.6, cbyp=(23.4, 9), rb2=(0.35, 10), rd=(5.73, 0.51, 5),
-    m3=(50, 0.15, 10), m4=(60, 0.25, 12), cout=(25, 8),
-    mirror_unit=(16, 2, 4), mirror_units=dict(pgate=1, ngate=1, ibd=2, vb1c=39, vb3=20),
+    m3=(45, 0.15, 9), m4=(60, 0.25, 12), cout=(25, 8),
+    mirror_unit=(16, 2, 1), mirror_units=dict(pgate=1, ngate=1, ibd=2, vb1c=39, vb3=20),
     core_unit=(4, 4, 2), core_wide=4, core_res=(0.69, 25.3), divider=(0.69, 26, 13),
     decouple=30, decouple_units=dict(vb1=1, vb1c=4),
     start_pullup=(0.42, 10, 1), start_sense=(4, 0.5, 2), start=(1, 1, 1),
     rep1=(20, 0.15, 4), rep1c=(20, 0.15, 4), rep1_shift=(1.41, 3.77), rep4=(4, 0.25, 2),
-    replica=(40, 0.5, 8), pulldown=(0.42, 15, 1), logic_n=(1, 0.15, 1), logic_p=(2, 0.15, 1),
+    replica=(40, 0.5, 2), pulldown=(0.42, 15, 1), logic_n=(1, 0.15, 1), logic_p=(2, 0.15, 1),
     ibd_switch=(2, 0.15, 1),
-    detector=(40, 0.5, 8), bias_off=(0.42, 0.15, 1), gate_off=(0.42, 1, 1), mirror_in=(40, 0.5, 8),
-    mirror_out=(240, 0.5, 48), mirror_off=(1, 0.15, 1), pass_n=(10, 0.15, 2), pass_p=(20, 0.15, 4),
+    detector=(40, 0.5, 2), bias_off=(0.42, 0.15, 1), gate_off=(0.42, 1, 1), mirror_in=(40, 0.5, 2),
+    mirror_out=(240, 0.5, 12), mirror_off=(1, 0.15, 1), pass_n=(10, 0.15, 2), pass_p=(20, 0.15, 4),
     rbias=(0.35, 20), rload=(2.85, 9.3), rfilter=(2.85, 1), cdet=17, cfilter=22,
 )
 
@@ -358,17 +358,28 @@ def via_pad(sheet, x, y, lower, upper):
         sheet.box(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-# Units in each pfet mirror row, nearest the channel first, and each row's
-# offset. The offsets keep every stub 0.44 um or more from the stubs of the
-# rows it crosses, with the start-up pull-up at the end of the first row.
-MIRROR_ROWS = (12, 13, 13, 13, 12)
-MIRROR_OFFSETS = (0.55, 1.1, 1.65, 2.2, 0.0)
-
-
 def interleave(counts):
     """Spread each device's units evenly along a row."""
     entries = sorted(((k + 0.5) / n, name) for name, n in counts.items() for k in range(n))
     return [name for _, name in entries]
+
+
+def drain_columns(order, drains, supply):
+    """Alternate supply and drain columns along the fingers, so each drain column
+    lies between two fingers of one device or at an end of the diffusion."""
+    for first in (0, 1):
+        columns = []
+        for k in range(len(order) + 1):
+            if (k + first) % 2 == 0:
+                columns.append(supply)
+                continue
+            sides = set(drains[name] for name in order[max(k - 1, 0):k + 1])
+            if len(sides) > 1:
+                break
+            columns.append(sides.pop())
+        else:
+            return columns
+    raise ValueError("no drain order for %s" % order)
 
 
 def fingers(name):
@@ -401,54 +412,54 @@ def bias(layout):
         units.append((w, l, tap(k - 1), tap(k)) if k % 2 else (w, l, tap(k), tap(k - 1)))
     units.append((w, l, "vss", "vss"))
 
-    # hang the resistors beside the multiplier
+    # add the degeneration and level shift
     units.append((*SIZES["core_res"], "vss", "degen"))
     units.append((*SIZES["rep1_shift"], "vb1", "vb1c"))
     inner = ["tap%d" % k for k in range(1, count - 1)]
-    base = nbox[3] - l - 4.16
-    rstubs, rright = resistor_row(sheet, nbox[2] + 3, base, units, inner)
-    stubs += rstubs
 
-    # interdigitate the pfet mirror and its copies over the rows
+    # pair the mirror fingers on shared drains, the single ones at diffusion ends
+    mirror_units = SIZES["mirror_units"]
+    pairs = interleave({net: n // 2 for net, n in mirror_units.items() if n > 1})
+    doubled = [net for net in pairs for _ in range(2)]
+    split = len(pairs) // 2 * 2
+    odd = [net for net, n in mirror_units.items() if n % 2 and net not in ("pgate", "ngate")]
+    orders = (odd + doubled[:split] + ["pgate"], doubled[split:] + ["ngate"])
     mirror = fingers("mirror_unit")
-    per = SIZES["mirror_unit"][2]
-    order = interleave(SIZES["mirror_units"])
-    pullup = dict(fingers("start_pullup"), gates=["vss"], columns=["vdd", "kick"])
-    ends = [offset + count * per * (mirror["l"] + COLUMN) + COLUMN
-            for count, offset in zip(MIRROR_ROWS, MIRROR_OFFSETS)]
-    ends[0] += 1.4 + pullup["l"] + 2 * COLUMN
-    span = (-1.2, max(ends) + 1.2)
+    drains = {net: net for net in mirror_units}
+    rows = [[dict(mirror, gates=["pgate"] * len(order), columns=drain_columns(order, drains, "vdd"))]
+            for order in orders]
+    rows[-1].append(dict(fingers("start_pullup"), gates=["vss"], columns=["vdd", "kick"]))
 
-    # stack the rows so that neighbours share a tap side
+    def length(devices):
+        return sum(len(d["gates"]) * (d["l"] + COLUMN) + COLUMN for d in devices) + 1.4 * (len(devices) - 1)
+
+    span = (-1.2, max(length(devices) for devices in rows) + 1.2)
+
+    # stack the two rows on one tap side, diode and output fingers at the right
     pcell = Sheet(layout, "bias_pfet")
     pstubs = []
-    first = 0
-    for k, (count, offset) in enumerate(zip(MIRROR_ROWS, MIRROR_OFFSETS)):
-        columns = ["vdd"]
-        for net in order[first:first + count]:
-            columns += [net, "vdd"] * (per // 2)
-        devices = [dict(mirror, gates=["pgate"] * (count * per), columns=columns)]
-        if k == 0:
-            devices.append(pullup)
-        found, _, box = row(pcell, offset, -k * (mirror["wf"] + 2.37), "p", devices, "vdd", span=span)
+    for k, devices in enumerate(rows):
+        found, _, box = row(pcell, 0, -k * (mirror["wf"] + 2.37), "p", devices, "vdd", span=span)
         pstubs += found
-        first += count
         if k == 0:
             pbox = box
 
+    # stand the resistors beside the mirror
+    rstubs, rright = resistor_row(sheet, span[1] + 3, nbox[1] + 0.2, units, inner)
+    stubs += rstubs
+
     # Tie vdd left of the rows, because every column pitch there carries a drain stub.
-    tracks = rows_channel(sheet, stubs, nbox, pcell, pstubs, pbox, max(right, rright, *ends), tie=-0.6)
+    tracks = rows_channel(sheet, stubs, nbox, pcell, pstubs, pbox, max(right, rright), tie=-0.6)
     return sheet, tracks
 
 
 def interdigitated(names, drains, gates, supply):
-    order = interleave({name: SIZES[name][2] // 2 for name in names})
-    columns = [supply]
-    gate_nets = []
-    for name in order:
-        columns += [drains[name], supply]
-        gate_nets += [gates[name]] * 2
-    return dict(fingers(names[0]), gates=gate_nets, columns=columns)
+    """Centre the first device's fingers between halves of the second's."""
+    inner, outer = names
+    half = [outer] * (SIZES[outer][2] // 2)
+    order = half + [inner] * SIZES[inner][2] + half
+    columns = drain_columns(order, drains, supply)
+    return dict(fingers(inner), gates=[gates[name] for name in order], columns=columns)
 
 
 # Dummies have gate, source and drain on the supply, so LVS drops them.
@@ -479,14 +490,7 @@ def detector(layout):
                single("ibd_switch", "ibd", "en", "bias", "vss"),
                single("pass_n", "filtered", "en", "atest", "vss"),
                single("pulldown", "test", "vdd", "vss", "vss")]
-    stubs, right, nbox = row(sheet, 0, 0, "n", devices, "vss")
-
-    # add load, filter and gate feed
-    units = [(*SIZES["rbias"], "gate", "bias"), (*SIZES["rload"], "vss", "load"),
-             (*SIZES["rfilter"], "load", "filtered")]
-    base = nbox[3] - 0.5 - max(l for _, l, _, _ in units) - 4.16
-    rstubs, rright = resistor_row(sheet, nbox[2] + 3, base, units)
-    stubs += rstubs
+    stubs, _, nbox = row(sheet, 0, 0, "n", devices, "vss")
 
     # interleave the mirror input and output
     pair = interdigitated(["mirror_in", "mirror_out"], dict(mirror_in="fold", mirror_out="load"),
@@ -496,13 +500,25 @@ def detector(layout):
                single("logic_p", "en", "enb", "vdd", "vdd"),
                single("mirror_off", "fold", "en", "vdd", "vdd"),
                single("pass_p", "filtered", "enb", "atest", "vdd")]
-    pcell = Sheet(layout, "detector_pfet")
-    pstubs, pright, pbox = row(pcell, 0, 0, "p", devices, "vdd")
-    end = max(right, rright, pright)
-    tracks = rows_channel(sheet, stubs, nbox, pcell, pstubs, pbox, end)
+    found, pright, pbox = row(sheet, nbox[2] + 3.0, 0, "p", devices, "vdd")
+    stubs += found
+
+    # add load, filter and gate feed
+    units = [(*SIZES["rbias"], "gate", "bias"), (*SIZES["rload"], "vss", "load"),
+             (*SIZES["rfilter"], "load", "filtered")]
+    base = nbox[3] - 0.5 - max(l for _, l, _, _ in units) - 4.16
+    rstubs, rright = resistor_row(sheet, pbox[2] + 3, base, units)
+    stubs += rstubs
+
+    # tie both rings and run one channel over the rows
+    end = max(pright, rright)
+    for net, x, y in (("vss", 2.0, nbox[3] + 0.085), ("vdd", pbox[0] + 2.0, pbox[3] + 0.085)):
+        via_pad(sheet, x, y, "met1", "met2")
+        stubs.append((net, x, y))
+    tracks = channel(sheet, max(nbox[3], pbox[3]) + 1.2, stubs, sorted(set(n for n, _, _ in stubs)))
 
     # put Cdet and the filter cap under the channel
-    x = end + 10.0
+    x = end + 3.0
     y = tracks["atest"][1] - 3.0
     side = SIZES["cdet"]
     cdet = mim(sheet, x, y - side, side, side)
@@ -521,7 +537,7 @@ def detector(layout):
 
 
 def rows_channel(sheet, stubs, nbox, pcell, pstubs, pbox, end, tie=2.0):
-    """Mirror the pfet row over the nfet row, a channel for each, joining shared nets at the right."""
+    """Mirror the pfet rows over the nfet row, a channel for each, joining shared nets at the right."""
     stubs = stubs + [("vss", 2.0, nbox[3] + 0.085)]
     via_pad(sheet, 2.0, nbox[3] + 0.085, "met1", "met2")
     pstubs = pstubs + [("vdd", tie, pbox[1] - 0.085)]
@@ -533,7 +549,10 @@ def rows_channel(sheet, stubs, nbox, pcell, pstubs, pbox, end, tie=2.0):
     y = nbox[3] + 1.2
     tracks = channel(sheet, y, stubs, lower, spans)
     y2 = y + len(lower) * 0.8 + 0.4
-    flip = y2 + len(upper) * 0.8 + 1.2 - pbox[1]
+
+    # Lay the upper channel over the near edge of the pfet rows, keeping the
+    # tall rows clear of the lower channel.
+    flip = y2 + pbox[3] + 0.6
     sheet.place(pcell, 0, flip, mirror=True)
     high = channel(sheet, y2, [(n, x, flip - e) for n, x, e in pstubs], upper, spans)
     for net in shared:
@@ -881,7 +900,7 @@ def core(layout):
     vss_y = max(inp["box"][3], rfout[3]) + 2.3
     lines = dict(vb2=vss_y + 5.0, vb3=vss_y + 9.0, ibd=vss_y + 13.0)
     bias_pins = place(top, bias(layout), 1.95, vss_y - 1.4)
-    det = place(top, detector(layout), rfout[0] + 0.45, vss_y + 1.64)
+    det = place(top, detector(layout), buf["vdd"][0] + 7.2, vss_y + 1.64)
     right = max(det["box"][2] + 1.67, rfout[2]) + 0.5
     vdd_y = max(bias_pins["box"][3], det["box"][3]) + 2.35
     vss = (0, vss_y, right, vss_y + 3.0)
@@ -915,7 +934,7 @@ def core(layout):
     top.label("met3", "rfout", right - 0.5, rfout[1] + 5.0)
 
     # ring the bias and the detector
-    for block, x in ((bias_pins, 28.0), (det, 5.0)):
+    for block, x in ((bias_pins, 6.0), (det, 20.0)):
         inner = (block["box"][0] - 1.5, block["box"][1] - 1.5, block["box"][2] + 1.5, block["box"][3] + 1.5)
         ring(top, *inner, "p")
         x += block["box"][0]
@@ -927,7 +946,7 @@ def core(layout):
     stack(top, x - 0.6, ring_top - 0.3, x + 0.6, ring_top + 0.5, "met1", "met4")
     column(top, x, ring_top, "met4", middle(vss), "met5")
     column(top, bias_pins["vss"][0] + 6.25, middle(bias_pins["vss"]), "met3", middle(vss), "met5")
-    column(top, det["vss"][0] + 7.25, middle(det["vss"]), "met3", middle(vss), "met5")
+    column(top, det["vss"][0] + 12.25, middle(det["vss"]), "met3", middle(vss), "met5")
     plate = reuse["vss"]
     top.box("met3", plate[0] - 4.3, vss[1], plate[0] + 0.5, vss[3])
     stack(top, plate[0] - 4.3, vss[1], plate[0] - 1.8, vss[3], "met3", "met5")
@@ -942,7 +961,7 @@ def core(layout):
 
     # tie supplies to the vdd bus
     column(top, bias_pins["vdd"][0] + 4.3, middle(bias_pins["vdd"]), "met3", middle(vdd), "met5")
-    column(top, det["vdd"][0] + 8.4, middle(det["vdd"]), "met3", middle(vdd), "met5")
+    column(top, center(det["vdd"]), middle(det["vdd"]), "met3", middle(vdd), "met5")
     x = buf["vdd"][0] + 0.7
     top.box("met4", x, buf["vdd"][1], x + 3.0, vdd[3])
     stack(top, x, vdd[1], x + 3.0, vdd[3], "met4", "met5")
@@ -963,6 +982,7 @@ def core(layout):
     for net, y in lines.items():
         x, target = starts[net], targets[net]
         top.box("met5", x - 1.0, y, center(target) + 1.0, y + 1.6)
+        extend(top, bias_pins[net], x)
         column(top, x, middle(bias_pins[net]), "met3", y + 0.8, "met5")
         column(top, center(target), y + 0.8, "met5", middle(target), "met3" if net == "ibd" else "met4")
 

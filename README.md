@@ -1,74 +1,90 @@
 # saruwb
 
-saruwb is a 3.0 to 5.0 GHz current-reuse low-noise amplifier for the receive front end of UWB ranging radios on SKY130. One supply current flows through a cascoded, inductively degenerated input stage and a second common-source stage stacked above it, a source follower drives the 50 ohm output, and a square-law detector on the output gives a production tester a DC voltage on the atest pin that rises with the gain. Every transistor is nfet_01v8 or pfet_01v8 at 1.8 V, the resistors are res_high_po and the capacitors MIM (cap_mim_m3_1). The five coils are lumped models with a series Q of 8 at 4 GHz and sit outside the core.
+saruwb is a 3.0 to 5.0 GHz current-reuse low-noise amplifier for the receive front end of UWB ranging radios on SKY130. One supply current flows through a cascoded, inductively degenerated input stage and a second common-source stage stacked above it, a source follower drives the 50 ohm output, and a square-law detector on the output gives a production tester a DC voltage on the atest pin that rises with the gain. Every transistor is nfet_01v8 or pfet_01v8 at 1.8 V, the resistors are res_high_po and the capacitors MIM (cap_mim_m3_1). The five coils are lumped models with a series Q of 8 at 4 GHz and sit outside the drawn core.
 
 ## Block diagram
 
 ```
                                      vdd
                                       |
-                                      Ld 1.53 nH
+                                      Ld 1.27 nH
                                       |
-                                      Rd 24 ohm
+                                      Rd 19 ohm
                                       |
                                       d2 ----------- M3 ---+--- Cout 10 pF --- rfout
                                       |                    |
-       Lg2 7.57 nH --- g2 ---------- M2                    M4 3.5 mA
+       Lg2 4.84 nH --- g2 ---------- M2 (body on s2)       M4 2.9 mA
         |                             |
-       Cs1 1.5 pF                     s2 --- Cbyp 10 pF --- vss
+       Cs1 1.2 pF                     s2 --- Cbyp 10 pF --- vss
         |                             |
-        |                             L1 6.41 nH
+        |                             L1 6.33 nH
         |                             |
         +---------------------------- d1
                                       |
                                      M1c (gate at vb1c, bypassed)
                                       |
- rfin --- Lg1 2.63 nH --- Cin 3 pF --- g1 --- M1 (Cex 420 fF from g1 to s1)
+ rfin --- Lg1 2.63 nH --- Cin 3 pF --- g1 --- M1 375 um (Cex 105 fF from g1 to s1)
                                       |
-                                      s1 --- Ls1 0.66 nH --- vss
+                                      s1 --- Ls1 0.70 nH --- vss
 
  rfout --- Cdet --- detector nfet --- pfet mirror x6 --- load and RC filter --- transmission gate --- atest
  test (weak pull-down) --- two inverters --- detector enable and gate drives
  bias: beta multiplier with start-up, cascoded M1 replica (vb1, vb1c), vdd divider (vb2), M4 replica (vb3), detector current (ibd)
 ```
 
-## Results at the typical corner
+## Results
 
-All figures come from the schematic at tt (tt process, 1.80 V, 27 C), from `signoff run signoff/saruwb.toml` and the matching `signoff sim signoff/saruwb.toml BENCH --corner tt`. None comes from an extracted layout yet.
+Every figure below comes from the extracted core (the layout drawn by layout/saruwb_core.py, extracted with capacitance by the sign-off) with the coils and pin leads of ip/saruwb.spice, from `signoff sim signoff/saruwb.toml BENCH --corner C` (and `signoff/core.toml` for the headroom bench), the same runs that `signoff run` judges in CI. The mismatch rows use 30 fixed seeds at tt (20 for the detector slope).
 
-| Quantity | Bench | Limit | At tt |
-|---|---|---|---|
-| S21, least from 3.0 to 5.0 GHz | sparam | at least 9 dB | 16.85 dB |
-| S11, greatest in band | sparam | at most -7 dB | -8.46 dB |
-| S22, greatest in band | sparam | at most -10 dB | -15.02 dB |
-| Rollett K, least from 0.1 to 20 GHz | sparam | above 1 | 86.7 |
-| abs(delta), greatest from 0.1 to 20 GHz | sparam | below 1 | 0.855 |
-| Gain flatness in band (stretch) | sparam | at most 2 dB | 3.86 dB |
-| Noise figure, greatest in band | noise | at most 5.5 dB | 4.92 dB |
-| Supply current, test low | startup | at most 10 mA | 9.36 mA |
-| Bias settling after a 10 us ramp | startup | at most 2 us | -0.85 us (settled before the ramp ends) |
-| Transducer gain at 4 GHz, -30 dBm, after power-up | main | at least 9 dB | 16.59 dB |
-| Detector slope, least step, -30 to -20 dBm | detector | at least 3 mV/dB | 13.3 mV/dB |
-| Detector slope under mismatch, 20 samples | detector | at least 3 mV/dB | 9.07 mV/dB worst |
-| S21 shift with test raised | detload | below 0.5 dB | 0.011 dB |
-| IIP3 at 4 GHz (stretch) | iip3 | at least -10 dBm | -14.7 dBm |
-| vdd less M2's gate bias (own row) | sparam | at least 0.1 V | 0.138 V |
+| Quantity | Bench | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| S21, least from 3.0 to 5.0 GHz | sparam | at least 9 dB | 15.22 | 13.31 | 13.73 | 17.07 | 14.69 |
+| Noise figure, greatest in band | noise | at most 5.5 dB | 3.89 | 3.78 | 4.92 | 2.89 | 4.28 |
+| S11, greatest in band | sparam | at most -7 dB | -8.56 | -8.50 | -9.55 | -8.64 | -10.45 |
+| S22, greatest in band | sparam | at most -10 dB | -12.24 | -12.42 | -12.44 | -10.54 | -11.75 |
+| Rollett K, least from 0.1 to 20 GHz | sparam | above 1 | 7.98 | 9.58 | 12.98 | 9.25 | 17.82 |
+| abs(delta), greatest from 0.1 to 20 GHz | sparam | below 1 | 0.840 | 0.799 | 0.798 | 0.887 | 0.875 |
+| Bias settling after a 10 us ramp (us after its end) | startup | at most 2 us | -1.06 | -0.78 | -0.83 | -1.06 | -0.92 |
+| Supply current, test low (mA) | startup | at most 10 mA at tt | 8.87 | 5.90 | 8.61 | 8.52 | 12.95 |
+| Transducer gain at 4 GHz, -30 dBm, after power-up (dB) | main | at least 9 dB | 15.46 | 14.13 | 13.79 | 17.26 | 14.87 |
+| Detector slope, least step, -30 to -20 dBm (mV/dB) | detector | at least 0.05, rising | 8.94 | 5.58 | 5.68 | 13.65 | 7.80 |
+| S21 shift with test raised (dB) | detload | below 0.5 dB | 0.037 | 0.039 | 0.045 | 0.023 | 0.034 |
+| Bias-line ring ratio after a supply kick | biaskick | at most 0.23 | 0 | 0 | 0 | 0 | 0 |
+| Stack headroom, Vds less Vdsat of M1 and M1c (V) | headroom | at least 0.05 V | 0.145 | 0.095 | 0.076 | 0.167 | 0.104 |
+| vdd less M2's gate bias (V) | sparam | at least 0.1 V | 0.138 | 0.132 | 0.132 | 0.145 | 0.145 |
+| Gain flatness in band (stretch, dB) | sparam | at most 2 dB | 5.33 | 6.03 | 4.62 | 4.37 | 3.80 |
+| IIP3 at 4 GHz (stretch, dBm) | iip3 | at least -10 dBm | -15.7 | | | | |
 
-Across the five corners every binding row holds on the schematic except the noise figure (6.59 dB) and S11 (-4.77 dB) at ss_hot. These, the rows that still need a model or a layout, and the stretch rows are listed with their figures in `signoff/pending`, which CI prints. doc/design_notes.md keeps the failures met on the way and the attempts at the open rows, and doc/design_review.rst the review findings with the runs that cover them.
+| Mismatch row at tt | Bench | Limit | Least | Greatest |
+|---|---|---|---|---|
+| Supply current | startup | at most 10 mA | 8.19 | 9.35 |
+| S21 | sparam | at least 9 dB | 14.45 | 15.52 |
+| S11 | sparam | at most -7 dB | -8.49 | -8.21 |
+| Noise figure | noise | at most 5.5 dB | 3.79 | 4.05 |
+| Detector slope, 20 samples | detector | at least 3 mV/dB | 9.16 | 12.51 |
+
+The mismatch figures in the second table come from the schematic (`signoff sim ... --samples 30 --schematic`), and `signoff run` judges the same rows on the extracted core. The flatness and IIP3 stretch rows are missed, and signoff/pending lists them with the scikit-rf model, the datasheet with its pass window and the interstage fault, which are not built yet. CI prints that list. doc/design_notes.md keeps the failures met on the way and the attempts at each hard row, doc/design_review.rst the review findings with the runs that cover them, and doc/crossings.md the crossings of the corners.
 
 ## Getting started
 
-The project needs, on the machine: ngspice 45, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 with venv, make, and `signoff`, the sign-off tool that judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs, on the machine: ngspice 45, the SKY130 PDK under `$PDK_ROOT` (sky130A), Magic and Netgen for the sign-off's DRC, LVS and extraction, Python 3 with venv, make, and `signoff`, the sign-off tool that judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Run the whole circuit's benches at the typical corner, with their figures printed:
 
     make main
 
-Run the tests (the measurement code's pytest cases, then `signoff run signoff/saruwb.toml` over every corner, the mismatch samples and the planted fault):
+Run the tests (the measurement code's pytest cases, then `make gds` and `signoff run` on signoff/saruwb.toml, signoff/core.toml and signoff/crossings.toml, with every corner, the mismatch samples and the planted faults):
 
     make test
 
 Both commands create the Python environment in `.venv` from `requirements.txt` on first use. `.ci/run` installs the Debian packages and runs `make test`.
+
+To run one bench at one corner, set up the environment and put it first on PATH, because each bench's measurement runs with the first `python3` on PATH and needs scikit-rf:
+
+    make setup
+    PATH=$PWD/.venv/bin:$PATH signoff sim signoff/saruwb.toml sparam --corner ss_hot --out build/sim/sparam
+
+`make gds` draws the core into build/gds/saruwb_core.gds, `make layout-png` renders doc/layout.png, and `make crossings` runs the crossings and rewrites doc/crossings.md.
 
 ## Ports
 
@@ -81,34 +97,44 @@ Both commands create the Python environment in `.venv` from `requirements.txt` o
 | vdd | supply | 1.71 to 1.89 V |
 | vss | ground | |
 
-The core, `saruwb_core`, has the pins lg1, s1, d1, s2, cs1, g2, ld, rfout, test, atest, vdd and vss. `saruwb` adds the coils and the wire-load estimates.
+The core, `saruwb_core`, has the pins lg1, s1, d1, s2, cs1, g2, ld, rfout, test, atest, vdd and vss. `saruwb` adds the coils and the estimated leads from the core's pins to them (ip/wires.spice, 18 fF a lead).
 
 ## Coils
 
-Each coil (ip/coil.spice) is a series inductance with a series loss for a Q of 8 at 4 GHz, and a capacitance of 12.5 fF per nH at each port to vss through 25 ohm. The values below are from an AC run of the model with one end grounded.
+You supply the five coils. Each coil model (ip/coil.spice) is a series inductance with a series loss for a Q of 8 at 4 GHz, and a capacitance of 12.5 fF per nH at each port to vss through 25 ohm. The self-resonance and Q below are from an AC run of the model with one end grounded.
 
-| Coil | Nodes | Value | Self-resonance | Q at 4 GHz |
-|---|---|---|---|---|
-| Lg1 | rfin to lg1 | 2.63 nH | 17.2 GHz | 7.5 |
-| Ls1 | s1 to vss | 0.66 nH | above 60 GHz | 8.0 |
-| L1 | d1 to s2 | 6.41 nH | 7.0 GHz | 4.7 |
-| Lg2 | cs1 to g2 | 7.57 nH | 5.9 GHz | 3.6 |
-| Ld | ld to vdd | 1.53 nH | 29.5 GHz | 7.8 |
+| Coil | Nodes | Value | Q at 4 GHz | Port capacitance, each end | Self-resonance |
+|---|---|---|---|---|---|
+| Lg1 | rfin to lg1 | 2.63 nH | 7.5 | 33 fF | 17.2 GHz |
+| Ls1 | s1 to vss | 0.70 nH | 8.0 | 9 fF | above 60 GHz |
+| L1 | d1 to s2 | 6.33 nH | 4.8 | 79 fF | 7.1 GHz |
+| Lg2 | cs1 to g2 | 4.84 nH | 6.1 | 61 fF | 9.3 GHz |
+| Ld | ld to vdd | 1.27 nH | 7.9 | 16 fF | 35.6 GHz |
 
-L1 and Lg2 work close to their self-resonance, which is part of the interstage tuning. A drawn spiral must reproduce it.
+The design holds its rows with every coil 5% below or above its value and its port capacitance 20% below or above, at tt and at the ss_hot conditions (doc/crossings.md). L1 works close to its self-resonance, which is part of the interstage tuning, so a drawn spiral must reproduce its port capacitance within that tolerance.
+
+## Layout
+
+layout/saruwb_core.py draws the core with klayout.db from the kit's layers: both stacked stages, the buffer, the bias and the detector with its gates and inverters. The RF path runs along the bottom edge from Cin to rfout, with M1, Cex, M1c and M1's replica in one guard ring, and M2 in its own p-well over deep n-well. The bias and the detector sit above, each in its own ring, with the matching that the architecture's Layout table asks for. The pins lg1, s1, d1, s2, cs1, g2 and ld are on the bottom edge in the order of the coils, rfout, test and atest on the right edge, and vdd and vss on the left. The GDS is built from source and never committed.
+
+![saruwb_core as drawn](doc/layout.png)
+
+signoff/core.toml judges the drawn core: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, capacitance extraction, and the stack-headroom row at all five corners. The planted missing via (tests/faults/missing_via.patch) must fail LVS, and the planted start-up fault (tests/faults/startup_gate.patch, schematic and layout) must fail bias_settle.
 
 ## Benches
 
-Every bench is a plain ngspice deck in bench/ that includes ip/saruwb.spice, drives rfin from 50 ohm and loads rfout with 50 ohm and atest with the tester's 10 pF and 1 Mohm. The measurement code (saruwb/measure.py) runs after each deck and prints its figures. Each bench withholds its figures when the supply current is outside half to twice the value expected at its corner.
+Every bench is a plain ngspice deck in bench/ that includes ip/saruwb.spice, drives rfin from 50 ohm and loads rfout with 50 ohm and atest with the tester's 10 pF and 1 Mohm. The measurement code (saruwb/measure.py) runs after each deck and prints its figures. Each bench withholds its figures when the supply current is outside half to twice the value expected at its corner. Benches read only node voltages of nets at the core's top level, because the extracted netlist renumbers devices.
 
 | Bench | Analysis | Figures | Time at tt |
 |---|---|---|---|
-| sparam | .sp from 0.1 to 20 GHz, test low | s21_min_db, s11_max_db, s22_max_db, k_min, delta_max, flatness_db, vb2_headroom_v | 1.3 s |
-| noise | .noise from 3 to 5 GHz | nf_max_db | 1.1 s |
-| startup | transient, 10 us supply ramp | settle_us, idd_ma | 1.4 s |
-| main | transient, 1 us ramp, input kick, then a -30 dBm tone at 4 GHz | gain_db (withheld unless g2, s2 and rfout ring down) | 63 s |
-| detector | transient from the operating point, test high, six tone levels | slope_min_mv_per_db | 31 s |
-| detload | .sp with test low and high | s21_shift_db | 1.1 s |
-| iip3 | two-tone transient from the operating point, 3.95 and 4.05 GHz, -35 dBm each | iip3_dbm | 7.5 s |
+| sparam | .sp from 0.1 to 20 GHz, test low | s21_min_db, s11_max_db, s22_max_db, k_min, delta_max, flatness_db, vb2_headroom_v | |
+| noise | .noise from 3 to 5 GHz | nf_max_db | |
+| startup | transient, 10 us supply ramp | settle_us, idd_ma, kick_v | |
+| biaskick | transient from the operating point, 50 mV supply step with a 0.5 ns edge | ring_ratio_max | |
+| main | transient, 1 us ramp, input kick, then a -30 dBm tone at 4 GHz | gain_db (withheld unless g2, s2 and rfout ring down) | |
+| detector | transient from the operating point, test high, six tone levels | slope_min_mv_per_db | |
+| detload | .sp with test low and high | s21_shift_db | |
+| iip3 | two-tone transient from the operating point, 3.95 and 4.05 GHz, -35 dBm each | iip3_dbm | |
+| headroom | operating point of the core alone, coils as their DC loss, with probe transistors | stack_headroom_v | |
 
-Times are the wall time of `signoff sim` for one run on one core. The whole `signoff run` takes about 3.5 minutes on 8 cores, most of it the 25 detector runs and the five main runs, and `.ci/run` on a fresh clone with an empty HOME took 240 s in all, including the package installs and the Python environment.
+Times are the wall time of `signoff sim` for one run on the extracted core on one core.

@@ -96,3 +96,15 @@ Over 30 mismatch seeds at tt the supply current of the first circuit spread from
 ## Bias-kick figure read solver wiggles
 
 The ring figure of the biaskick bench compares lobes of each bias line's slope. At ff_hot, pgate settles within 1 ns of the supply edge and then moves by only 50 uV, and the turns of that residue read as a ring ratio of 0.43. A line whose excursion after the edge stays under 0.5 mV, 1% of the 50 mV kick, now reads zero, and a line that does not move at all is an error. After the change pgate reads 0 at ff_hot.
+
+## Load resistor legs below the rules' least length
+
+The search set the five Rd legs at l=0.43 um. Magic's rules count 0.08 um at each end of the resistor marker as contact and then require 0.35 um of body (P+ poly.1a), so the drawn legs failed DRC whatever the drawing. The legs are now l=0.51 um, the shortest that passes, and Rd rose from about 18.5 to 19.4 ohm, which moved no row by more than 0.1 dB.
+
+## Benches on the extracted core ran twenty times slower
+
+Magic extracts every finger as its own transistor, so the core came out at about 580 transistors against about 100 instances in the schematic, most of them the 252 fingers of the bias pfet mirror. One main run took 23 minutes on the extracted core against 63 s on the schematic, and a detector run 4 to 11 minutes. Two changes brought that down. The main deck now lets the step grow to 50 ps with a relative tolerance of 1e-4, which reads the gain 0.08 dB below a run held at 5 ps on the schematic at tt and 0.12 dB below it on the extracted core, at a sixth of the time. The bias mirror units became single 16/2 um fingers and the detector's devices 20 um fingers, with the same W, L and unit counts, which moved the tt supply current by 0.01 mA.
+
+## S22 thinned by the drawn output
+
+On the schematic S22 was at most -12.1 dB (ff_cold), and on the first extracted core -10.54 dB, 0.5 dB inside its limit, because the drawn rfout carries about 90 fF of MIM bottom plates and wiring. M3 was narrowed from 50 to 45 um, which raises the follower's output resistance toward 50 ohm at the fast corners. On the schematic S22 at ff_cold went to -13.2 dB, at a cost of 0.35 dB of S21 and 0.02 dB of noise figure.
