@@ -21,6 +21,7 @@ BAND_TOLERANCE = 1e-3
 SLOPE_SPACING = 0.5e-9
 LOBE_BAND = 0.01
 LOBE_FLOOR = 0.1
+LOBE_SWING = 0.01
 
 # Expected supply current with TEST low (mA)
 EXPECTED_SUPPLY_MA = {
@@ -498,15 +499,30 @@ def measure_startup(options):
 
 
 def lobe_peaks(signal, band):
-    """Split a signal into lobes of one sign beyond the band, with each lobe's sign, peak and index."""
+    """Split a signal into lobes of one sign beyond the band, with each lobe's sign, peak, index and sum."""
     lobes = []
     for index, value in enumerate(signal):
         sign = 1 if value > band else -1 if value < -band else 0
         if sign and (not lobes or sign != lobes[-1][0]):
-            lobes.append([sign, abs(value), index])
+            lobes.append([sign, abs(value), index, 0.0])
         elif lobes and lobes[-1][0] * value > lobes[-1][1]:
-            lobes[-1][1:] = [lobes[-1][0] * value, index]
+            lobes[-1][1:3] = [lobes[-1][0] * value, index]
+        if lobes and sign == lobes[-1][0]:
+            lobes[-1][3] += abs(value)
     return lobes
+
+
+def merge_small_lobes(lobes, least):
+    """Drop lobes whose sum is under least and join the neighbours of one sign that this leaves."""
+    merged = []
+    for lobe in lobes:
+        if lobe[3] < least:
+            continue
+        if merged and merged[-1][0] == lobe[0]:
+            merged[-1] = [lobe[0], max(merged[-1][1], lobe[1]), merged[-1][2], merged[-1][3] + lobe[3]]
+        else:
+            merged.append(list(lobe))
+    return merged
 
 
 def slope_count(start, stop):
@@ -534,9 +550,14 @@ def ring_ratio(time, values, start, stop, node):
     # and take the square root. A bump or a slow tail turns the slope only
     # once and so reads zero, and a settle under the ringing adds to both
     # lobes alike.
+    # Drop lobes that move the line by less than a hundredth of its excursion,
+    # such as the solver's wiggles on a slow settle, which can make a small
+    # lobe seem to grow into the settle itself.
     lobes = lobe_peaks(slope, LOBE_BAND * steepest)
+    swing = np.ptp(np.interp(grid, time, values))
+    lobes = merge_small_lobes(lobes, LOBE_SWING * swing / np.diff(grid)[0])
     ratios = [math.sqrt(lobes[number + 2][1] / peak)
-              for number, (_, peak, _) in enumerate(lobes[:-2]) if peak >= LOBE_FLOOR * steepest]
+              for number, (_, peak, _, _) in enumerate(lobes[:-2]) if peak >= LOBE_FLOOR * steepest]
     return max(ratios, default=0.0), len(lobes)
 
 

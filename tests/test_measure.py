@@ -670,6 +670,18 @@ def test_biaskick_ringing_on_a_slow_settle(tmp_path, capsys):
     assert 0.29 < figures["ring_ratio_max"] < 0.5
 
 
+def test_biaskick_wiggle_before_a_slow_settle(tmp_path, capsys):
+    # A 1 uV wiggle ahead of a slow 1 mV settle turns the slope twice, and
+    # without the swing rule its first lobe would seem to grow into the settle.
+    def wiggle_then_settle(time):
+        wiggle = np.where((time > 56e-9) & (time < 61e-9), 1e-6 * np.sin(2 * np.pi * 0.2e9 * (time - 56e-9)), 0.0)
+        return first_order(time, 61e-9, 200e-9, 1e-3) + wiggle
+
+    path = write_biaskick(tmp_path / "biaskick.txt", [settling(), settling(), wiggle_then_settle, settling()])
+    _, figures, _ = run(capsys, *biaskick_arguments(path))
+    assert figures["ring_ratio_max"] == 0
+
+
 @pytest.mark.parametrize("ratio", [1.0, 1.3], ids=["sustained", "growing"])
 def test_biaskick_undamped(ratio, tmp_path, capsys):
     def oscillation(time):

@@ -95,7 +95,7 @@ Over 30 mismatch seeds at tt the supply current of the first circuit spread from
 
 ## Bias-kick figure read solver wiggles
 
-The ring figure of the biaskick bench compares lobes of each bias line's slope. At ff_hot, pgate settles within 1 ns of the supply edge and then moves by only 50 uV, and the turns of that residue read as a ring ratio of 0.43. A line whose excursion after the edge stays under 0.5 mV, 1% of the 50 mV kick, now reads zero, and a line that does not move at all is an error. After the change pgate reads 0 at ff_hot.
+The ring figure of the biaskick bench compares lobes of each bias line's slope. At ff_hot, pgate settles within 1 ns of the supply edge and then moves by only 50 uV, and the turns of that residue read as a ring ratio of 0.43. A line whose excursion after the edge stays under 0.5 mV, 1% of the 50 mV kick, now reads zero, and a line that does not move at all is an error. After the change pgate reads 0 at ff_hot. On the extracted core at ss_hot pgate moved 0.7 mV, above that floor, and a 1 uV wiggle of its slope near 55 ns was taken as a first lobe that grew into the slow settle behind it, for a ratio of 1.47. Lobes that move the line by less than 1% of its excursion are now dropped before lobes are compared, and pgate reads 0 there. The pytest case test_biaskick_wiggle_before_a_slow_settle fails without that rule.
 
 ## Load resistor legs below the rules' least length
 
