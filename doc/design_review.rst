@@ -196,8 +196,8 @@ by ``signoff run`` in CI.
        14 uA/um, so its saturation voltage falls to 0.11 to 0.15 V. The
        stack is held at saturation plus 50 mV on the core alone.
      - Row stack_headroom of signoff/core.toml, headroom bench, all five
-       corners: least 0.076 V (M1c at ss_hot). Row s11 at ss_hot:
-       -9.55 dB.
+       corners: least 0.074 V (M1c at ss_hot). Row s11 at ss_hot:
+       -9.58 dB.
    * - R15
      - The noise figure rose from 4.92 dB at tt to 6.59 dB at ss_hot, set
        by M1's gm over the input capacitance.
@@ -206,8 +206,8 @@ by ``signoff run`` in CI.
        cut from 420 to 105 fF, the interstage retuned, and the buffer
        brought to 2.9 mA to pay for the current. Six attempts are recorded
        in the design notes.
-     - Row nf, noise bench: greatest 4.92 dB, at ss_hot. On the schematic
-       every locked corner is at most 4.93 dB, inside the 5.2 dB aim.
+     - Row nf, noise bench: greatest 4.93 dB, at ss_hot. On the schematic
+       every locked corner is at most 4.95 dB, inside the 5.2 dB aim.
    * - R16
      - The supply current spread from 8.03 to 10.39 mA over 30 mismatch
        seeds, so about one part in ten failed the 10 mA limit.
@@ -225,7 +225,9 @@ by ``signoff run`` in CI.
        and the README states that tolerance.
      - signoff/crossings.toml, rows s21, nf, s11, s22, rollett_k and delta
        at the eight coil crossings, recorded in doc/crossings.md by
-       ``make crossings``.
+       ``make crossings``: S11 at most -8.12 dB and the noise figure at most
+       5.09 dB there. At the process crossing of slow transistors with low
+       resistors at 85 C, S11 is -5.54 dB, listed as open.
    * - R18
      - L1 and Lg2 resonated at 7.0 and 5.9 GHz, so their Q at 4 GHz was 4.7
        and 3.6 and the tuning leaned on an estimated port capacitance.

@@ -38,32 +38,32 @@ Every figure below comes from the extracted core (the layout drawn by layout/sar
 
 | Quantity | Bench | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| S21, least from 3.0 to 5.0 GHz | sparam | at least 9 dB | 15.22 | 13.31 | 13.73 | 17.07 | 14.69 |
-| Noise figure, greatest in band | noise | at most 5.5 dB | 3.89 | 3.78 | 4.92 | 2.89 | 4.28 |
-| S11, greatest in band | sparam | at most -7 dB | -8.56 | -8.50 | -9.55 | -8.64 | -10.45 |
-| S22, greatest in band | sparam | at most -10 dB | -12.24 | -12.42 | -12.44 | -10.54 | -11.75 |
-| Rollett K, least from 0.1 to 20 GHz | sparam | above 1 | 7.98 | 9.58 | 12.98 | 9.25 | 17.82 |
-| abs(delta), greatest from 0.1 to 20 GHz | sparam | below 1 | 0.840 | 0.799 | 0.798 | 0.887 | 0.875 |
-| Bias settling after a 10 us ramp (us after its end) | startup | at most 2 us | -1.06 | -0.78 | -0.83 | -1.06 | -0.92 |
-| Supply current, test low (mA) | startup | at most 10 mA at tt | 8.87 | 5.90 | 8.61 | 8.52 | 12.95 |
-| Transducer gain at 4 GHz, -30 dBm, after power-up (dB) | main | at least 9 dB | 15.46 | 14.13 | 13.79 | 17.26 | 14.87 |
-| Detector slope, least step, -30 to -20 dBm (mV/dB) | detector | at least 0.05, rising | 8.94 | 5.58 | 5.68 | 13.65 | 7.80 |
-| S21 shift with test raised (dB) | detload | below 0.5 dB | 0.037 | 0.039 | 0.045 | 0.023 | 0.034 |
-| Bias-line ring ratio after a supply kick | biaskick | at most 0.23 | 0 | 0 | 0 | 0 | 0 |
-| Stack headroom, Vds less Vdsat of M1 and M1c (V) | headroom | at least 0.05 V | 0.145 | 0.095 | 0.076 | 0.167 | 0.104 |
-| vdd less M2's gate bias (V) | sparam | at least 0.1 V | 0.138 | 0.132 | 0.132 | 0.145 | 0.145 |
-| Gain flatness in band (stretch, dB) | sparam | at most 2 dB | 5.33 | 6.03 | 4.62 | 4.37 | 3.80 |
-| IIP3 at 4 GHz (stretch, dBm) | iip3 | at least -10 dBm | -15.7 | | | | |
+| S21, least from 3.0 to 5.0 GHz (dB) | sparam | at least 9 | 14.86 | 12.98 | 13.35 | 16.74 | 14.28 |
+| Noise figure, greatest in band (dB) | noise | at most 5.5 | 3.90 | 3.80 | 4.93 | 2.90 | 4.30 |
+| S11, greatest in band (dB) | sparam | at most -7 | -8.57 | -8.50 | -9.58 | -8.65 | -10.48 |
+| S22, greatest in band (dB) | sparam | at most -10 | -12.42 | -12.34 | -12.29 | -11.12 | -12.16 |
+| Rollett K, least from 0.1 to 20 GHz | sparam | above 1 | 8.64 | 10.16 | 14.28 | 9.99 | 19.62 |
+| abs(delta), greatest from 0.1 to 20 GHz | sparam | below 1 | 0.832 | 0.790 | 0.789 | 0.881 | 0.867 |
+| Bias settling, from the end of a 10 us ramp (us) | startup | at most 2 | -1.03 | -0.74 | -0.81 | -1.04 | -0.91 |
+| Supply current, test low (mA) | startup | at most 10 at tt | 8.87 | 5.91 | 8.62 | 8.52 | 12.96 |
+| Transducer gain at 4 GHz, -30 dBm, after power-up (dB) | main | at least 9 | 15.18 | 13.77 | 13.40 | 16.88 | 14.40 |
+| Detector slope, least step, -30 to -20 dBm (mV/dB) | detector | at least 0.05 | 8.37 | 5.34 | 5.23 | 12.84 | 7.11 |
+| S21 shift with test raised (dB) | detload | below 0.5 | 0.038 | 0.040 | 0.047 | 0.024 | 0.036 |
+| Bias-line ring ratio after a supply kick | biaskick | at most 0.23 at tt, ss_cold, ff_cold | 0 | 0 | 0 | 0 | 0 |
+| Stack headroom, Vds less Vdsat of M1 and M1c (V) | headroom | at least 0.05 | 0.146 | 0.096 | 0.074 | 0.167 | 0.102 |
+| vdd less M2's gate bias (V) | sparam | at least 0.1 | 0.138 | 0.132 | 0.132 | 0.145 | 0.145 |
+| Gain flatness in band, stretch (dB) | sparam | at most 2 | 5.35 | 6.06 | 4.61 | 4.39 | 3.81 |
+| IIP3 at 4 GHz, stretch (dBm) | iip3 | at least -10 at tt | -15.6 | | | | |
 
 | Mismatch row at tt | Bench | Limit | Least | Greatest |
 |---|---|---|---|---|
-| Supply current | startup | at most 10 mA | 8.19 | 9.35 |
-| S21 | sparam | at least 9 dB | 14.45 | 15.52 |
-| S11 | sparam | at most -7 dB | -8.49 | -8.21 |
-| Noise figure | noise | at most 5.5 dB | 3.79 | 4.05 |
-| Detector slope, 20 samples | detector | at least 3 mV/dB | 9.16 | 12.51 |
+| Supply current (mA), 30 samples | startup | at most 10 | 8.25 | 9.95 |
+| S21 (dB), 30 samples | sparam | at least 9 | 14.19 | 15.58 |
+| S11 (dB), 30 samples | sparam | at most -7 | -8.78 | -8.45 |
+| Noise figure (dB), 30 samples | noise | at most 5.5 | 3.73 | 4.08 |
+| Detector slope (mV/dB), 20 samples | detector | at least 3 | 7.14 | 9.94 |
 
-The mismatch figures in the second table come from the schematic (`signoff sim ... --samples 30 --schematic`), and `signoff run` judges the same rows on the extracted core. The flatness and IIP3 stretch rows are missed, and signoff/pending lists them with the scikit-rf model, the datasheet with its pass window and the interstage fault, which are not built yet. CI prints that list. doc/design_notes.md keeps the failures met on the way and the attempts at each hard row, doc/design_review.rst the review findings with the runs that cover them, and doc/crossings.md the crossings of the corners.
+The mismatch figures come from the extracted core too (`signoff sim signoff/saruwb.toml BENCH --corner tt --samples 30`). The supply current holds its limit in every sample but only by 0.05 mA in the worst one, and its spread on the extracted core (sigma 0.43 mA) is wider than on the schematic (0.27 mA), which is not yet explained. The flatness and IIP3 stretch rows are missed. One crossing misses a row: S11 is -5.54 dB with slow transistors, low resistors and capacitors at 85 C (doc/crossings.md). signoff/pending lists these with the scikit-rf model, the datasheet with its pass window and the interstage fault, which are not built yet, and CI prints that list. doc/design_notes.md keeps the failures met on the way and the attempts at each hard row, and doc/design_review.rst the review findings with the runs that cover them.
 
 ## Getting started
 
@@ -111,7 +111,7 @@ You supply the five coils. Each coil model (ip/coil.spice) is a series inductanc
 | Lg2 | cs1 to g2 | 4.84 nH | 6.1 | 61 fF | 9.3 GHz |
 | Ld | ld to vdd | 1.27 nH | 7.9 | 16 fF | 35.6 GHz |
 
-The design holds its rows with every coil 5% below or above its value and its port capacitance 20% below or above, at tt and at the ss_hot conditions (doc/crossings.md). L1 works close to its self-resonance, which is part of the interstage tuning, so a drawn spiral must reproduce its port capacitance within that tolerance.
+The design holds every row with each coil 5% below or above its value and its port capacitance 20% below or above, at tt and at the ss_hot conditions, on the extracted core (doc/crossings.md). L1 works close to its self-resonance, which is part of the interstage tuning, so a drawn spiral must reproduce its port capacitance within that tolerance.
 
 ## Layout
 
@@ -127,14 +127,14 @@ Every bench is a plain ngspice deck in bench/ that includes ip/saruwb.spice, dri
 
 | Bench | Analysis | Figures | Time at tt |
 |---|---|---|---|
-| sparam | .sp from 0.1 to 20 GHz, test low | s21_min_db, s11_max_db, s22_max_db, k_min, delta_max, flatness_db, vb2_headroom_v | |
-| noise | .noise from 3 to 5 GHz | nf_max_db | |
-| startup | transient, 10 us supply ramp | settle_us, idd_ma, kick_v | |
-| biaskick | transient from the operating point, 50 mV supply step with a 0.5 ns edge | ring_ratio_max | |
-| main | transient, 1 us ramp, input kick, then a -30 dBm tone at 4 GHz | gain_db (withheld unless g2, s2 and rfout ring down) | |
-| detector | transient from the operating point, test high, six tone levels | slope_min_mv_per_db | |
-| detload | .sp with test low and high | s21_shift_db | |
-| iip3 | two-tone transient from the operating point, 3.95 and 4.05 GHz, -35 dBm each | iip3_dbm | |
-| headroom | operating point of the core alone, coils as their DC loss, with probe transistors | stack_headroom_v | |
+| sparam | .sp from 0.1 to 20 GHz, test low | s21_min_db, s11_max_db, s22_max_db, k_min, delta_max, flatness_db, vb2_headroom_v | 6 s |
+| noise | .noise from 3 to 5 GHz | nf_max_db | 6 s |
+| startup | transient, 10 us supply ramp | settle_us, idd_ma, kick_v | 9 s |
+| biaskick | transient from the operating point, 50 mV supply step with a 0.5 ns edge | ring_ratio_max | 41 s |
+| main | transient, 1 us ramp, input kick, then a -30 dBm tone at 4 GHz | gain_db (withheld unless g2, s2 and rfout ring down) | 110 s |
+| detector | transient from the operating point, test high, six tone levels | slope_min_mv_per_db | 331 s |
+| detload | .sp with test low and high | s21_shift_db | 6 s |
+| iip3 | two-tone transient from the operating point, 3.95 and 4.05 GHz, -35 dBm each | iip3_dbm | 58 s |
+| headroom | operating point of the core alone, coils as their DC loss, with probe transistors | stack_headroom_v | 6 s |
 
-Times are the wall time of `signoff sim` for one run on the extracted core on one core.
+Times are the wall time of `signoff sim` for one run on the extracted core, measured with eight runs at once on an 8-core machine. The extracted core holds about 280 transistors, one a drawn finger, against about 100 instances in the schematic, so the transient benches run several times slower than on the schematic.

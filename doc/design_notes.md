@@ -68,7 +68,7 @@ A wider cascode recovers S11 but detunes the interstage and costs noise, so the 
 
 ## Cascode out of saturation at ss_hot
 
-With M2's body at vss, body effect lifted M2's gate-source voltage to about 1 V, so s2 sat at 0.55 V at ss_hot and d1, one coil drop lower, at 0.44 V. M1c was left with 0.18 V across it at 1.0 V of gate-source voltage, below its saturation voltage of 0.20 V, and d1 lost its isolation from the input. Tying M2's body to s2 in an isolated p-well (deep n-well, n-well ring on vdd) lowered M2's threshold by about 0.1 V, and on its own raised d1 by 73 mV and brought S11 at ss_hot from -4.77 to -6.34 dB. The rest came from the retune below, which runs M1 at a lower current density, so its saturation voltage falls to 0.11 to 0.15 V. The stack headroom (least of Vds less Vdsat over M1 and M1c) is now at least 0.076 V on the schematic at every locked corner (M1c at ss_hot), from the operating points of `signoff sim signoff/saruwb.toml` decks, and signoff/core.toml holds it at 0.05 V on the core alone.
+With M2's body at vss, body effect lifted M2's gate-source voltage to about 1 V, so s2 sat at 0.55 V at ss_hot and d1, one coil drop lower, at 0.44 V. M1c was left with 0.18 V across it at 1.0 V of gate-source voltage, below its saturation voltage of 0.20 V, and d1 lost its isolation from the input. Tying M2's body to s2 in an isolated p-well (deep n-well, n-well ring on vdd) lowered M2's threshold by about 0.1 V, and on its own raised d1 by 73 mV and brought S11 at ss_hot from -4.77 to -6.34 dB. The rest came from the retune below, which runs M1 at a lower current density, so its saturation voltage falls to 0.11 to 0.15 V. The stack headroom (least of Vds less Vdsat over M1 and M1c) is now at least 0.074 V on the extracted core at every locked corner (M1c at ss_hot), from the operating points of `signoff sim signoff/saruwb.toml` decks, and signoff/core.toml holds it at 0.05 V on the core alone.
 
 ## Noise figure and S11 at ss_hot, with margin
 
@@ -81,7 +81,7 @@ The first circuit gave 6.59 dB and -4.77 dB at ss_hot. The aim on the schematic 
 | 3 | Seeded (1+1) search over M1, Cex, the five coils, Cs1, M2, Rd, the buffer and the bias currents, worst case over the five corners | 4.80 dB | -9.51 dB | S21 of 29 dB at 3 GHz and flatness of 7.6 dB, too much gain for the detector |
 | 4 | The same search with S21 at 4 GHz held under 18.5 dB | 5.25 dB | -8.7 dB | 0.05 dB over the 5.2 dB aim |
 | 5 | The same search with six crossings added (ss and ff with the other resistor corner, ff hot at 1.71 V, the coils 5% off with their port capacitance 20% off) | 5.06 dB | -8.9 dB | K fell to 0.05 at ss with low resistors at 85 C, where M1c left saturation and the interstage peaked at 25 dB near 5.4 GHz |
-| 6 | Attempt 5 with K of at least 3 at every crossing in the search, M1 at 375 um, the buffer at 2.9 mA and M3 at 50 um for S22 | 4.93 dB | -9.44 dB | the design now in ip/ |
+| 6 | Attempt 5 with K of at least 3 at every crossing in the search, M1 at 375 um, the buffer at 2.9 mA and M3 at 50 um for S22 | 4.93 dB | -9.44 dB | the design in ip/, before M3 was narrowed for S22 (below) |
 
 The levers were, in order of effect: M1 at 14 uA/um instead of 25 uA/um, so gm rose from 52 to 66 mS at 5.2 mA; Cex cut from 420 to 105 fF, so the gate sees less capacitance for the same Q; and an interstage whose series resonance sits near 6.6 GHz, which lifts the top of the band. The price is gain tilt. Flatness, a stretch row, went from 3.9 dB to 6.6 dB at tt, because the gain at 3 GHz rose with the interstage. The search's weight on flatness was kept low because every attempt to hold it near 4 dB cost 0.3 to 0.5 dB of noise at ss_hot (attempt 4, and a run with flatness held at 3.5 dB that stood at 5.57 dB when it was stopped).
 
@@ -108,3 +108,16 @@ Magic extracts every finger as its own transistor, so the core came out at about
 ## S22 thinned by the drawn output
 
 On the schematic S22 was at most -12.1 dB (ff_cold), and on the first extracted core -10.54 dB, 0.5 dB inside its limit, because the drawn rfout carries about 90 fF of MIM bottom plates and wiring. M3 was narrowed from 50 to 45 um, which raises the follower's output resistance toward 50 ohm at the fast corners. On the schematic S22 at ff_cold went to -13.2 dB, at a cost of 0.35 dB of S21 and 0.02 dB of noise figure.
+
+## S11 with slow transistors and low resistors at 85 C
+
+The constant-gm bias draws 1/(mu R^2), so with slow transistors, low resistors and capacitors, 1.71 V and 85 C the supply current is 13.8 mA against 8.9 mA at tt. L1's series loss and M2's gate-source voltage then leave M1c about 0.1 V short of saturation, the cascode isolates d1 less, and S11 at the top of the band rises. On the schematic this crossing held S11 at -10.9 dB with K of 4.3, but on the extracted core it reads -5.54 dB with K of 1.94, so it stays listed in signoff/pending. Figures are from scratch schematic runs of the sparam deck at that crossing unless they say otherwise.
+
+| Attempt | Change | S11 at the crossing | Cost |
+|---|---|---|---|
+| 1 | M1c widened from 120 to 180 um, then 240 um, for a lower saturation voltage | -5.9 dB, then -3.4 dB | S11 at the locked corners fell to -7.1 dB |
+| 2 | M1c at 180 um and M2 at 250 um, for a lower gate-source voltage of M2 | +2.7 dB | the interstage detuned, S11 above 0 dB near 5 GHz |
+| 3 | Search with M2 of at least 250 um and M1c of at least 150 um, with K and headroom held at the crossings | -7.5 dB | noise figure at ss_hot 5.73 dB, headroom at the crossing still -0.07 V |
+| 4 | Search with K of at least 3 at the crossings (the design in ip/) | -10.9 dB schematic, -5.54 dB extracted | none at the locked corners |
+
+The cause is the current's spread over the resistor corner, which no size in the stack removes. A fix needs a bias whose current does not follow 1/R^2 across the resistor corners, or more of the stack's headroom at high current.
