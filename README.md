@@ -138,3 +138,5 @@ Every bench is a plain ngspice deck in bench/ that includes ip/saruwb.spice, dri
 | headroom | operating point of the core alone, coils as their DC loss, with probe transistors | stack_headroom_v | 6 s |
 
 Times are the wall time of `signoff sim` for one run on the extracted core, measured with eight runs at once on an 8-core machine. The extracted core holds about 280 transistors, one a drawn finger, against about 100 instances in the schematic, so the transient benches run several times slower than on the schematic.
+
+`.ci/run` on a fresh clone with an empty HOME took 1682 s (28 minutes) on 8 cores, with the package installs, the Python environment, `make gds` and the three sign-off runs. The models sign-off took 21 minutes of it and the crossings 6 minutes. Most of that is the detector bench, which runs 31 times (five corners, 20 mismatch samples and six crossings) at about 5 minutes each on the extracted core, so on a 2-core machine CI would take well over an hour.
