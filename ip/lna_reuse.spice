@@ -26,7 +26,7 @@ xcbyp8 s2 vss sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4 $ bypass unit
 xcbyp9 s2 vss sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4 $ bypass unit
 
 * shunt-peaked load with coil Ld
-xrd1 ld d2 vss sky130_fd_pr__res_high_po_5p73 l=0.51 $ load leg, five for about 19 ohm, l=0.51 is the shortest leg the rules allow
+xrd1 ld d2 vss sky130_fd_pr__res_high_po_5p73 l=0.51 $ load leg, five for about 20 ohm, l=0.51 is the shortest leg the rules allow
 xrd2 ld d2 vss sky130_fd_pr__res_high_po_5p73 l=0.51 $ load leg
 xrd3 ld d2 vss sky130_fd_pr__res_high_po_5p73 l=0.51 $ load leg
 xrd4 ld d2 vss sky130_fd_pr__res_high_po_5p73 l=0.51 $ load leg

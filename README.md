@@ -9,7 +9,7 @@ saruwb is a 3.0 to 5.0 GHz current-reuse low-noise amplifier for the receive fro
                                       |
                                       Ld 1.27 nH
                                       |
-                                      Rd 19 ohm
+                                      Rd 20 ohm
                                       |
                                       d2 ----------- M3 ---+--- Cout 10 pF --- rfout
                                       |                    |

@@ -99,7 +99,7 @@ The ring figure of the biaskick bench compares lobes of each bias line's slope. 
 
 ## Load resistor legs below the rules' least length
 
-The search set the five Rd legs at l=0.43 um. Magic's rules count 0.08 um at each end of the resistor marker as contact and then require 0.35 um of body (P+ poly.1a), so the drawn legs failed DRC whatever the drawing. The legs are now l=0.51 um, the shortest that passes, and Rd rose from about 18.5 to 19.4 ohm, which moved no row by more than 0.1 dB.
+The search set the five Rd legs at l=0.43 um. Magic's rules count 0.08 um at each end of the resistor marker as contact and then require 0.35 um of body (P+ poly.1a), so the drawn legs failed DRC whatever the drawing. The legs are now l=0.51 um, the shortest that passes, and Rd rose to about 20 ohm (the kit model at tt, 0.51 um legs), which moved no row by more than 0.1 dB.
 
 ## Benches on the extracted core ran twenty times slower
 
