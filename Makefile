@@ -6,8 +6,34 @@ BIN := $(VENV)/bin
 export PATH := $(abspath $(BIN)):$(PATH)
 
 BENCHES := sparam noise startup biaskick main detector detload iip3
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: setup main test pytest signoff crossings gds layout-png clean
+.PHONY: setup main test pytest signoff crossings gds layout-png views plots pass-window clean
+
+# Run a bench at every corner at once, each in its own folder, then copy out
+# one file of each run. Arguments: bench, file it writes, run folder, copy.
+# The folder and the copy hold CORNER in place of the corner's name.
+define sweep
+status=0; pids=""; \
+for corner in $(CORNERS); do \
+	run=$(subst CORNER,$$corner,$(3)); \
+	rm -rf $$run $$run.log $(subst CORNER,$$corner,$(4)); mkdir -p $$(dirname $$run); \
+	echo "== $(1) at $$corner, log in $$run.log"; \
+	signoff sim signoff/saruwb.toml $(1) --corner $$corner --samples 0 --out $$run >$$run.log 2>&1 & \
+	pids="$$pids $$!"; \
+done; \
+set -- $$pids; \
+for corner in $(CORNERS); do \
+	run=$(subst CORNER,$$corner,$(3)); copy=$(subst CORNER,$$corner,$(4)); \
+	if wait $$1 && cp $$run/spec/$(1)/$$corner/$(2) $$copy; then \
+		echo "== $(1) at $$corner wrote $$copy"; \
+	else \
+		tail -n 20 $$run.log; echo "== $(1) at $$corner failed, see $$run.log"; status=1; \
+	fi; \
+	shift; \
+done; \
+exit $$status
+endef
 
 # set up the Python environment
 $(BIN)/python: requirements.txt
@@ -55,6 +81,21 @@ gds: setup
 # render the drawn core for the docs
 layout-png: gds
 	$(BIN)/python layout/plot_layout.py build/gds/saruwb_core.gds doc/layout.png
+
+# derive the production test window and write doc/pass_window.md
+pass-window: setup gds
+	$(BIN)/python -m saruwb.passwindow build/passwindow --run
+
+# Touchstone files of the extracted core at every corner
+views: setup gds
+	@$(call sweep,sparam,sparam.s2p,build/views/run-CORNER,build/views/saruwb_CORNER.s2p)
+
+# datasheet plots, the detector's from the last `make pass-window`
+plots: setup views layout-png
+	@$(call sweep,noise,noise.txt,build/plots/noise-CORNER,build/plots/noise_CORNER.txt)
+	$(BIN)/python -m saruwb.plots sparameters build/views doc/sparameters.png
+	$(BIN)/python -m saruwb.plots noise build/plots doc/noise_figure.png
+	$(BIN)/python -m saruwb.plots detector build/passwindow doc/detector.png
 
 clean:
 	rm -rf build spec

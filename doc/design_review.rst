@@ -281,7 +281,43 @@ by ``signoff run`` in CI.
        ``make gds``. tests/faults/missing_via.patch removes the via that
        joins M1c's gate to vb1c.
      - The faults check of ``signoff run``: bias_settle catches the start-up
-       fault, lvs catches the missing via.
+       fault, lvs catches the missing via. The interstage fault,
+       tests/faults/interstage_slip.patch, types Lg2 in ip/saruwb.spice as
+       48.4n, outside the core, so it reaches the extracted netlist without a
+       new layout. Row s21 catches it (fault interstage_s21), and
+       ``python -m saruwb.model check --s21-min 9`` reads the model's S21 at
+       4 GHz as -22.05 dB on the faulted copy against 16.84 dB on a clean
+       one (fault interstage_model).
+   * - R24
+     - A model without body transconductance reads S21 about 1 dB high,
+       because M3 follows with its body at vss and M1c has the same term.
+     - serious
+     - Each transistor's hybrid-pi in saruwb/model.py carries gmbs and Csb
+       from the same operating point of the schematic core, with the body
+       at AC ground (M2's body on its source, where gmbs drops out).
+     - Row model_s21 at all five corners on the extracted core, bench model:
+       at most 0.41 dB (ff_cold). The same operating points with gmbs and
+       Csb set to zero read S21 0.52 to 0.67 dB higher, which would put the
+       error at up to 1.03 dB (ss_hot). pytest case test_follower_body_term
+       holds the follower's gain to gm over gm + gmbs + gds + 1/50 ohm.
+   * - R25
+     - A window taken from the process corners with a nominal detector lets
+       parts near 7.5 dB pass, because a strong detector and the resistor
+       and MIM crossings add up to 1.5 dB of rise.
+     - serious
+     - ``make pass-window`` runs the production tones on the extracted core
+       at 27 C and 1.80 V at every process corner with typical, high and
+       low resistors and MIM, with 20 mismatch samples at tt, and sets the
+       lower limit from the greatest rise of a 9 dB part with a detector
+       3 sigma strong. It then holds good parts at a detector 3 sigma weak,
+       and a low-gain copy (tests/faults/low_gain.patch) at 3 sigma strong.
+     - The pass-window run, recorded in doc/pass_window.md: the lower limit
+       is 11.72 mV at -30 dBm, from 10.36 mV at fs_low_rc and a sigma of
+       4.11%. The least good part reads 17.26 mV (ff_high_rc, detector
+       3 sigma weak) and passes, and the copy with 8.06 dB of gain at
+       fs_low_rc reads 7.60 mV with a detector 3 sigma strong and fails.
+       pytest cases in tests/test_passwindow.py hold the limit, the weak
+       and strong factors and a passing low-gain copy to known answers.
    * - R26
      - A configuration of kind analog with two slow corners cannot run.
      - moderate

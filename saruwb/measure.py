@@ -17,6 +17,9 @@ PASSBAND = (3.0e9, 5.0e9)
 STABILITY_BAND = (0.1e9, 20.0e9)
 BAND_TOLERANCE = 1e-3
 
+# Settling band of a detector step, as a fraction of the step
+STEP_BAND = 0.01
+
 # Slope of a bias line, and its lobes as fractions of the steepest slope
 SLOPE_SPACING = 0.5e-9
 LOBE_BAND = 0.01
@@ -250,7 +253,7 @@ def supply_fault(current, corner):
 
 def check_supply(options):
     """Return the supply figure and the reason to withhold the rest, if any."""
-    if options.supply is None:
+    if getattr(options, "supply", None) is None:
         return [], None
     corner = resolve_corner(options.corner)
     current = read_number(options.supply)
@@ -376,6 +379,95 @@ def measure_detector(options):
     figures = [(f"atest_mv_{index + 1}", value) for index, value in enumerate(values)]
     figures += [(f"slope_mv_per_db_{index + 1}", slope) for index, slope in enumerate(slopes)]
     figures.append(("slope_min_mv_per_db", min(slopes)))
+    return figures
+
+
+def settle_time_in(time, values, start, stop, final, band, window, path):
+    """Time from start until values stay within band of final, which must come before the reading window."""
+    inside = (time >= start) & (time <= stop)
+    outside = inside & (np.abs(values - final) > band)
+    if not np.any(outside):
+        return 0.0
+    last = time[outside].max()
+    if last > stop - window:
+        raise MeasureError(f"{path}: atest is still {band:g} mV or more away from its reading at {last:g} s, "
+                           f"inside the reading window")
+    return last - start
+
+
+def rise_at_output(outputs, rises, target):
+    """Interpolate the log of the rise linearly in output power (dBm) between the two tones around target."""
+    order = np.argsort(outputs)
+    outputs, rises = np.asarray(outputs)[order], np.asarray(rises)[order]
+    if np.any(np.diff(outputs) <= 0):
+        raise MeasureError("the output power does not rise with every tone")
+    if np.any(rises <= 0):
+        raise MeasureError("atest does not rise at every tone")
+    if not outputs[0] <= target <= outputs[-1]:
+        raise MeasureError(f"no tone put out {target:g} dBm; the outputs span {outputs[0]:.4g} to {outputs[-1]:.4g} dBm")
+    return float(np.exp(np.interp(target, outputs, np.log(rises))))
+
+
+def measure_enable(options):
+    path = options.file
+    table = read_table(path, 2)
+    time, atest = table[:, 0], table[:, 1] * 1e3
+    report(f"enable: read {len(time)} samples of v(atest) from {time[0]:g} to {time[-1]:g} s in {path}")
+    check_rising(time, path, "time", strict=False)
+    if options.band_mv <= 0 or not 0 < options.window < 1:
+        raise MeasureError("the band must be positive and the window a fraction in (0, 1)")
+    stop = time[-1]
+    window = options.window * (stop - options.test_rise)
+    check_covered(time, options.test_rise, stop, path, "settling")
+    final = window_mean(time, atest, stop - window, stop)
+    settle = settle_time_in(time, atest, options.test_rise, stop, final, options.band_mv, window, path)
+    return [("no_tone_mv", final), ("enable_settle_us", settle * 1e6)]
+
+
+def measure_production(options):
+    path = options.file
+    time, (atest, rfout) = read_traces(path, 2)
+    report(f"production: read {len(time)} samples of v(atest) and v(rfout) from {time[0]:g} to {time[-1]:g} s in {path}")
+    if options.dwell <= 0 or not 0 < options.window <= 1 or options.band_mv <= 0:
+        raise MeasureError("dwell and band must be positive and the window a fraction in (0, 1]")
+    window = options.window * options.dwell
+
+    # Read atest before the first tone
+    check_covered(time, options.start - window, options.start, path, "no-tone")
+    baseline = window_mean(time, atest, options.start - window, options.start) * 1e3
+    figures = [("no_tone_mv", baseline)]
+
+    # Read each tone's rise and the output power that made it
+    periods = math.floor(window * options.freq + 1e-6)
+    if periods < 1:
+        raise MeasureError(f"the window holds less than one period of {options.freq:g} Hz")
+    # Settle each step into the band or a hundredth of the step, whichever is wider
+    rises, outputs = [], []
+    previous = baseline
+    for index, level in enumerate(options.levels, 1):
+        stop = options.start + index * options.dwell
+        check_covered(time, stop - window, stop, path, f"tone {index}")
+        reading = window_mean(time, atest, stop - window, stop) * 1e3
+        band = max(options.band_mv, STEP_BAND * abs(reading - previous))
+        settle = settle_time_in(time, atest * 1e3, stop - options.dwell, stop, reading, band, window, path)
+        previous = reading
+        amplitude = tone_amplitudes(time, rfout, stop - periods / options.freq, stop, [options.freq])[0]
+        output_dbm = 10 * math.log10(amplitude ** 2 / (2 * options.rl) / 1e-3)
+        rise = reading - baseline
+        report(f"production: {level:g} dBm gives a rise of {rise:.4g} mV for {output_dbm:.4g} dBm out")
+        rises.append(rise)
+        outputs.append(output_dbm)
+        figures += [
+            (f"atest_mv_{index}", reading),
+            (f"rise_mv_{index}", rise),
+            (f"tone_settle_ns_{index}", settle * 1e9),
+            (f"output_dbm_{index}", output_dbm),
+            (f"gain_db_{index}", output_dbm - level),
+        ]
+
+    # Read the rise of a part at the floor gain off the rise against output power
+    target = options.test_dbm + options.floor_db
+    figures.append(("floor_rise_mv", rise_at_output(outputs, rises, target)))
     return figures
 
 
@@ -622,6 +714,22 @@ def build_parser():
     detector.add_argument("--dwell", type=float, required=True)
     detector.add_argument("--levels", type=float, nargs="+", required=True)
     detector.add_argument("--window", type=float, default=0.25)
+
+    production = command("production", measure_production, "atest rise and detector constant at the test tones")
+    production.add_argument("--freq", type=float, required=True)
+    production.add_argument("--start", type=float, required=True, help="time the first tone starts, in s")
+    production.add_argument("--band-mv", type=float, required=True, help="least settling band of atest, in mV")
+    production.add_argument("--test-dbm", type=float, required=True, help="test tone, available dBm")
+    production.add_argument("--floor-db", type=float, required=True, help="least gain a part must have")
+    production.add_argument("--dwell", type=float, required=True)
+    production.add_argument("--levels", type=float, nargs="+", required=True, help="available tone power in dBm")
+    production.add_argument("--window", type=float, default=0.2)
+    production.add_argument("--rl", type=float, default=50.0)
+
+    enable = command("enable", measure_enable, "atest settling after TEST rises", supply=False)
+    enable.add_argument("--test-rise", type=float, required=True, help="time TEST rises, in s")
+    enable.add_argument("--band-mv", type=float, required=True, help="settling band of atest, in mV")
+    enable.add_argument("--window", type=float, default=0.1, help="fraction of the run after TEST rises that gives the final level")
 
     main_bench = command("main", measure_main, "ring-down and transducer gain of the whole circuit")
     main_bench.add_argument("--freq", type=float, required=True)

@@ -295,6 +295,145 @@ def test_main_ringing_withholds_gain(ratios, expected, tmp_path, capsys):
     assert "gain_db withheld" in messages
 
 
+# Production test tones
+
+PRODUCTION_START, PRODUCTION_DWELL = 20e-9, 20e-9
+NO_TONE = 0.15
+SETTLE_CONSTANT = 1e-9
+BAND_MV = 0.1
+LEVELS = [-35, -30, -25]
+
+
+def write_production(path, rises_mv, amplitudes, constant=SETTLE_CONSTANT):
+    """Write atest settling onto each level and rfout carrying each tone's amplitude.
+
+    atest steps 1 ns into each tone's segment, as the deck's tone ramps do,
+    and settles exponentially. The 1.25 GHz tone beside the test tone fills
+    whole periods of the window.
+    """
+    time = uneven_time(PRODUCTION_START + len(rises_mv) * PRODUCTION_DWELL, 2e-12, 4e-12, seed=5)
+    atest = np.full(time.shape, NO_TONE)
+    previous = NO_TONE
+    for index, rise in enumerate(rises_mv):
+        onset = PRODUCTION_START + index * PRODUCTION_DWELL + 1e-9
+        target = NO_TONE + rise / 1e3
+        after = time >= onset
+        atest[after] = target + (previous - target) * np.exp(-(time[after] - onset) / constant)
+        previous = target
+    rfout = 0.02 * np.sin(2 * np.pi * 1.25e9 * time)
+    for index, amplitude in enumerate(amplitudes):
+        start = PRODUCTION_START + index * PRODUCTION_DWELL + 1e-9
+        inside = (time >= start) & (time < start + PRODUCTION_DWELL)
+        rfout[inside] += amplitude * np.sin(2 * np.pi * 4e9 * time[inside] + 0.4)
+    return write_traces(path, time, atest, rfout)
+
+
+def production_arguments(path, levels, test_dbm=-30, floor_db=9):
+    return ["production", path, "--freq", 4e9, "--start", PRODUCTION_START, "--dwell", PRODUCTION_DWELL,
+            "--levels", *levels, "--band-mv", BAND_MV, "--test-dbm", test_dbm, "--floor-db", floor_db]
+
+
+def output_dbm(amplitude):
+    return 10 * math.log10(amplitude ** 2 / 100 / 1e-3)
+
+
+@pytest.mark.parametrize("rises, amplitudes", [([5.0, 20.0, 60.0], [0.02, 0.04, 0.07]),
+                                               ([60.0, 20.0, 5.0], [0.07, 0.04, 0.02])],
+                         ids=["rising", "falling"])
+def test_production_tones(rises, amplitudes, tmp_path, capsys):
+    path = write_production(tmp_path / "production.txt", rises, amplitudes)
+    status, figures, _ = run(capsys, *production_arguments(path, LEVELS))
+    assert status == 0
+    assert figures["no_tone_mv"] == pytest.approx(NO_TONE * 1e3, abs=0.01)
+    for index, (rise, amplitude, level) in enumerate(zip(rises, amplitudes, LEVELS), 1):
+        step = rise - ([0.0] + rises)[index - 1]
+        assert figures[f"rise_mv_{index}"] == pytest.approx(rise, abs=0.01)
+        assert figures[f"output_dbm_{index}"] == pytest.approx(output_dbm(amplitude), abs=0.01)
+        assert figures[f"gain_db_{index}"] == pytest.approx(output_dbm(amplitude) - level, abs=0.01)
+
+        # An exponential step of s settles into a band b after tau ln(s/b),
+        # with b the wider of 0.1 mV and a hundredth of the step
+        band = max(BAND_MV, 0.01 * abs(step))
+        settle = 1e-9 + SETTLE_CONSTANT * math.log(abs(step) / band)
+        assert figures[f"tone_settle_ns_{index}"] == pytest.approx(settle * 1e9, abs=0.01)
+
+
+def test_production_floor_rise_between_tones(tmp_path, capsys):
+    # A 9 dB part at -30 dBm puts out -21 dBm, between the tones that put
+    # out 20 and 40 mV peak; its rise is read on a straight line of log(rise)
+    # against dBm between them.
+    path = write_production(tmp_path / "production.txt", [5.0, 20.0, 60.0], [0.02, 0.04, 0.07])
+    status, figures, _ = run(capsys, *production_arguments(path, LEVELS))
+    assert status == 0
+    low, high = output_dbm(0.02), output_dbm(0.04)
+    share = (-21 - low) / (high - low)
+    assert figures["floor_rise_mv"] == pytest.approx(5.0 * (20.0 / 5.0) ** share, rel=2e-3)
+
+
+def test_production_floor_outside_the_tones(tmp_path, capsys):
+    path = write_production(tmp_path / "production.txt", [5.0, 20.0, 60.0], [0.02, 0.04, 0.07])
+    assert "no tone put out" in expect_error(capsys, *production_arguments(path, LEVELS, floor_db=30))
+
+
+def test_production_falling_atest(tmp_path, capsys):
+    path = write_production(tmp_path / "production.txt", [5.0, -20.0, 60.0], [0.02, 0.04, 0.07])
+    assert "does not rise" in expect_error(capsys, *production_arguments(path, LEVELS))
+
+
+def test_production_load_resistance(tmp_path, capsys):
+    path = write_production(tmp_path / "production.txt", [5.0, 20.0, 60.0], [0.02, 0.04, 0.07])
+    status, figures, _ = run(capsys, *production_arguments(path, LEVELS), "--rl", 100)
+    assert status == 0
+    assert figures["output_dbm_1"] == pytest.approx(output_dbm(0.02) - 3.0103, abs=0.01)
+
+
+def test_production_unsettled(tmp_path, capsys):
+    # With a 5 ns constant a step reaches a hundredth of itself 24 ns into its
+    # 20 ns dwell, past the start of the reading window at 16 ns.
+    path = write_production(tmp_path / "production.txt", [5.0, 20.0, 60.0], [0.02, 0.04, 0.07], constant=5e-9)
+    assert "still" in expect_error(capsys, *production_arguments(path, LEVELS))
+
+
+def test_production_cut_short(tmp_path, capsys):
+    path = write_production(tmp_path / "production.txt", [5.0, 20.0, 60.0], [0.02, 0.04, 0.07])
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[: len(lines) * 3 // 4]))
+    assert "does not cover" in expect_error(capsys, *production_arguments(path, LEVELS))
+
+
+def test_production_garbled(tmp_path, capsys):
+    path = write_production(tmp_path / "production.txt", [5.0, 20.0, 60.0], [0.02, 0.04, 0.07])
+    path.write_text(path.read_text().replace("e-", "x-", 1))
+    expect_error(capsys, *production_arguments(path, LEVELS))
+
+
+# atest after TEST rises
+
+def write_enable(path, constant, stop=5e-6):
+    time = uneven_time(stop, 1e-9, 3e-9, seed=7)
+    atest = np.where(time < 50e-9, 0.0, NO_TONE * (1 - np.exp(-(time - 50e-9) / constant)))
+    return write_traces(path, time, atest)
+
+
+def test_enable_settling(tmp_path, capsys):
+    path = write_enable(tmp_path / "enable.txt", 200e-9)
+    status, figures, _ = run(capsys, "enable", path, "--test-rise", 50e-9, "--band-mv", BAND_MV)
+    assert status == 0
+    assert figures["no_tone_mv"] == pytest.approx(NO_TONE * 1e3, abs=0.01)
+    assert figures["enable_settle_us"] == pytest.approx(0.2 * math.log(NO_TONE * 1e3 / BAND_MV), abs=0.005)
+
+
+def test_enable_unsettled(tmp_path, capsys):
+    path = write_enable(tmp_path / "enable.txt", 1e-6)
+    assert "still" in expect_error(capsys, "enable", path, "--test-rise", 50e-9, "--band-mv", BAND_MV)
+
+
+def test_enable_garbled(tmp_path, capsys):
+    path = write_enable(tmp_path / "enable.txt", 200e-9)
+    path.write_text(path.read_text()[:-20])
+    expect_error(capsys, "enable", path, "--test-rise", 50e-9, "--band-mv", BAND_MV)
+
+
 # Supply check
 
 def write_supply(tmp_path, current):

@@ -2,6 +2,8 @@
 
 saruwb is a 3.0 to 5.0 GHz current-reuse low-noise amplifier for the receive front end of UWB ranging radios on SKY130. One supply current flows through a cascoded, inductively degenerated input stage and a second common-source stage stacked above it, a source follower drives the 50 ohm output, and a square-law detector on the output gives a production tester a DC voltage on the atest pin that rises with the gain. Every transistor is nfet_01v8 or pfet_01v8 at 1.8 V, the resistors are res_high_po and the capacitors MIM (cap_mim_m3_1). The five coils are lumped models with a series Q of 8 at 4 GHz and sit outside the drawn core.
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), is the user guide: ports, operating conditions, the coils you supply, the results at every corner, the scikit-rf model and the production test with its pass window.
+
 ## Block diagram
 
 ```
@@ -54,6 +56,7 @@ Every figure below comes from the extracted core (the layout drawn by layout/sar
 | vdd less M2's gate bias (V) | sparam | at least 0.1 | 0.138 | 0.132 | 0.132 | 0.145 | 0.145 |
 | Gain flatness in band, stretch (dB) | sparam | at most 2 | 5.35 | 6.06 | 4.61 | 4.39 | 3.81 |
 | IIP3 at 4 GHz, stretch (dBm) | iip3 | at least -10 at tt | -15.6 | | | | |
+| Model S21 at 4 GHz less the transistors' (dB) | model | at most 1 | 0.35 | 0.35 | 0.36 | 0.41 | 0.39 |
 
 | Mismatch row at tt | Bench | Limit | Least | Greatest |
 |---|---|---|---|---|
@@ -63,7 +66,7 @@ Every figure below comes from the extracted core (the layout drawn by layout/sar
 | Noise figure (dB), 30 samples | noise | at most 5.5 | 3.73 | 4.08 |
 | Detector slope (mV/dB), 20 samples | detector | at least 3 | 7.14 | 9.94 |
 
-The mismatch figures come from the extracted core too (`signoff sim signoff/saruwb.toml BENCH --corner tt --samples 30`). The supply current holds its limit in every sample but only by 0.05 mA in the worst one, and its spread on the extracted core (sigma 0.43 mA) is wider than on the schematic (0.27 mA), which is not yet explained. The flatness and IIP3 stretch rows are missed. One crossing misses a row: S11 is -5.54 dB with slow transistors, low resistors and capacitors at 85 C (doc/crossings.md). signoff/pending lists these with the scikit-rf model, the datasheet with its pass window and the interstage fault, which are not built yet, and CI prints that list. doc/design_notes.md keeps the failures met on the way and the attempts at each hard row, and doc/design_review.rst the review findings with the runs that cover them.
+The mismatch figures come from the extracted core too (`signoff sim signoff/saruwb.toml BENCH --corner tt --samples 30`). The supply current holds its limit in every sample but only by 0.05 mA in the worst one, and its spread on the extracted core (sigma 0.43 mA) is wider than on the schematic (0.27 mA), which is not yet explained. The flatness and IIP3 stretch rows are missed. One crossing misses a row: S11 is -5.54 dB with slow transistors, low resistors and capacitors at 85 C (doc/crossings.md). signoff/pending lists these, and CI prints that list. The model row compares the scikit-rf model (saruwb/model.py) with an S-parameter run of the extracted circuit at each corner. The production test's pass window comes from `make pass-window` and is given in the datasheet. doc/design_notes.md keeps the failures met on the way and the attempts at each hard row, and doc/design_review.rst the review findings with the runs that cover them.
 
 ## Getting started
 
@@ -84,7 +87,7 @@ To run one bench at one corner, set up the environment and put it first on PATH,
     make setup
     PATH=$PWD/.venv/bin:$PATH signoff sim signoff/saruwb.toml sparam --corner ss_hot --out build/sim/sparam
 
-`make gds` draws the core into build/gds/saruwb_core.gds, `make layout-png` renders doc/layout.png, and `make crossings` runs the crossings and rewrites doc/crossings.md.
+`make gds` draws the core into build/gds/saruwb_core.gds, `make layout-png` renders doc/layout.png, and `make crossings` runs the crossings and rewrites doc/crossings.md. `make pass-window` runs the production test on the extracted core at 27 C and 1.80 V at fifteen process, resistor and MIM corners, with mismatch and on a low-gain copy, and rewrites doc/pass_window.md (about 30 minutes on 8 cores). `make views` writes Touchstone files of the extracted circuit at each corner into build/views, and `make plots` redraws the datasheet's plots from those, the noise bench and the pass-window run.
 
 ## Ports
 
@@ -119,7 +122,7 @@ layout/saruwb_core.py draws the core with klayout.db from the kit's layers: both
 
 ![saruwb_core as drawn](doc/layout.png)
 
-signoff/core.toml judges the drawn core: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, capacitance extraction, and the stack-headroom row at all five corners. The planted missing via (tests/faults/missing_via.patch) must fail LVS, and the planted start-up fault (tests/faults/startup_gate.patch, schematic and layout) must fail bias_settle.
+signoff/core.toml judges the drawn core: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, capacitance extraction, and the stack-headroom row at all five corners. The planted missing via (tests/faults/missing_via.patch) must fail LVS, and the planted start-up fault (tests/faults/startup_gate.patch, schematic and layout) must fail bias_settle. The planted interstage slip (tests/faults/interstage_slip.patch, Lg2 typed as 48.4n in ip/saruwb.spice) must fail row s21, and in a second entry must bring the model's S21 at 4 GHz below 9 dB (`python -m saruwb.model check --s21-min 9`, which passes on a clean copy).
 
 ## Benches
 
@@ -136,6 +139,9 @@ Every bench is a plain ngspice deck in bench/ that includes ip/saruwb.spice, dri
 | detload | .sp with test low and high | s21_shift_db | 6 s |
 | iip3 | two-tone transient from the operating point, 3.95 and 4.05 GHz, -35 dBm each | iip3_dbm | 58 s |
 | headroom | operating point of the core alone, coils as their DC loss, with probe transistors | stack_headroom_v | 6 s |
+| model | command: operating point and drain noise of the schematic core, scikit-rf model, .sp of the extracted circuit | s21_error_db, model_s21_db, model_s11_db, model_s22_db, model_nf_db | 5 s |
+| production | transient from the operating point, test high, no tone then -40 to -20 dBm (bench/passwindow.toml, `make pass-window` only) | rise_mv_N, gain_db_N, floor_rise_mv | 351 s |
+| enable | transient, TEST rising, no tone (bench/passwindow.toml, `make pass-window` only) | enable_settle_us, no_tone_mv | 5 s |
 
 Times are the wall time of `signoff sim` for one run on the extracted core, measured with eight runs at once on an 8-core machine. The extracted core holds about 280 transistors, one a drawn finger, against about 100 instances in the schematic, so the transient benches run several times slower than on the schematic.
 

@@ -121,3 +121,48 @@ The constant-gm bias draws 1/(mu R^2), so with slow transistors, low resistors a
 | 4 | Search with K of at least 3 at the crossings (the design in ip/) | -10.9 dB schematic, -5.54 dB extracted | none at the locked corners |
 
 The cause is the current's spread over the resistor corner, which no size in the stack removes. A fix needs a bias whose current does not follow 1/R^2 across the resistor corners, or more of the stack's headroom at high current.
+
+## Model read the schematic's gain 5% high outside the sign-off
+
+The first runs of `python -m saruwb.model check` outside the sign-off gave M1 a gm of 62.8 mS at tt, against 66.3 mS in the model bench under `signoff sim`. The sign-off runs ngspice with `ngbehavior=hsa` from its own .spiceinit, and the kit's devices bias differently without it. The check command now writes a .spiceinit with the same settings into its run folder, and reads S21 of 16.84 dB at 4 GHz on the schematic at tt, as `signoff sim ... model --schematic` does.
+
+## Model noise figure a dB low with a textbook channel noise
+
+With the drain current noise taken as 4kT gamma gm and gamma of 2/3, the model's noise figure at 4 GHz at tt was 1.84 dB against 2.90 dB from .noise on the extracted core. A .noise run of M1 alone at its operating point gives 1.7e-21 A^2/Hz, 1.56 times 4kT gm, because the short channel and the kit's series and body resistances add noise. The model now takes each transistor's drain current noise from such a run at the corner (drain_noise.sp in the bench folder), and reads 2.85 dB against 2.90 dB at tt and within 0.07 dB at every corner.
+
+## Model S21 about 0.4 dB above the transistors
+
+The model reads S21 at 4 GHz 0.35 to 0.41 dB above the extracted circuit at every corner, and 0.57 dB above the schematic at tt. An AC run of M1 and M3 alone at their operating points (scratch decks, tt) shows why. Their transadmittance at 4 GHz is 2.3% (M1) and 4.2% (M3) below the operating point's gm, from the devices' series source and drain resistance, and M1 carries a transcapacitance of about 75 fF that the hybrid-pi leaves out. Dropping gmbs and Csb instead would raise the model's S21 by 0.52 to 0.67 dB more, to an error of up to 1.03 dB (ss_hot), so the body terms stay. The error holds row model_s21 with 0.59 dB to spare, and the model is left as the hybrid-pi.
+
+## Production tones read through a drifting no-tone level
+
+The first production deck raised TEST 50 ns into the run and applied the tones 400 ns later. atest overshoots after TEST rises and settles with a tail of about 350 ns, so at ss_high_rc the no-tone level was still falling by about 0.2 mV per 100 ns when the tones came, and the rise of the first tone read 0.6 mV low. The tones now start from an operating point with TEST high, and a bench of its own (bench/enable.sp) measures the settling after TEST rises, 1.30 to 1.50 us to within 0.1 mV.
+
+## Detector constant not flat with output power
+
+On the extracted core the detector's rise per milliwatt of output power was 910 mV/mW at -35 dBm and 958 mV/mW at -30 dBm at ss_high_rc, and 840 mV/mW at -30 dBm on a copy with 8.6 dB of gain, so a part's rise does not scale exactly with its output power. Scaling a good part's rise by its gain to 9 dB would set the lower limit about 10% too high. The production bench now steps the tone from -40 to -20 dBm and reads the rise of a 9 dB part at the output power such a part gives at the test tone (-21 dBm), between the two tones around it.
+
+## Production bench's last tone still settling
+
+At ss_low_rc and ff_low_rc the -20 dBm tone lifts atest by about 300 mV, and it was still more than 0.1 mV from its reading when the reading window began, so the post withheld every figure. A step now settles into 0.1 mV or a hundredth of the step, whichever is wider.
+
+## Low-gain copy for the pass window
+
+The pass window must be shown to fail a part of 8 dB at the corner where a 9 dB part gives the greatest rise, fs_low_rc. tests/faults/low_gain.patch makes that part by moving Lg2 up, which detunes the interstage. The gain at 4 GHz rises at first as Lg2 grows (the model gives 18.6 dB at 12 nH at tt) and then falls steeply, about 1.7 dB per nH near 18 nH, so the value was found by production-bench runs of copies (scratch folders, extracted core).
+
+| Corner | Lg2 | Gain at -40 dBm | Gain at -30 dBm |
+|---|---|---|---|
+| ss_high_rc (first deck, two tones) | 18.2 nH | | 8.58 dB |
+| ss_high_rc (first deck, two tones) | 19.0 nH | | 7.26 dB |
+| ff_low_rc | 18.5 nH | 7.18 dB | |
+| ff_low_rc | 19.2 nH | 6.04 dB | |
+| ff_low_rc | 20.0 nH | 4.79 dB | |
+| fs_low_rc | 17.8 nH | 6.74 dB | 6.21 dB |
+| fs_low_rc | 17.0 nH | 8.15 dB | 7.54 dB |
+| fs_low_rc | 16.5 nH | 9.07 dB | 8.41 dB |
+
+The patch uses 16.7 nH, for about 8 dB at the test tone. The detuned copy compresses by about 0.6 dB between -40 and -30 dBm, more than the good parts, so its gain is given at the test tone, where the tester sees it.
+
+## Detector rise not set by the output power alone
+
+The pass-window rule reads the rise of a 9 dB part off a good part's tones at the output power that such a part gives (-21 dBm). At fs_low_rc the 8.06 dB copy rises 6.72 mV at -21.94 dBm out, while the good part gives 7.81 mV already at -23.52 dBm out at its -40 dBm tone, and the rule reads 9.32 mV at -21.94 dBm. rfout carries a clean 4 GHz tone in both (its second harmonic is 38 dB down), so the detector sees something besides rfout's power, possibly the LNA's inner nodes through the extracted coupling into the detector's bias, and the cause is not yet found. The error makes the lower limit high, which fails parts near 9 dB rather than passing parts below it, so the window was left as derived. A direct check would run a copy of exactly 9 dB at every corner.

@@ -1,0 +1,169 @@
+# saruwb datasheet
+
+saruwb is a 3.0 to 5.0 GHz low-noise amplifier for the receive front end of UWB ranging radios on SKY130. A cascoded, inductively degenerated input stage and a second common-source stage stacked above it share one supply current, a source follower drives the 50 ohm output, and a square-law detector on the output gives a DC voltage on the atest pin when TEST is high. A production tester can screen the gain with a 4 GHz tone and a voltmeter, as described under Production test.
+
+The core (`saruwb_core`) is drawn by layout/saruwb_core.py and contains only transistors (nfet_01v8, pfet_01v8), res_high_po resistors and MIM capacitors. You place the five coils outside it. `saruwb` in ip/saruwb.spice is the core with its coils and pin leads, and is the circuit that every figure below was simulated with.
+
+## Block diagram
+
+```
+                                     vdd
+                                      |
+                                      Ld 1.27 nH
+                                      |
+                                      Rd 20 ohm
+                                      |
+                                      d2 ----------- M3 ---+--- Cout 10 pF --- rfout
+                                      |                    |
+       Lg2 4.84 nH --- g2 ---------- M2 (body on s2)       M4 2.9 mA
+        |                             |
+       Cs1 1.2 pF                     s2 --- Cbyp 10 pF --- vss
+        |                             |
+        |                             L1 6.33 nH
+        |                             |
+        +---------------------------- d1
+                                      |
+                                     M1c (gate at vb1c, bypassed)
+                                      |
+ rfin --- Lg1 2.63 nH --- Cin 3 pF --- g1 --- M1 375 um (Cex 105 fF from g1 to s1)
+                                      |
+                                      s1 --- Ls1 0.70 nH --- vss
+
+ rfout --- Cdet --- detector nfet --- pfet mirror x6 --- load and RC filter --- transmission gate --- atest
+ test (weak pull-down) --- two inverters --- detector enable and gate drives
+ bias: beta multiplier with start-up, cascoded M1 replica (vb1, vb1c), vdd divider (vb2), M4 replica (vb3), detector current (ibd)
+```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| rfin | input | 50 ohm RF input, AC coupled by Cin |
+| rfout | output | 50 ohm RF output, AC coupled by Cout |
+| test | input | 1.8 V CMOS with a weak pull-down (about 4 uA). High enables the detector and the transmission gate to atest |
+| atest | analog output | Filtered detector voltage, rising with tone level, when test is high. High impedance when test is low |
+| vdd | supply | 1.71 to 1.89 V |
+| vss | ground | |
+
+The core's own pins are lg1, s1, d1, s2, cs1, g2, ld, rfout, test, atest, vdd and vss. The pins lg1 to ld connect to the coils below.
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply | 1.71 to 1.89 V |
+| Temperature | -40 to 85 C |
+| Source and load at rfin and rfout | 50 ohm |
+| Load on atest | up to 10 pF, at least 1 Mohm (the benches use a tester pin of 10 pF and 1 Mohm) |
+| Supply current, test low, tt | 8.87 mA (limit 10 mA) |
+
+The figures hold at the five sign-off corners of the table below, which cover these ranges at the process, resistor and MIM corners.
+
+## Coils
+
+You supply the five coils. The design was simulated with lumped models (ip/coil.spice): a series inductance with a series loss for a Q of 8 at 4 GHz, and a capacitance of 12.5 fF per nH at each end to vss through 25 ohm. Q and self-resonance below are from an AC run of that model with one end grounded.
+
+| Coil | Connects | Value | Q at 4 GHz | Port capacitance, each end | Self-resonance |
+|---|---|---|---|---|---|
+| Lg1 | rfin to lg1 | 2.63 nH | 7.5 | 33 fF | 17.2 GHz |
+| Ls1 | s1 to vss | 0.70 nH | 8.0 | 9 fF | above 60 GHz |
+| L1 | d1 to s2 | 6.33 nH | 4.8 | 79 fF | 7.1 GHz |
+| Lg2 | cs1 to g2 | 4.84 nH | 6.1 | 61 fF | 9.3 GHz |
+| Ld | ld to vdd | 1.27 nH | 7.9 | 16 fF | 35.6 GHz |
+
+Each coil may be 5% below or above its value with its port capacitance 20% below or above. Every binding row holds with those tolerances at tt and at the ss_hot conditions on the extracted core (doc/crossings.md, from `make crossings`). L1 works close to its self-resonance as part of the interstage tuning, so a drawn spiral must reproduce its port capacitance within that tolerance. Each lead from a core pin to its coil is estimated at 18 fF (ip/wires.spice), and longer leads must be added to that estimate.
+
+## Performance
+
+Every figure in this table comes from the extracted core with its coils and leads, from `signoff sim signoff/saruwb.toml BENCH --corner C`, which are the runs that `signoff run` judges in CI. The headroom row comes from `signoff sim signoff/core.toml headroom --corner C`.
+
+| Quantity | Bench | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| Corner: process, supply, temperature | | | tt, 1.80 V, 27 C | ss, 1.71 V, -40 C | ss, 1.71 V, 85 C | ff, 1.89 V, -40 C | ff, 1.89 V, 85 C |
+| Resistors and MIM | | | typical | high | high | low | low |
+| S21, least from 3.0 to 5.0 GHz (dB) | sparam | at least 9 | 14.86 | 12.98 | 13.35 | 16.74 | 14.28 |
+| Noise figure, greatest in band (dB) | noise | at most 5.5 | 3.90 | 3.80 | 4.93 | 2.90 | 4.30 |
+| S11, greatest in band (dB) | sparam | at most -7 | -8.57 | -8.50 | -9.58 | -8.65 | -10.48 |
+| S22, greatest in band (dB) | sparam | at most -10 | -12.42 | -12.34 | -12.29 | -11.12 | -12.16 |
+| Rollett K, least from 0.1 to 20 GHz | sparam | above 1 | 8.64 | 10.16 | 14.28 | 9.99 | 19.62 |
+| abs(delta), greatest from 0.1 to 20 GHz | sparam | below 1 | 0.832 | 0.790 | 0.789 | 0.881 | 0.867 |
+| Bias settling after the end of a 10 us ramp (us) | startup | at most 2 | -1.03 | -0.74 | -0.81 | -1.04 | -0.91 |
+| Supply current, test low (mA) | startup | at most 10 at tt | 8.87 | 5.91 | 8.62 | 8.52 | 12.96 |
+| Transducer gain at 4 GHz, -30 dBm, after power-up (dB) | main | at least 9 | 15.18 | 13.77 | 13.40 | 16.88 | 14.40 |
+| Detector slope, least step, -30 to -20 dBm (mV/dB) | detector | at least 0.05 | 8.37 | 5.34 | 5.23 | 12.84 | 7.11 |
+| S21 shift with test raised (dB) | detload | below 0.5 | 0.038 | 0.040 | 0.047 | 0.024 | 0.036 |
+| Stack headroom, Vds less Vdsat of M1 and M1c (V) | headroom | at least 0.05 | 0.146 | 0.096 | 0.074 | 0.167 | 0.102 |
+| Gain flatness in band, stretch (dB) | sparam | at most 2 | 5.35 | 6.06 | 4.61 | 4.39 | 3.81 |
+| IIP3 at 4 GHz, stretch (dBm) | iip3 | at least -10 at tt | -15.6 | | | | |
+
+Under mismatch (fixed seeds at tt, extracted core, `--samples 30`, 20 for the detector) the supply current with test low is 8.25 to 9.95 mA, S21 14.19 to 15.58 dB, S11 -8.78 to -8.45 dB, the noise figure 3.73 to 4.08 dB and the detector slope 7.14 to 9.94 mV/dB.
+
+![S21, S11 and S22 at the five corners](sparameters.png)
+
+![Noise figure at the five corners](noise_figure.png)
+
+`make views` writes the S-parameters of the extracted circuit at each corner as Touchstone files, build/views/saruwb_tt.s2p, saruwb_ss_cold.s2p, saruwb_ss_hot.s2p, saruwb_ff_cold.s2p and saruwb_ff_hot.s2p, from 0.1 to 20 GHz with test low. They are the outputs of the sparam bench and are not committed. `make plots` draws the plots in this datasheet from those files, from the noise bench at each corner and from the pass-window run.
+
+## Model
+
+saruwb/model.py is a small-signal model of the amplifier in scikit-rf. Each RF transistor (M1, M1c, M2, M3, M4) is a hybrid-pi with gm, gmbs, gds, Cgs, Cgd, Cgb, Cdb and Csb, and its drain current noise, all taken from an operating point of the schematic core at the corner being run. The coils follow ip/coil.spice, the MIMs and resistors are read from the same operating point, and the wiring capacitance of each RF net is read from the extracted netlist. The detector's input (Cdet and its gate devices with test low) loads rfout. Bench model in signoff/saruwb.toml runs it at every corner, compares its S21 at 4 GHz with an S-parameter run of the extracted circuit, and row model_s21 holds the difference to 1 dB.
+
+| Figure at 4 GHz | | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| S21 (dB) | model | 15.88 | 14.12 | 14.14 | 17.77 | 15.14 |
+| | transistors | 15.53 | 13.77 | 13.79 | 17.36 | 14.75 |
+| S21 difference, row model_s21 (dB) | | 0.35 | 0.35 | 0.36 | 0.41 | 0.39 |
+| S11 (dB) | model | -16.10 | -17.24 | -18.21 | -13.81 | -15.65 |
+| | transistors | -15.83 | -16.66 | -17.65 | -13.71 | -15.50 |
+| S22 (dB) | model | -13.02 | -13.16 | -13.09 | -11.09 | -12.49 |
+| | transistors | -13.43 | -13.49 | -13.41 | -11.61 | -12.95 |
+| Noise figure (dB) | model | 2.85 | 2.72 | 3.66 | 2.13 | 3.23 |
+| | transistors | 2.90 | 2.77 | 3.72 | 2.17 | 3.30 |
+
+The model's figures are from `signoff sim signoff/saruwb.toml model --corner C`, the transistors' S-parameters from its own run of bench/sparam.sp on the extracted circuit (the same values as build/views), and the transistors' noise figure from the noise bench on the extracted core. The model reads S21 0.35 to 0.41 dB high at every corner. You can run it on the schematic at tt, with no wiring of the drawn core, by `python -m saruwb.model check --s21-min 9`, which prints its S21 at 4 GHz and fails below the floor given.
+
+## Production test
+
+The test screens the gain at 4 GHz. Run it at 27 C and 1.80 V, with rfin driven from a 50 ohm source and rfout loaded by 50 ohm.
+
+1. Power the part and wait for the bias to settle (it settles no later than 2 us after the end of a 10 us supply ramp, see bias settling above).
+2. Raise TEST. Wait at least 10 us, then read atest with no tone. This is the no-tone level.
+3. Apply a 4 GHz tone of -30 dBm available power. Wait at least 1 us, then read atest again.
+4. The part passes when atest has risen by at least 11.72 mV from the no-tone level.
+
+In simulation atest settles within 0.1 mV no later than 1.50 us after TEST rises, and within 0.1 mV or 1% of the step no later than 98 ns after a tone is applied, so the waits above leave a wide margin. The no-tone level itself is 131 to 183 mV, depending mostly on the resistor corner, which is why the test reads the rise rather than the level. At -30 dBm every corner is still linear, with its gain within 0.38 dB of its gain at -40 dBm, while at -20 dBm the gain has fallen by 2.5 to 4.7 dB.
+
+### Pass window
+
+The window is derived from the extracted core at 27 C and 1.80 V by `make pass-window`, which writes doc/pass_window.md with every figure. It covers the five process corners (tt, ss, ff, sf, fs), each with typical, high and low resistors and MIM.
+
+The detector on rfout sees the output power, so a part whose gain at 4 GHz is exactly 9 dB gives, at the -30 dBm tone, the rise that the same corner gives at -21 dBm out. That rise is read off each corner's rise at five tone levels (-40 to -20 dBm). It is 7.50 mV (ff_high_rc) to 10.36 mV (fs_low_rc). Detector mismatch spreads it by a sigma of 4.11% (20 fixed-seed samples at tt), and the window allows 3 sigma of that, a factor of 1.131. The lower limit is the greatest rise of a 9 dB part times that factor, 10.36 x 1.131 = 11.72 mV. There is no upper limit, because a higher gain is no fault.
+
+| Check | Figure | Result |
+|---|---|---|
+| Least rise of a good part at -30 dBm, detector 3 sigma weak | 17.26 mV (ff_high_rc, 13.09 dB of gain) | passes 11.72 mV |
+| Least rise of a good part at tt under mismatch (20 samples) | 27.12 mV | passes |
+| Low-gain copy (tests/faults/low_gain.patch, Lg2 at 16.7 nH), gain at -30 dBm at fs_low_rc | 8.06 dB | |
+| Its rise, and with a detector 3 sigma strong | 6.72 mV, 7.60 mV | fails 11.72 mV |
+
+Note that the rule reads a 9 dB part's rise high. At fs_low_rc the low-gain copy rises 6.72 mV at -21.94 dBm out, where the rule would read 9.32 mV from the good part's tones. The limit therefore errs high, so parts near 9 dB fail sooner rather than parts below it passing (doc/design_notes.md, Detector rise not set by the output power alone). The window screens the gain at 4 GHz only, so a part whose gain falls below 9 dB only at a band edge is not caught by this test.
+
+![atest rise against tone level with the pass window](detector.png)
+
+## Layout
+
+![saruwb_core as drawn](layout.png)
+
+The drawn core is 405 x 153 um. The pins lg1, s1, d1, s2, cs1, g2 and ld are on the bottom edge in the order of the coils, rfout, test and atest on the right edge, and vdd and vss on the left. signoff/core.toml holds it to zero DRC errors in the PDK's KLayout deck and Magic's rules, an LVS match and capacitance extraction.
+
+## What is not met
+
+signoff/pending lists every open item, and CI prints it.
+
+| Item | Figure | Limit |
+|---|---|---|
+| S11 at slow transistors, low resistors and MIM, 1.71 V and 85 C, a crossing outside the sign-off corners (doc/crossings.md) | -5.54 dB | at most -7 dB |
+| Gain flatness, stretch | 3.81 to 6.06 dB | at most 2 dB |
+| IIP3 at tt, stretch | -15.6 dBm | at least -10 dBm |
+
+The supply current under mismatch holds its limit by only 0.05 mA in the worst of 30 samples.
