@@ -92,13 +92,13 @@ Findings of the first review
      - moderate
      - Headroom checked at each corner's own current. The current ratios of
        this bias are 0.66 at ss_cold and 1.46 at ff_hot, not the plan's 0.55
-       and 1.7. The pass window is not built yet.
+       and 1.7. The pass window is derived per corner by ``make pass-window``.
      - Detector bench at ss_cold: monotonic, least slope 8.64 mV/dB.
    * - R10
      - K was judged on coils that never resonate.
      - moderate
      - The coil model puts 12.5 fF per nH at each port through 25 ohm to
-       the substrate. Self-resonances are listed in the README.
+       the substrate. Self-resonances are listed in the datasheet.
      - Rows rollett_k and delta, sparam bench at ff_cold: K at least 54.2.
    * - R11
      - An undriven test input half-enables the detector.
@@ -222,7 +222,7 @@ by ``signoff run`` in CI.
      - moderate
      - The crossings hold the coils 5% below and above their values with
        their port capacitance 20% off, at tt and at the ss_hot conditions,
-       and the README states that tolerance.
+       and the datasheet states that tolerance.
      - signoff/crossings.toml, rows s21, nf, s11, s22, rollett_k and delta
        at the eight coil crossings, recorded in doc/crossings.md by
        ``make crossings``: S11 at most -8.12 dB and the noise figure at most
@@ -233,10 +233,10 @@ by ``signoff run`` in CI.
        and 3.6 and the tuning leaned on an estimated port capacitance.
      - moderate
      - Lg2 is now 4.84 nH and resonates at 9.3 GHz. L1 (6.33 nH, 7.1 GHz)
-       still works near its resonance. The README's coil table gives each
+       still works near its resonance. The datasheet's coil table gives each
        coil's value, self-resonance, Q at 4 GHz, port capacitance and
        tolerance.
-     - README coil table, from an AC run of ip/coil.spice. Coil crossings
+     - Datasheet coil table, from an AC run of ip/coil.spice. Coil crossings
        with the port capacitance 20% off.
    * - R19
      - The coil model's comment named a 100 ohm substrate resistance while

@@ -253,7 +253,7 @@ def supply_fault(current, corner):
 
 def check_supply(options):
     """Return the supply figure and the reason to withhold the rest, if any."""
-    if getattr(options, "supply", None) is None:
+    if options.supply is None:
         return [], None
     corner = resolve_corner(options.corner)
     current = read_number(options.supply)
@@ -695,6 +695,8 @@ def build_parser():
         sub.add_argument("file")
         if supply:
             sub.add_argument("--supply", help="file holding the supply current in A")
+        else:
+            sub.set_defaults(supply=None)
         sub.add_argument("--corner", help="corner name, default $SIGNOFF_CORNER")
         return sub
 

@@ -14,6 +14,8 @@ import numpy as np
 import skrf
 from skrf.circuit import Circuit
 
+from saruwb.measure import MeasureError, read_number, resolve_corner, supply_fault
+
 ROOT = Path(__file__).resolve().parents[1]
 BOLTZMANN = 1.380649e-23
 REFERENCE_TEMPERATURE = 290.0
@@ -91,6 +93,9 @@ def operating_point_probes():
         probes.append((name, total))
     for name, instance in RESISTORS.items():
         probes.append((name, f"@r.{instance}.x0.rhead[resistance] + @r.{instance}.x0.rbody[resistance]"))
+
+    # Take the supply current, to hold the model to a live bias
+    probes.append(("supply", "-i(vdd)"))
 
     # Take Rd from its DC drop, so its temperature coefficient is included
     probes.append(("rd", "(v(x1.ld) - v(x1.xcore.d2)) / @m.x1.xcore.xreuse.xm2.msky130_fd_pr__nfet_01v8[id]"))
@@ -572,8 +577,19 @@ def command_bench(options):
     values = model_values(header, folder)
     wiring = read_wiring(netlist)
     report(f"model: {len(wiring[0])} nets to ground and {len(wiring[1])} pairs read from {netlist}")
-    figures = model_figures(values, wiring, corner_temperature())
     transistors = transistor_sparameters(header, netlist, folder)
+
+    # Withhold every figure unless both circuits draw the corner's current
+    try:
+        corner = resolve_corner(None)
+        currents = {"schematic core": values["supply"], "extracted circuit": read_number(Path(folder) / "supply.txt")}
+        faults = [f"{name}: {fault}" for name, current in currents.items() if (fault := supply_fault(current, corner))]
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
+    if faults:
+        raise ModelError(f"figures withheld, {'; '.join(faults)}")
+
+    figures = model_figures(values, wiring, corner_temperature())
     point = at(transistors, MODEL_FREQUENCY)
     figures["transistor_s21_db"] = decibels(transistors.s[point, 1, 0])
     figures["s21_error_db"] = abs(figures["model_s21_db"] - figures["transistor_s21_db"])

@@ -89,32 +89,9 @@ To run one bench at one corner, set up the environment and put it first on PATH,
 
 `make gds` draws the core into build/gds/saruwb_core.gds, `make layout-png` renders doc/layout.png, and `make crossings` runs the crossings and rewrites doc/crossings.md. `make pass-window` runs the production test on the extracted core at 27 C and 1.80 V at fifteen process, resistor and MIM corners, with mismatch and on a low-gain copy, and rewrites doc/pass_window.md (about 30 minutes on 8 cores). `make views` writes Touchstone files of the extracted circuit at each corner into build/views, and `make plots` redraws the datasheet's plots from those, the noise bench and the pass-window run.
 
-## Ports
+## Ports and coils
 
-| Port | Direction | Description |
-|---|---|---|
-| rfin | input | 50 ohm RF input, AC coupled by Cin |
-| rfout | output | 50 ohm RF output, AC coupled by Cout |
-| test | input | 1.8 V CMOS with a weak pull-down (about 4 uA). High enables the detector and the transmission gate |
-| atest | analog output | Filtered detector voltage, rising with tone level, when test is high. High impedance when test is low |
-| vdd | supply | 1.71 to 1.89 V |
-| vss | ground | |
-
-The core, `saruwb_core`, has the pins lg1, s1, d1, s2, cs1, g2, ld, rfout, test, atest, vdd and vss. `saruwb` adds the coils and the estimated leads from the core's pins to them (ip/wires.spice, 18 fF a lead).
-
-## Coils
-
-You supply the five coils. Each coil model (ip/coil.spice) is a series inductance with a series loss for a Q of 8 at 4 GHz, and a capacitance of 12.5 fF per nH at each port to vss through 25 ohm. The self-resonance and Q below are from an AC run of the model with one end grounded.
-
-| Coil | Nodes | Value | Q at 4 GHz | Port capacitance, each end | Self-resonance |
-|---|---|---|---|---|---|
-| Lg1 | rfin to lg1 | 2.63 nH | 7.5 | 33 fF | 17.2 GHz |
-| Ls1 | s1 to vss | 0.70 nH | 8.0 | 9 fF | above 60 GHz |
-| L1 | d1 to s2 | 6.33 nH | 4.8 | 79 fF | 7.1 GHz |
-| Lg2 | cs1 to g2 | 4.84 nH | 6.1 | 61 fF | 9.3 GHz |
-| Ld | ld to vdd | 1.27 nH | 7.9 | 16 fF | 35.6 GHz |
-
-The design holds every row with each coil 5% below or above its value and its port capacitance 20% below or above, at tt and at the ss_hot conditions, on the extracted core (doc/crossings.md). L1 works close to its self-resonance, which is part of the interstage tuning, so a drawn spiral must reproduce its port capacitance within that tolerance.
+The ports, the operating conditions and the five coils that you supply (value, Q at 4 GHz, port capacitance and tolerance) are given in the datasheet, doc/datasheet.md.
 
 ## Layout
 

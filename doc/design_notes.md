@@ -136,7 +136,7 @@ The model reads S21 at 4 GHz 0.35 to 0.41 dB above the extracted circuit at ever
 
 ## Production tones read through a drifting no-tone level
 
-The first production deck raised TEST 50 ns into the run and applied the tones 400 ns later. atest overshoots after TEST rises and settles with a tail of about 350 ns, so at ss_high_rc the no-tone level was still falling by about 0.2 mV per 100 ns when the tones came, and the rise of the first tone read 0.6 mV low. The tones now start from an operating point with TEST high, and a bench of its own (bench/enable.sp) measures the settling after TEST rises, 1.30 to 1.50 us to within 0.1 mV.
+The first production deck raised TEST 50 ns into the run and applied the tones 400 ns later. atest overshoots after TEST rises and settles with a tail of about 350 ns, so at ss_high_rc the no-tone level was still falling by about 0.2 mV per 100 ns when the tones came, and the rise of the first tone read 0.6 mV low. The tones now start from an operating point with TEST high, and a bench of its own (bench/enable.sp) measures the settling after TEST rises, 1.29 to 1.50 us to within 0.1 mV.
 
 ## Detector constant not flat with output power
 
