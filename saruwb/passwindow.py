@@ -231,10 +231,11 @@ def page(runs, enable, samples, low_gain, window, levels, test, command):
         "from a 50 ohm source, at 27 C and 1.80 V, with TEST high and rfout loaded by 50 ohm. A part passes "
         f"when atest rises by at least {window['lower_mv']:.2f} mV.",
         "",
-        f"This page was written on {today} by `{command}`, which runs bench/passwindow.sp (tones) and "
+        f"This page was written on {today} by `{command}`, the last step of `make pass-window`, from the runs that "
+        "`make pass-window` makes. They are bench/passwindow.sp (tones) and "
         "bench/enable.sp (TEST rising) on the extracted core with `signoff sim bench/passwindow.toml` at each "
         f"corner below, the tones again with {MISMATCH_SAMPLES} fixed-seed mismatch samples at tt_typical_rc, "
-        "and the tones on a low-gain copy, then reads their figures with saruwb/passwindow.py.",
+        "and the tones on a low-gain copy.",
         "",
         "## Rule",
         "",
@@ -324,7 +325,8 @@ def main(arguments=None):
         return 2
 
     # Write the page and the figures for the plots
-    options.page.write_text(page(runs, enable, samples, low_gain, window, levels, test, "make pass-window"))
+    command = f"python -m saruwb.passwindow {options.folder}"
+    options.page.write_text(page(runs, enable, samples, low_gain, window, levels, test, command))
     record = dict(window, levels_dbm=levels, test_dbm=levels[test - 1], runs=runs, low_gain_run=low_gain[1])
     (folder / "window.json").write_text(json.dumps(record, indent=2) + "\n")
     good = "pass" if not window["good_fails"] else "FAIL"

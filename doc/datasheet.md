@@ -135,7 +135,7 @@ In simulation atest settles within 0.1 mV no later than 1.50 us after TEST rises
 
 ### Pass window
 
-The window is derived from the extracted core at 27 C and 1.80 V by `make pass-window`, which writes doc/pass_window.md with every figure. It covers the five process corners (tt, ss, ff, sf, fs), each with typical, high and low resistors and MIM.
+The window is derived from the extracted core at 27 C and 1.80 V by `make pass-window`, which writes doc/pass_window.md with every figure. The figures here come from its runs, made in its three stages (`python -m saruwb.passwindow build/passwindow --run corners`, then `--run mismatch` and `--run low-gain`). It covers the five process corners (tt, ss, ff, sf, fs), each with typical, high and low resistors and MIM.
 
 The detector on rfout sees the output power, so a part whose gain at 4 GHz is exactly 9 dB gives, at the -30 dBm tone, the rise that the same corner gives at -21 dBm out. That rise is read off each corner's rise at five tone levels (-40 to -20 dBm). It is 7.50 mV (ff_high_rc) to 10.36 mV (fs_low_rc). Detector mismatch spreads it by a sigma of 4.11% (20 fixed-seed samples at tt), and the window allows 3 sigma of that, a factor of 1.131. The lower limit is the greatest rise of a 9 dB part times that factor, 10.36 x 1.131 = 11.72 mV. There is no upper limit, because a higher gain is no fault.
 
