@@ -122,4 +122,4 @@ Every bench is a plain ngspice deck in bench/ that includes ip/saruwb.spice, dri
 
 Times are the wall time of `signoff sim` for one run on the extracted core, measured with eight runs at once on an 8-core machine. The extracted core holds about 280 transistors, one a drawn finger, against about 100 instances in the schematic, so the transient benches run several times slower than on the schematic.
 
-`.ci/run` on a fresh clone of commit ba30c45 with an empty HOME took 1678 s (28 minutes) on 8 cores, with the package installs, the Python environment, 213 pytest cases, `make gds` and the three sign-off runs. signoff/saruwb.toml ended SIGNOFF PASS (its rows took 20 minutes, its three faults 21 s), signoff/core.toml SIGNOFF PASS, and signoff/crossings.toml SIGNOFF OPEN with its one listed miss (6 minutes). Most of that is the detector bench, which runs 31 times (five corners, 20 mismatch samples and six crossings) at about 5 minutes each on the extracted core, so on a 2-core machine CI would take well over an hour.
+`.ci/run` on a fresh clone of commit 3ebf30f with an empty HOME took 1918 s (32 minutes) on 8 cores, with the package installs, the Python environment, 213 pytest cases, `make gds` and the three sign-off runs, which is above the 30-minute aim (an earlier run of the same benches on commit ba30c45 took 28 minutes). signoff/saruwb.toml ended SIGNOFF PASS (its rows took 23 minutes, its three faults 33 s), signoff/core.toml SIGNOFF PASS, and signoff/crossings.toml SIGNOFF OPEN with its one listed miss (7 minutes). Most of that is the detector bench, which runs 31 times (five corners, 20 mismatch samples and six crossings) at about 5 minutes each on the extracted core, so on a 2-core machine CI would take well over an hour.
