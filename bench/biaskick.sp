@@ -7,6 +7,10 @@ vdd vdd 0 pwl(0 {vdd} 50n {vdd} 50.5n {vdd+0.05})
 vtest testdrive 0 0
 rtest testdrive test 1k
 
+* part awake
+ven endrive 0 {vdd}
+ren endrive en 1k
+
 * 50 ohm ports, no signal
 vin source 0 0
 rsource source rfin 50
@@ -16,7 +20,7 @@ rload rfout 0 50
 catest atest 0 10p
 ratest atest 0 1meg
 
-x1 rfin rfout test atest vdd 0 saruwb
+x1 rfin rfout test atest en vdd 0 saruwb
 
 .control
 save i(vdd) v(x1.xcore.vb1) v(x1.xcore.vb1c) v(x1.xcore.pgate) v(x1.xcore.ngate)

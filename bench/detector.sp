@@ -6,6 +6,10 @@ vdd vdd 0 {vdd}
 vtest testdrive 0 {vdd}
 rtest testdrive test 1k
 
+* part awake
+ven endrive 0 {vdd}
+ren endrive en 1k
+
 * The tone starts from the operating point at 40 ns and steps from -30 to
 * -20 dBm available every 160 ns, eight time constants of the atest pin. Each
 * open-circuit peak is sqrt(8 x 50 ohm x P).
@@ -18,7 +22,7 @@ rload rfout 0 50
 catest atest 0 10p
 ratest atest 0 1meg
 
-x1 rfin rfout test atest vdd 0 saruwb
+x1 rfin rfout test atest en vdd 0 saruwb
 
 * The detector gate charge needs a tight tolerance. At the default reltol it
 * drifts by millivolts and gives a false rise at the first level. At 1e-4 the

@@ -7,6 +7,10 @@ vtest testdrive 0 {vdd*teston}
 .param teston=0
 rtest testdrive test 1k
 
+* part awake
+ven endrive 0 {vdd}
+ren endrive en 1k
+
 * 50 ohm ports
 vin rfin 0 dc 0 ac 1 portnum 1 z0 50
 vout rfout 0 dc 0 ac 0 portnum 2 z0 50
@@ -16,7 +20,7 @@ vout rfout 0 dc 0 ac 0 portnum 2 z0 50
 catest atest 0 10p
 ratest atest 0 1meg
 
-x1 rfin rfout test atest vdd 0 saruwb
+x1 rfin rfout test atest en vdd 0 saruwb
 
 .control
 op

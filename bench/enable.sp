@@ -5,6 +5,10 @@
 vdd vdd 0 {vdd}
 vtest testdrive 0 pwl(0 0 50n 0 51n {vdd})
 rtest testdrive test 1k
+
+* part awake
+ven endrive 0 {vdd}
+ren endrive en 1k
 rsource rfin 0 50
 rload rfout 0 50
 
@@ -12,7 +16,7 @@ rload rfout 0 50
 catest atest 0 10p
 ratest atest 0 1meg
 
-x1 rfin rfout test atest vdd 0 saruwb
+x1 rfin rfout test atest en vdd 0 saruwb
 
 .option reltol=1e-4
 

@@ -6,6 +6,10 @@ vdd vdd 0 {vdd}
 vtest testdrive 0 0
 rtest testdrive test 1k
 
+* part awake
+ven endrive 0 {vdd}
+ren endrive en 1k
+
 * coils as their series loss at DC, 2 pi 4 GHz L / 8 for a Q of 8
 rlg1 rfin lg1 {2*3.14159265*4e9*2.63n/8}
 rls1 s1 0 {2*3.14159265*4e9*0.70n/8}
@@ -21,7 +25,7 @@ rload rfout 0 50
 catest atest 0 10p
 ratest atest 0 1meg
 
-x1 lg1 s1 d1 s2 cs1 g2 ld rfout test atest vdd 0 saruwb_core
+x1 lg1 s1 d1 s2 cs1 g2 ld rfout test atest en vdd 0 saruwb_core
 
 * The extracted core renumbers its devices, so Vds and Vdsat of M1 and M1c
 * cannot be read there. Each probe is one 5 um finger of the device, held

@@ -6,6 +6,10 @@ vdd vdd 0 {vdd}
 vtest testdrive 0 0
 rtest testdrive test 1k
 
+* part awake
+ven endrive 0 {vdd}
+ren endrive en 1k
+
 * two tones 100 MHz apart from the operating point, each -35 dBm available
 * (11.25 mV open-circuit peak)
 vtone1 source mid dc 0 sin(0 11.25m 3.95g)
@@ -17,7 +21,7 @@ rload rfout 0 50
 catest atest 0 10p
 ratest atest 0 1meg
 
-x1 rfin rfout test atest vdd 0 saruwb
+x1 rfin rfout test atest en vdd 0 saruwb
 
 .control
 save v(rfout) i(vdd)

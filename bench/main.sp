@@ -6,6 +6,10 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 vtest testdrive 0 0
 rtest testdrive test 1k
 
+* part awake
+ven endrive 0 {vdd}
+ren endrive en 1k
+
 * A 20 ps, 0.2 V kick at 1.6 us shows any ringing at g2, s2 and rfout before
 * the tone starts. The tone is -30 dBm available, 20 mV open-circuit peak.
 vkick source tone pulse(0 0.2 1.6u 10p 10p 20p 1)
@@ -17,7 +21,7 @@ rload rfout 0 50
 catest atest 0 10p
 ratest atest 0 1meg
 
-x1 rfin rfout test atest vdd 0 saruwb
+x1 rfin rfout test atest en vdd 0 saruwb
 
 * Let the step grow to 50 ps in the quiet ramp and hold accuracy with a
 * tight tolerance instead. At tt on the schematic this reads the gain 0.08 dB

@@ -6,6 +6,10 @@ vdd vdd 0 {vdd}
 vtest testdrive 0 0
 rtest testdrive test 1k
 
+* part awake
+ven endrive 0 {vdd}
+ren endrive en 1k
+
 * The source resistor and the load are noiseless, so the input-referred
 * noise is the amplifier's own and the 290 K source is added in the post.
 vin source 0 dc 0 ac 1
@@ -16,7 +20,7 @@ rload rfout 0 50 noisy=0
 catest atest 0 10p
 ratest atest 0 1meg
 
-x1 rfin rfout test atest vdd 0 saruwb
+x1 rfin rfout test atest en vdd 0 saruwb
 
 .control
 op

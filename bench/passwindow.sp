@@ -6,6 +6,10 @@ vdd vdd 0 {vdd}
 vtest testdrive 0 {vdd}
 rtest testdrive test 1k
 
+* part awake
+ven endrive 0 {vdd}
+ren endrive en 1k
+
 * The tone is off for the first 200 ns, then steps from -40 to -20 dBm
 * available in 5 dB steps every 200 ns, ten time constants of the atest pin.
 * Each open-circuit peak is sqrt(8 x 50 ohm x P).
@@ -18,7 +22,7 @@ rload rfout 0 50
 catest atest 0 10p
 ratest atest 0 1meg
 
-x1 rfin rfout test atest vdd 0 saruwb
+x1 rfin rfout test atest en vdd 0 saruwb
 
 * Hold the detector's gate charge tightly, as in the detector bench.
 .option reltol=1e-4

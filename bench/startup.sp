@@ -8,6 +8,8 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 * still hold test low.
 rtest vdd test 10meg
 
+* Leave en open, so its own pull-up must wake the part.
+
 * 50 ohm ports, no signal
 vin source 0 0
 rsource source rfin 50
@@ -17,7 +19,7 @@ rload rfout 0 50
 catest atest 0 10p
 ratest atest 0 1meg
 
-x1 rfin rfout test atest vdd 0 saruwb
+x1 rfin rfout test atest en vdd 0 saruwb
 
 * Read the start-up gate, not the start-up current, because the extracted
 * core keeps the names of its top-level nets but not of its devices.

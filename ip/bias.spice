@@ -1,5 +1,5 @@
 * saruwb constant-gm bias
-.subckt bias vdd vss vb1 vb1c vb2 vb3 ibd pgate ngate kick
+.subckt bias vdd vss vb1 vb1c vb2 vb3 ibd pgate ngate kick awake asleep
 
 * Mirror the core current from the top
 xcore_p_diode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA mirror unit, l=2 and 32 um^2 for matching
@@ -14,7 +14,7 @@ xcore_n_wide3 pgate ngate degen vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58
 xcore_res degen vss vss sky130_fd_pr__res_high_po_0p69 l=25.3 $ 12.4 kohm for 10 uA
 
 * Pull the core out of the zero state
-xstart_pullup kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, about 1 uA
+xstart_pullup kick asleep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, about 1 uA, opened in power-down
 xstart_sense kick ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ outruns the pull-up
 xstart pgate kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks about 0.1 mA when kicked
 
@@ -52,7 +52,10 @@ xdivider8 tap7 tap8 vss sky130_fd_pr__res_high_po_0p69 l=26 $ divider unit
 xdivider9 tap8 tap9 vss sky130_fd_pr__res_high_po_0p69 l=26 $ divider unit
 xdivider10 tap9 tap10 vss sky130_fd_pr__res_high_po_0p69 l=26 $ divider unit
 xdivider11 tap10 tap11 vss sky130_fd_pr__res_high_po_0p69 l=26 $ divider unit
-xdivider12 tap11 vss vss sky130_fd_pr__res_high_po_0p69 l=26 $ divider unit
+xdivider12 tap11 foot vss sky130_fd_pr__res_high_po_0p69 l=26 $ divider unit
+* Open the foot in power-down. Pulling vb2 low instead would put 141 uA
+* through the top unit.
+xfoot foot awake vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.4 kohm, 0.3 mV on vb2
 
 * Decouple the bias lines
 xdecouple_vb1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF RF bypass
@@ -62,5 +65,16 @@ xdecouple_vb1c2 vb1c vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ cascode RF groun
 xdecouple_vb1c3 vb1c vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ cascode RF ground
 xdecouple_vb2 vb2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, tau under 30 ns
 xdecouple_vb3 vb3 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF RF bypass
+
+* Stop the bias in power-down
+xoff_pgate pgate awake vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds every mirror off
+xoff_ngate ngate asleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
+* Hold the start-up gate low too, because a free kick node lets the start-up
+* fight the pgate switch with 0.1 mA.
+xoff_kick kick asleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
+xoff_vb1 vb1 asleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
+xoff_vb1c vb1c asleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drains 9 pF of bypass in about 50 ns
+xoff_vb3 vb3 asleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
+xoff_ibd ibd asleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 
 .ends bias

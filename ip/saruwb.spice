@@ -4,8 +4,8 @@
 .include wires.spice
 .include saruwb_core.spice
 
-.subckt saruwb rfin rfout test atest vdd vss
-xcore lg1 s1 d1 s2 cs1 g2 ld rfout test atest vdd vss saruwb_core
+.subckt saruwb rfin rfout test atest en vdd vss
+xcore lg1 s1 d1 s2 cs1 g2 ld rfout test atest en vdd vss saruwb_core
 
 * coils, values set with the core's tuning
 xlg1 rfin lg1 vss coil l=2.63n

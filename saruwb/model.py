@@ -121,12 +121,14 @@ def operating_point_deck(header, netlist_files):
 vdd vdd 0 {{vdd}}
 vtest testdrive 0 0
 rtest testdrive test 1k
+ven endrive 0 {{vdd}}
+ren endrive en 1k
 rin rfin 0 50
 rout rfout 0 50
 catest atest 0 10p
 ratest atest 0 1meg
 
-x1 rfin rfout test atest vdd 0 saruwb
+x1 rfin rfout test atest en vdd 0 saruwb
 
 .control
 set num_threads=1
