@@ -14,9 +14,14 @@ xcore_n_wide3 pgate ngate degen vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58
 xcore_res degen vss vss sky130_fd_pr__res_high_po_0p69 l=25.3 $ 12.4 kohm for 10 uA
 
 * Pull the core out of the zero state
+* The start-up sinks through a divider unit, so its pull falls at the slow
+* cold corners where ngate answers late, and pgate is not dragged past its
+* final value. Its release waits for a quarter of the reference current in
+* ngate, so the hot corners do not let go too early and creep up from below.
 xstart_pullup kick asleep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, about 1 uA, opened in power-down
-xstart_sense kick ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ outruns the pull-up
-xstart pgate kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks about 0.1 mA when kicked
+xstart_sense kick ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 uA at the reference current, outruns the pull-up
+xstart pgate kick start_source vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks tens of uA when kicked
+xstart_limit start_source vss vss sky130_fd_pr__res_high_po_0p69 l=26 $ 12.8 kohm, a divider unit
 
 * Source the detector current
 xibd_source ibd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ two mirror units, 20 uA

@@ -590,6 +590,68 @@ def measure_startup(options):
     return figures, supply_fault(settled, corner)
 
 
+def measure_powerdown(options):
+    path = options.file
+    time, (supply, atest) = read_traces(path, 2)
+    report(f"powerdown: read {len(time)} samples of the supply current and v(atest) "
+           f"from {time[0]:g} to {time[-1]:g} s in {path}")
+    corner = resolve_corner(options.corner)
+    falls, rises = sorted(options.falls), sorted(options.rises)
+    if len(falls) != len(rises) or len(rises) < 2:
+        raise MeasureError("give as many en falls as rises, two or more of each")
+    edges = [edge for pair in zip(falls, rises) for edge in pair] + [time[-1]]
+    if any(later <= earlier for earlier, later in zip(edges, edges[1:])):
+        raise MeasureError("en must fall and rise in turn, every edge inside the run")
+    if not 0 < options.band < 1:
+        raise MeasureError(f"settling band {options.band:g} must be a fraction in (0, 1)")
+    if not options.test_to > options.test_from:
+        raise MeasureError("the TEST window is empty")
+
+    # Read power-down late in each sleep, after the bypass capacitors have
+    # given back their charge, and again while TEST is high
+    sleeps = [(rise - options.window, rise) for rise in rises]
+    sleeps.append((options.test_to - options.window, options.test_to))
+    asleep = []
+    for start, stop in sleeps:
+        if not any(fall <= start and stop <= rise for fall, rise in zip(falls, rises)):
+            raise MeasureError(f"power-down window {start:g} to {stop:g} s is not inside a sleep")
+        check_covered(time, start, stop, path, "power-down")
+        current = window_mean(time, supply, start, stop)
+        report(f"powerdown: {current * 1e6:.4g} uA from {start:g} to {stop:g} s")
+        if current < 0:
+            raise MeasureError(f"the supply still returns charge from {start:g} to {stop:g} s, "
+                               "so the power-down current is not settled")
+        asleep.append(current)
+    atest_off = np.abs(window_samples(time, atest, options.test_from, options.test_to)[1]).max()
+
+    # Time each wake until the current stays within the band of its value
+    # just before en falls again
+    settled, wakes = [], []
+    for rise, stop in zip(rises, edges[2::2]):
+        final = window_mean(time, supply, stop - options.settled, stop)
+
+        # A slow tail can sit inside a band drawn round its own late value, so
+        # the reading itself must hold still to a fifth of the band.
+        drift = np.ptp(window_samples(time, supply, stop - options.settled, stop)[1])
+        if drift > options.band / 5 * abs(final):
+            raise MeasureError(f"the supply current after en rises at {rise:g} s still drifts by "
+                               f"{drift * 1e3:.3g} mA while its final value is read")
+        inside = (time >= rise) & (time <= stop)
+        exit_time = settle_time(time[inside], supply[inside], final, options.band)
+        report(f"powerdown: wake at {rise:g} s settles to {final * 1e3:.4g} mA")
+        if exit_time is None or exit_time > stop - options.settled:
+            raise MeasureError(f"the supply current after en rises at {rise:g} s is still outside "
+                               f"the band when its final value is read")
+        settled.append(final)
+        wakes.append(exit_time - rise)
+
+    figures = [("idd_ma", settled[0] * 1e3), ("pd_ua", max(asleep) * 1e6),
+               ("pd_test_ua", asleep[-1] * 1e6), ("atest_off_mv", atest_off * 1e3),
+               ("wake_us", max(wakes) * 1e6), ("settled_ratio", settled[-1] / settled[0])]
+    fault = next(filter(None, (supply_fault(current, corner) for current in settled)), None)
+    return figures, fault
+
+
 def lobe_peaks(signal, band):
     """Split a signal into lobes of one sign beyond the band, with each lobe's sign, peak, index and sum."""
     lobes = []
@@ -758,6 +820,15 @@ def build_parser():
     startup.add_argument("--kick-max", type=float, required=True,
                          help="highest start-up gate voltage at the end of the run, in V")
 
+    powerdown = command("powerdown", measure_powerdown, "power-down current, wake time and settled currents", supply=False)
+    powerdown.add_argument("--falls", type=float, nargs="+", required=True, help="times en falls, in s")
+    powerdown.add_argument("--rises", type=float, nargs="+", required=True, help="times en rises, in s")
+    powerdown.add_argument("--test-from", type=float, required=True, help="time TEST rises, in s")
+    powerdown.add_argument("--test-to", type=float, required=True, help="time TEST falls, in s")
+    powerdown.add_argument("--window", type=float, default=1e-6, help="power-down reading before each rise, in s")
+    powerdown.add_argument("--settled", type=float, default=0.5e-6, help="settled reading before each fall, in s")
+    powerdown.add_argument("--band", type=float, default=0.05)
+
     biaskick = command("biaskick", measure_biaskick, "ringing of the bias lines after a supply kick")
     biaskick.add_argument("--from", dest="start", type=float, required=True)
     biaskick.add_argument("--to", dest="stop", type=float, required=True)
@@ -780,9 +851,9 @@ def publish(figures, fault, command, kept=("idd_ma",)):
 def main(arguments=None):
     options = build_parser().parse_args(arguments)
     try:
-        # The start-up bench's idd_ma is a judged figure, so a dead or runaway
-        # bias withholds it too.
-        if options.command == "startup":
+        # The start-up and power-down benches judge idd_ma and figures that a
+        # dead bias would fake, so a dead or runaway bias withholds them all.
+        if options.command in ("startup", "powerdown"):
             figures, fault = options.measure(options)
             publish(figures, fault, options.command, kept=())
         else:
