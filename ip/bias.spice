@@ -19,7 +19,7 @@ xcore_res degen vss vss sky130_fd_pr__res_high_po_0p69 l=25.3 $ 12.4 kohm for 10
 * final value. Its release waits for a quarter of the reference current in
 * ngate, so the hot corners do not let go too early and creep up from below.
 xstart_pullup kick asleep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, about 1 uA, opened in power-down
-xstart_sense kick ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 uA at the reference current, outruns the pull-up
+xstart_sense kick ngate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 3 uA at the reference current, outruns the pull-up
 xstart pgate kick start_source vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks tens of uA when kicked
 xstart_limit start_source vss vss sky130_fd_pr__res_high_po_0p69 l=26 $ 12.8 kohm, a divider unit
 
@@ -60,7 +60,7 @@ xdivider11 tap10 tap11 vss sky130_fd_pr__res_high_po_0p69 l=26 $ divider unit
 xdivider12 tap11 foot vss sky130_fd_pr__res_high_po_0p69 l=26 $ divider unit
 * Open the foot in power-down. Pulling vb2 low instead would put 141 uA
 * through the top unit.
-xfoot foot awake vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.4 kohm, 0.3 mV on vb2
+xfoot foot awake vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 $ about 0.5 kohm, 0.4 mV on vb2
 
 * Decouple the bias lines
 xdecouple_vb1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF RF bypass
@@ -73,13 +73,13 @@ xdecouple_vb3 vb3 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF RF bypass
 
 * Stop the bias in power-down
 xoff_pgate pgate awake vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds every mirror off
-xoff_ngate ngate asleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
+xoff_ngate ngate asleep vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 $ two minimum fingers, drawn in one row
 * Hold the start-up gate low too, because a free kick node lets the start-up
 * fight the pgate switch with 0.1 mA.
-xoff_kick kick asleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
-xoff_vb1 vb1 asleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
-xoff_vb1c vb1c asleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drains 9 pF of bypass in about 50 ns
-xoff_vb3 vb3 asleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
-xoff_ibd ibd asleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
+xoff_kick kick asleep vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 $ two minimum fingers, drawn in one row
+xoff_vb1 vb1 asleep vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 $ two minimum fingers, drawn in one row
+xoff_vb1c vb1c asleep vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 $ drains 9 pF of bypass in about 25 ns
+xoff_vb3 vb3 asleep vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 $ two minimum fingers, drawn in one row
+xoff_ibd ibd asleep vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 $ two minimum fingers, drawn in one row
 
 .ends bias

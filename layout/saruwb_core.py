@@ -13,7 +13,8 @@ SIZES = dict(
     mirror_unit=(16, 2, 1), mirror_units=dict(pgate=1, ngate=1, ibd=2, vb1c=39, vb3=20),
     core_unit=(4, 4, 2), core_wide=4, core_res=(0.69, 25.3), divider=(0.69, 26, 13),
     decouple=30, decouple_units=dict(vb1=1, vb1c=4),
-    start_pullup=(0.42, 10, 1), start_sense=(4, 0.5, 2), start=(1, 1, 1),
+    start_pullup=(0.42, 10, 1), start_sense=(0.5, 1.5, 1), start=(1, 1, 1), start_limit=(0.69, 26),
+    line_off=(0.84, 0.15, 2), pgate_off=(1, 0.15, 1), pullup=(3.36, 10, 8),
     rep1=(20, 0.15, 4), rep1c=(20, 0.15, 4), rep1_shift=(1.41, 3.77), rep4=(4, 0.25, 2),
     replica=(40, 0.5, 2), pulldown=(0.42, 15, 1), logic_n=(1, 0.15, 1), logic_p=(2, 0.15, 1),
     ibd_switch=(2, 0.15, 1),
@@ -110,6 +111,8 @@ STRIP = 0.26
 def mos(sheet, x0, y0, kind, l, wf, gates, columns, down, stubs=True, bar=(), exit_down=False, tie=False):
     """Draw fingers on one diffusion, a gate net for each finger and a net for each column.
 
+    A column of None is left without contacts, for fingers in series.
+
     Columns on the down net drop to a metal 1 bar below the diffusion,
     columns in bar join a metal 2 bar over it, and the others end in a
     metal 2 stub above it. The last finger's gate net is contacted above
@@ -134,6 +137,8 @@ def mos(sheet, x0, y0, kind, l, wf, gates, columns, down, stubs=True, bar=(), ex
     strip_low, strip_high = licon_low - 0.06, licon_high + 0.06
     bar_high = max(strip_high, strip_low + 0.32)
     for i, net in enumerate(columns):
+        if net is None:
+            continue
         xc = x0 + GATE_SPACE + CONTACT / 2 + i * pitch
         for j in range(licons):
             y = snap(licon_low + j * 0.34)
@@ -395,22 +400,30 @@ def bias(layout):
     half = SIZES["core_wide"] // 2
     wide = dict(unit, gates=["ngate"] * 2, columns=["degen", "pgate", "degen"], down="degen")
     diode = dict(unit, gates=["ngate"] * 2, columns=["vss", "ngate", "vss"])
-    sense = dict(fingers("start_sense"), gates=["ngate"] * 2, columns=["vss", "kick", "vss"])
-    start = dict(fingers("start"), gates=["kick"], columns=["vss", "pgate"])
+    sense = dict(fingers("start_sense"), gates=["ngate"], columns=["vss", "kick"])
+    start = dict(fingers("start"), gates=["kick"], columns=["start_source", "pgate"], down="start_source")
     ends = dummy("core_unit", "vss")
-    devices = [ends] + [wide] * half + [diode] + [wide] * half + [ends, sense, start]
+
+    # put the foot switch and the power-down switches on one diffusion
+    lines = ["ngate", "kick", "vb1", "vb1c", "vb3", "ibd"]
+    drains = [net for net in ["foot"] + lines for _ in range(2)]
+    switches = dict(fingers("line_off"), gates=["awake"] * 2 + ["asleep"] * 2 * len(lines),
+                    columns=drain_columns(drains, {net: net for net in drains}, "vss"))
+    devices = [ends] + [wide] * half + [diode] + [wide] * half + [ends, sense, start, switches]
     stubs, right, nbox = row(sheet, 0, 0, "n", devices, "vss")
 
     # line up the vb2 divider between shorted dummies
     w, l, count = SIZES["divider"]
 
     def tap(k):
-        return "vb2" if k == 0 else "vss" if k == count - 1 else "tap%d" % k
+        return "vb2" if k == 0 else "foot" if k == count - 1 else "tap%d" % k
 
     units = [(w, l, "vss", "vss"), (w, l, "vb2", "vdd")]
     for k in range(1, count):
         units.append((w, l, tap(k - 1), tap(k)) if k % 2 else (w, l, tap(k), tap(k - 1)))
-    units.append((w, l, "vss", "vss"))
+
+    # The start-up limit is a divider unit, so it stands in for the last dummy.
+    units.append((*SIZES["start_limit"], "vss", "start_source"))
 
     # add the degeneration and level shift
     units.append((*SIZES["core_res"], "vss", "degen"))
@@ -428,7 +441,8 @@ def bias(layout):
     drains = {net: net for net in mirror_units}
     rows = [[dict(mirror, gates=["pgate"] * len(order), columns=drain_columns(order, drains, "vdd"))]
             for order in orders]
-    rows[-1].append(dict(fingers("start_pullup"), gates=["vss"], columns=["vdd", "kick"]))
+    rows[0].append(dict(fingers("pgate_off"), gates=["awake"], columns=["vdd", "pgate"]))
+    rows[-1].append(dict(fingers("start_pullup"), gates=["asleep"], columns=["vdd", "kick"]))
 
     def length(devices):
         return sum(len(d["gates"]) * (d["l"] + COLUMN) + COLUMN for d in devices) + 1.4 * (len(devices) - 1)
@@ -449,7 +463,8 @@ def bias(layout):
     stubs += rstubs
 
     # Tie vdd left of the rows, because every column pitch there carries a drain stub.
-    tracks = rows_channel(sheet, stubs, nbox, pcell, pstubs, pbox, max(right, rright), tie=-0.6)
+    tracks = rows_channel(sheet, stubs, nbox, pcell, pstubs, pbox, max(right, rright), tie=-0.6,
+                          apart=("asleep", "awake", "ibd", "vb3"))
     return sheet, tracks
 
 
@@ -483,12 +498,12 @@ def detector(layout):
     pair = interdigitated(["detector", "replica"], dict(detector="fold", replica="bias"),
                           dict(detector="gate", replica="bias"), "vss")
     devices = [dummy("detector", "vss"), pair, dummy("detector", "vss"),
-               single("logic_n", "enb", "test", "vss", "vss"),
-               single("logic_n", "en", "enb", "vss", "vss"),
-               single("bias_off", "bias", "enb", "vss", "vss"),
-               single("gate_off", "gate", "enb", "vss", "vss"),
-               single("ibd_switch", "ibd", "en", "bias", "vss"),
-               single("pass_n", "filtered", "en", "atest", "vss"),
+               dict(fingers("logic_n"), gates=["awake", "test"], columns=["vss", None, "onb"]),
+               single("logic_n", "on", "onb", "vss", "vss"),
+               single("bias_off", "bias", "onb", "vss", "vss"),
+               single("gate_off", "gate", "onb", "vss", "vss"),
+               single("ibd_switch", "ibd", "on", "bias", "vss"),
+               single("pass_n", "filtered", "on", "atest", "vss"),
                single("pulldown", "test", "vdd", "vss", "vss")]
     stubs, _, nbox = row(sheet, 0, 0, "n", devices, "vss")
 
@@ -496,10 +511,10 @@ def detector(layout):
     pair = interdigitated(["mirror_in", "mirror_out"], dict(mirror_in="fold", mirror_out="load"),
                           dict(mirror_in="fold", mirror_out="fold"), "vdd")
     devices = [dummy("mirror_in", "vdd"), pair, dummy("mirror_in", "vdd"),
-               single("logic_p", "enb", "test", "vdd", "vdd"),
-               single("logic_p", "en", "enb", "vdd", "vdd"),
-               single("mirror_off", "fold", "en", "vdd", "vdd"),
-               single("pass_p", "filtered", "enb", "atest", "vdd")]
+               dict(fingers("logic_p"), gates=["awake", "test"], columns=["vdd", "onb", "vdd"]),
+               single("logic_p", "on", "onb", "vdd", "vdd"),
+               single("mirror_off", "fold", "on", "vdd", "vdd"),
+               single("pass_p", "filtered", "onb", "atest", "vdd")]
     found, pright, pbox = row(sheet, nbox[2] + 3.0, 0, "p", devices, "vdd")
     stubs += found
 
@@ -536,15 +551,41 @@ def detector(layout):
     return sheet, tracks
 
 
-def rows_channel(sheet, stubs, nbox, pcell, pstubs, pbox, end, tie=2.0):
-    """Mirror the pfet rows over the nfet row, a channel for each, joining shared nets at the right."""
+def enable(layout):
+    sheet = Sheet(layout, "enable")
+
+    # buffer en into both polarities
+    devices = [single("logic_n", "asleep", "en", "vss", "vss"), single("logic_n", "awake", "asleep", "vss", "vss")]
+    stubs, _, nbox = row(sheet, 0, 0, "n", devices, "vss")
+
+    # Draw the pull-up's eight gates on one diffusion, uncontacted between them.
+    w, l, nf = SIZES["pullup"]
+    pullup = dict(fingers("pullup"), gates=["vss"] * nf, columns=["vdd"] + [None] * (nf - 1) + ["en"])
+    devices = [pullup, single("logic_p", "asleep", "en", "vdd", "vdd"), single("logic_p", "awake", "asleep", "vdd", "vdd")]
+    found, _, pbox = row(sheet, nbox[2] + 3.0, 0, "p", devices, "vdd")
+    stubs += found
+
+    # tie both rings and run one channel over the rows
+    for net, x, y in (("vss", 2.0, nbox[3] + 0.085), ("vdd", pbox[0] + 2.0, pbox[3] + 0.085)):
+        via_pad(sheet, x, y, "met1", "met2")
+        stubs.append((net, x, y))
+    tracks = channel(sheet, max(nbox[3], pbox[3]) + 1.2, stubs, sorted(set(n for n, _, _ in stubs)))
+    return sheet, tracks
+
+
+def rows_channel(sheet, stubs, nbox, pcell, pstubs, pbox, end, tie=2.0, apart=()):
+    """Mirror the pfet rows over the nfet row, a channel for each, joining shared nets at the right.
+
+    Nets in apart keep a track in each channel, the upper one as NET_upper,
+    for the core to join where it taps them.
+    """
     stubs = stubs + [("vss", 2.0, nbox[3] + 0.085)]
     via_pad(sheet, 2.0, nbox[3] + 0.085, "met1", "met2")
     pstubs = pstubs + [("vdd", tie, pbox[1] - 0.085)]
     via_pad(pcell, tie, pbox[1] - 0.085, "met1", "met2")
     lower = sorted(set(n for n, _, _ in stubs))
     upper = sorted(set(n for n, _, _ in pstubs))
-    shared = [n for n in lower if n in upper]
+    shared = [n for n in lower if n in upper and n not in apart]
     spans = {n: (end + 1.0 + 1.0 * k,) for k, n in enumerate(shared)}
     y = nbox[3] + 1.2
     tracks = channel(sheet, y, stubs, lower, spans)
@@ -563,6 +604,8 @@ def rows_channel(sheet, stubs, nbox, pcell, pstubs, pbox, end, tie=2.0):
         via_pad(sheet, x, high_y, "met3", "met4")
         sheet.box("met4", x - 0.19, low_y, x + 0.19, high_y)
     tracks.update({n: t for n, t in high.items() if n not in tracks})
+    tracks.update({n + "_upper": high[n] for n in apart})
+    tracks["joins"] = (end + 1.0, y)
     return tracks
 
 
@@ -976,13 +1019,18 @@ def core(layout):
         column(top, x, middle(bias_pins[net]), "met3", middle(inp[net]), "met3")
 
     # carry vb2, vb3 and ibd on metal 5
-    starts = dict(vb2=center(bias_pins["vb2"]), ibd=bias_pins["ibd"][2] - 1.0)
-    starts["vb3"] = starts["ibd"] + 2.0
+    # Drop them left of the joins between the bias channels, whose metal 4
+    # risers stand one a micron from there on.
+    joins = bias_pins["joins"][0]
+    starts = dict(vb2=center(bias_pins["vb2"]), ibd=joins - 3.5, vb3=joins - 1.5)
     targets = dict(vb2=reuse["vb2"], vb3=buf["vb3"], ibd=det["ibd"])
     for net, y in lines.items():
         x, target = starts[net], targets[net]
         top.box("met5", x - 1.0, y, center(target) + 1.0, y + 1.6)
         extend(top, bias_pins[net], x)
+        if net + "_upper" in bias_pins:
+            extend(top, bias_pins[net + "_upper"], x)
+            column(top, x, middle(bias_pins[net + "_upper"]), "met3", middle(bias_pins[net]), "met3")
         column(top, x, middle(bias_pins[net]), "met3", y + 0.8, "met5")
         column(top, center(target), y + 0.8, "met5", middle(target), "met3" if net == "ibd" else "met4")
 
@@ -992,6 +1040,33 @@ def core(layout):
     for net in ("test", "atest"):
         extend(top, det[net], right - 0.3)
         top.label("met3", net, right - 0.5, middle(det[net]))
+
+    # Put the enable logic over the vdd bus, with en beside test and atest on
+    # the right edge, and carry awake and asleep under the bus to the bias.
+    logic = enable(layout)
+    width = logic[0].cell.dbbox().width()
+    en_pins = place(top, logic, right - 2.0 - width, vdd[3] + 2.0)
+    extend(top, en_pins["en"], right - 0.3)
+    top.label("met3", "en", right - 0.5, middle(en_pins["en"]))
+    x = center(det["vdd"]) + 3.0
+    extend(top, en_pins["vdd"], x)
+    column(top, x, middle(en_pins["vdd"]), "met3", middle(vdd), "met5")
+    x = det["box"][2] - 8.0
+    extend(top, det["vss"], x)
+    column(top, x, middle(det["vss"]), "met3", middle(en_pins["vss"]), "met3")
+    extend(top, det["awake"], x - 2.0)
+    column(top, x - 2.0, middle(det["awake"]), "met3", middle(en_pins["awake"]), "met3")
+    for k, net in enumerate(("awake", "asleep")):
+        y = vdd[1] + 0.6 + 1.2 * k
+        x = en_pins["box"][0] + 3.0 + 2.0 * k
+        start = bias_pins["joins"][0] - 5.5 - 2.0 * k
+        top.box("met3", start - 0.3, y, x + 0.3, y + 0.4)
+        extend(top, en_pins[net], x)
+        column(top, x, middle(en_pins[net]), "met3", y + 0.2, "met3")
+        extend(top, bias_pins[net], start)
+        extend(top, bias_pins[net + "_upper"], start)
+        column(top, start, middle(bias_pins[net]), "met3", middle(bias_pins[net + "_upper"]), "met3")
+        column(top, start, middle(bias_pins[net + "_upper"]), "met3", y + 0.2, "met3")
 
     # decouple the bias lines
     side = SIZES["decouple"]
