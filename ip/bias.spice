@@ -13,18 +13,26 @@ xcore_n_wide2 pgate ngate degen vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58
 xcore_n_wide3 pgate ngate degen vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ K = 4, unit 4
 xcore_res degen vss vss sky130_fd_pr__res_high_po_0p69 l=25.3 $ 12.4 kohm for 10 uA
 
-* Pull the core out of the zero state
-* The start-up sinks through a divider unit, so its pull falls at the slow
-* cold corners where ngate answers late, and pgate is not dragged past its
-* final value. Its release waits for a quarter of the reference current in
-* ngate, so the hot corners do not let go too early and creep up from below.
-xstart_pullup kick asleep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, about 1 uA, opened in power-down
-xstart_sense kick ngate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 3 uA at the reference current, outruns the pull-up
+* Pull the core and the replica gate out of the zero state
+* Both start-up devices sink through one divider unit, which keeps their pull
+* near the reference current. Its release waits for a quarter of the
+* reference current in ngate.
+xstart_pullup kick asleep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, about 2 uA, opened in power-down
+xstart_sense kick ngate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.75 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 6 uA at the reference current, outruns the pull-up
 xstart pgate kick start_source vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks tens of uA when kicked
+xstart_mirror pmirror kick start_source vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slews the replica gate while kicked
 xstart_limit start_source vss vss sky130_fd_pr__res_high_po_0p69 l=26 $ 12.8 kohm, a divider unit
 
+* Copy the reference onto the replica gate
+* The replicas' 17 pF sit on their own gate, fed by two units of the
+* reference, so the beta multiplier keeps a small gate and settles within
+* about 0.1 us of a wake instead of 1 us.
+xcopy_n0 pmirror ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ nfet unit, drawn at an end of the reference row
+xcopy_n1 pmirror ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ nfet unit, drawn at the other end
+xcopy_p pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ two mirror units, 20 uA
+
 * Source the detector current
-xibd_source ibd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ two mirror units, 20 uA
+xibd_source ibd pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ two mirror units, 20 uA
 
 * Replicate the input device and its cascode
 * Close the replica's diode loop through its own cascode, so that its drain
@@ -33,13 +41,13 @@ xibd_source ibd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=2 ad=4.64 as=9
 * Draw the replica in M1's 5 um fingers to share its model bin, four of
 * them, because the first 8 um replica spread the supply current by 0.5 mA
 * (one sigma) under mismatch.
-xrep1_source vb1c pgate vdd vdd sky130_fd_pr__pfet_01v8 w=624 l=2 nf=39 ad=92.8 as=92.8 pd=651.6 ps=651.6 $ 39 mirror units, 5.2 mA in M1 at tt
+xrep1_source vb1c pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=624 l=2 nf=39 ad=92.8 as=92.8 pd=651.6 ps=651.6 $ 39 mirror units, 5.2 mA in M1 at tt
 xrep1_shift vb1c vb1 vss sky130_fd_pr__res_high_po_1p41 l=3.77 $ about 1.1 kohm, sets the drain voltage of M1
 xrep1c vb1 vb1c replica_mid vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ M1c's 5 um finger, four of them for matching
 xrep1 replica_mid vb1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ M1's 5 um finger, four of them for matching
 
 * Replicate the buffer sink
-xrep4_source vb3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=2 nf=20 ad=46.4 as=51.04 pd=325.8 ps=358.4 $ 20 mirror units, 2.9 mA in M4 at tt
+xrep4_source vb3 pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=2 nf=20 ad=46.4 as=51.04 pd=325.8 ps=358.4 $ 20 mirror units, 2.9 mA in M4 at tt
 xrep4 vb3 vb3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ M4 over 15
 
 * Divide the supply for the upper gate
@@ -72,7 +80,8 @@ xdecouple_vb2 vb2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, tau under 3
 xdecouple_vb3 vb3 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF RF bypass
 
 * Stop the bias in power-down
-xoff_pgate pgate awake vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds every mirror off
+xoff_pgate pgate awake vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the reference off
+xoff_pmirror pmirror awake vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds every replica off
 xoff_ngate ngate asleep vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 $ two minimum fingers, drawn in one row
 * Hold the start-up gate low too, because a free kick node lets the start-up
 * fight the pgate switch with 0.1 mA.

@@ -10,10 +10,10 @@ SIZES = dict(
     m1=(375, 0.15, 75), m1c=(105, 0.15, 21), cex=7.15, cin=(27, 2), cbc=(22.2, 2), rb1=(0.35, 10),
     m2=(130, 0.15, 26), cs1=24.6, cbyp=(23.4, 9), rb2=(0.35, 10), rd=(5.73, 0.51, 5),
     m3=(45, 0.15, 9), m4=(60, 0.25, 12), cout=(25, 8),
-    mirror_unit=(16, 2, 1), mirror_units=dict(pgate=1, ngate=1, ibd=2, vb1c=39, vb3=20),
+    mirror_unit=(16, 2, 1), mirror_units=dict(pgate=1, ngate=1, ibd=2, vb1c=39, vb3=20, pmirror=2),
     core_unit=(4, 4, 2), core_wide=4, core_res=(0.69, 25.3), divider=(0.69, 26, 13),
     decouple=30, decouple_units=dict(vb1=1, vb1c=4),
-    start_pullup=(0.42, 10, 1), start_sense=(0.5, 1.5, 1), start=(1, 1, 1), start_limit=(0.69, 26),
+    start_pullup=(0.42, 5, 1), start_sense=(0.5, 0.75, 1), start=(1, 1, 1), start_limit=(0.69, 26),
     line_off=(0.84, 0.15, 2), pgate_off=(1, 0.15, 1), pullup=(3.36, 10, 8),
     rep1=(20, 0.15, 4), rep1c=(20, 0.15, 4), rep1_shift=(1.41, 3.77), rep4=(4, 0.25, 2),
     replica=(40, 0.5, 2), pulldown=(0.42, 15, 1), logic_n=(1, 0.15, 1), logic_p=(2, 0.15, 1),
@@ -395,14 +395,15 @@ def fingers(name):
 def bias(layout):
     sheet = Sheet(layout, "bias")
 
-    # centre the diode among the wide units
+    # centre the diode among the wide units, with the replica gate's copies at the ends
     unit = fingers("core_unit")
     half = SIZES["core_wide"] // 2
     wide = dict(unit, gates=["ngate"] * 2, columns=["degen", "pgate", "degen"], down="degen")
     diode = dict(unit, gates=["ngate"] * 2, columns=["vss", "ngate", "vss"])
+    ends = dict(unit, gates=["ngate"] * 2, columns=["vss", "pmirror", "vss"])
     sense = dict(fingers("start_sense"), gates=["ngate"], columns=["vss", "kick"])
-    start = dict(fingers("start"), gates=["kick"], columns=["start_source", "pgate"], down="start_source")
-    ends = dummy("core_unit", "vss")
+    start = dict(fingers("start"), gates=["kick"] * 2, columns=["pgate", "start_source", "pmirror"],
+                 down="start_source")
 
     # put the foot switch and the power-down switches on one diffusion
     lines = ["ngate", "kick", "vb1", "vb1c", "vb3", "ibd"]
@@ -439,10 +440,15 @@ def bias(layout):
     orders = (odd + doubled[:split] + ["pgate"], doubled[split:] + ["ngate"])
     mirror = fingers("mirror_unit")
     drains = {net: net for net in mirror_units}
-    rows = [[dict(mirror, gates=["pgate"] * len(order), columns=drain_columns(order, drains, "vdd"))]
+
+    def gate(net):
+        return "pgate" if net in ("pgate", "ngate") else "pmirror"
+
+    rows = [[dict(mirror, gates=[gate(net) for net in order], columns=drain_columns(order, drains, "vdd"))]
             for order in orders]
+    rows[0].append(dict(fingers("start_pullup"), gates=["asleep"], columns=["vdd", "kick"]))
     rows[0].append(dict(fingers("pgate_off"), gates=["awake"], columns=["vdd", "pgate"]))
-    rows[-1].append(dict(fingers("start_pullup"), gates=["asleep"], columns=["vdd", "kick"]))
+    rows[0].append(dict(fingers("pgate_off"), gates=["awake"], columns=["vdd", "pmirror"]))
 
     def length(devices):
         return sum(len(d["gates"]) * (d["l"] + COLUMN) + COLUMN for d in devices) + 1.4 * (len(devices) - 1)
@@ -459,12 +465,14 @@ def bias(layout):
             pbox = box
 
     # stand the resistors beside the mirror
-    rstubs, rright = resistor_row(sheet, span[1] + 3, nbox[1] + 0.2, units, inner)
+    rstubs, rright = resistor_row(sheet, max(span[1] + 1.5, nbox[2] + 1.2), nbox[1] + 0.2, units, inner)
     stubs += rstubs
 
-    # Tie vdd left of the rows, because every column pitch there carries a drain stub.
-    tracks = rows_channel(sheet, stubs, nbox, pcell, pstubs, pbox, max(right, rright), tie=-0.6,
-                          apart=("asleep", "awake", "ibd", "vb3"))
+    # Tie vdd over the start-up pull-up's long gate, because every column pitch
+    # of the mirror carries a drain stub and its left edge the replica gate.
+    tie = length(rows[0][:1]) + 1.4 + SIZES["start_pullup"][1] / 2
+    tracks = rows_channel(sheet, stubs, nbox, pcell, pstubs, pbox, max(right, rright), tie=tie,
+                          apart=("asleep", "awake", "ibd", "vb3", "pmirror"))
     return sheet, tracks
 
 
@@ -977,7 +985,7 @@ def core(layout):
     top.label("met3", "rfout", right - 0.5, rfout[1] + 5.0)
 
     # ring the bias and the detector
-    for block, x in ((bias_pins, 6.0), (det, 20.0)):
+    for block, x in ((bias_pins, 2.0), (det, 20.0)):
         inner = (block["box"][0] - 1.5, block["box"][1] - 1.5, block["box"][2] + 1.5, block["box"][3] + 1.5)
         ring(top, *inner, "p")
         x += block["box"][0]
@@ -1017,6 +1025,12 @@ def core(layout):
     for net, x in (("vb1", inp["vb1"][2] - 2.3), ("vb1c", inp["vb1c"][0] + 4.7)):
         extend(top, bias_pins[net], x)
         column(top, x, middle(bias_pins[net]), "met3", middle(inp[net]), "met3")
+
+    # join the replica gate's two tracks
+    x = bias_pins["joins"][0] - 9.5
+    extend(top, bias_pins["pmirror"], x)
+    extend(top, bias_pins["pmirror_upper"], x)
+    column(top, x, middle(bias_pins["pmirror"]), "met3", middle(bias_pins["pmirror_upper"]), "met3")
 
     # carry vb2, vb3 and ibd on metal 5
     # Drop them left of the joins between the bias channels, whose metal 4
