@@ -166,3 +166,17 @@ The patch uses 16.7 nH, for about 8 dB at the test tone. The detuned copy compre
 ## Detector rise not set by the output power alone
 
 The pass-window rule reads the rise of a 9 dB part off a good part's tones at the output power that such a part gives (-21 dBm). At fs_low_rc the 8.06 dB copy rises 6.72 mV at -21.94 dBm out, while the good part gives 7.81 mV already at -23.52 dBm out at its -40 dBm tone, and the rule reads 9.32 mV at -21.94 dBm. rfout carries a clean 4 GHz tone in both (its second harmonic is 38 dB down), so the detector sees something besides rfout's power, possibly the LNA's inner nodes through the extracted coupling into the detector's bias, and the cause is not yet found. The error makes the lower limit high, which fails parts near 9 dB rather than passing parts below it, so the window was left as derived. A direct check would run a copy of exactly 9 dB at every corner.
+
+## Wake from power-down slower than 1 us
+
+The power-down switches hold pgate at vdd, ngate and kick at vss and every bias line at its off rail. On release the start-up pulls pgate down until ngate rises enough for the sense to drop kick. With the start-up of the landed design (1/1 nfet straight to vss, sense 4/0.5) the supply current was within 5% of its final value 0.84 us after en rose at tt and 1.06 us at ss_cold (schematic, `signoff sim signoff/saruwb.toml powerdown --schematic`). pgate was dragged 54 to 86 mV past its final value, and pgate carried the replicas' 17 pF of mirror gates, so the beta multiplier took about 0.4 us a time constant to recover. Attempts, each on the schematic at the corners named, wake time of the slowest corner:
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | A pfet copy of pgate against a weak nfet floor drops kick once the reference current passes a set level | With a 20 um floor the transient stopped with a time step too small at ss_cold and ss_hot; with an 8 um floor 1.02 us at ss_cold |
+| 2 | Weaker start-up device, l of 2, 2.5 and 3 um | 0.96, 1.04 and 1.04 us: cold corners still overshoot, hot corners release early and creep up from below |
+| 3 | Start-up sinks through a divider unit (12.8 kohm) and the sense waits for a quarter of the reference current | 0.88 us on the schematic, but 1.25 us at ss_cold on the extracted core, where routing adds to pgate |
+| 4 | Sense and limit swept on the extracted core (sense 0.5/1.5 to 1/1, limit 12.8 to 19 kohm) | The worst corner of each setting read 1.05 to 1.25 us: a release early enough for the cold corners is too early for the hot ones |
+| 5 | Replica sources on a gate of their own (pmirror), fed by two nfet units copied from ngate into two pfet diode units, with a second start-up device slewing pmirror through the same limit | 0.41 to 0.62 us on the extracted core at every corner |
+
+The fifth attempt works because the beta multiplier is left with two mirror units and settles in about 0.1 us, while pmirror is a plain diode node with no loop, which recovers in about 0.1 us from any overshoot. The copies cost 0.8% of supply current at tt (8.81 against 8.88 mA), because the nfet copies run at a lower drain voltage than the reference diode.
