@@ -625,7 +625,8 @@ def slope_count(start, stop):
 
 
 def ring_ratio(time, values, start, stop, node):
-    """Return the greatest decay per half period of the ringing in a trace's slope, and the lobe count."""
+    """Return the greatest decay per half period of the ringing in a trace's slope, or None when fewer
+    than three lobes qualify, with the counts of lobes found and qualified."""
     count = slope_count(start, stop)
 
     # Take lobes of the slope, not of the deviation from the final value.
@@ -633,24 +634,50 @@ def ring_ratio(time, values, start, stop, node):
     # slope turns every half period, and for a two-pole loop the slope's
     # lobes fall by the same ratio as the overshoot does.
     grid = np.linspace(start, stop, count + 1)
-    slope = np.diff(np.interp(grid, time, values)) / np.diff(grid)
-    steepest = np.abs(slope).max()
-    if steepest == 0:
+    line = np.interp(grid, time, values)
+    slope = np.diff(line) / np.diff(grid)
+    moving = np.flatnonzero(slope)
+    if moving.size == 0:
         raise MeasureError(f"{node} does not move after the kick")
 
-    # Compare each lobe with the next one of its sign, a full period later,
-    # and take the square root. A bump or a slow tail turns the slope only
-    # once and so reads zero, and a settle under the ringing adds to both
-    # lobes alike.
-    # Drop lobes that move the line by less than a hundredth of its excursion,
-    # such as the solver's wiggles on a slow settle, which can make a small
-    # lobe seem to grow into the settle itself.
-    lobes = lobe_peaks(slope, LOBE_BAND * steepest)
-    swing = np.ptp(np.interp(grid, time, values))
-    lobes = merge_small_lobes(lobes, LOBE_SWING * swing / np.diff(grid)[0])
-    ratios = [math.sqrt(lobes[number + 2][1] / peak)
-              for number, (_, peak, _, _) in enumerate(lobes[:-2]) if peak >= LOBE_FLOOR * steepest]
-    return max(ratios, default=0.0), len(lobes)
+    # Split off the first lobe at the slope's first turn and find the later
+    # lobes with a band of their own. The first lobe can be the kick's own
+    # recovery, many times steeper than a slow ring behind it, and a band set
+    # by it would bury the ring.
+    sign = np.sign(slope[moving[0]])
+    turns = np.flatnonzero(np.sign(slope) == -sign)
+    turn = turns[0] if turns.size else len(slope)
+    head = np.abs(slope[:turn])
+    lobes = [[sign, head.max(), int(head.argmax()), head.sum()]]
+    rest = slope[turn:]
+    if np.any(rest):
+        for later_sign, peak, index, total in lobe_peaks(rest, LOBE_BAND * np.abs(rest).max()):
+            if later_sign == lobes[-1][0]:
+                lobes[-1] = [later_sign, max(lobes[-1][1], peak), lobes[-1][2], lobes[-1][3] + total]
+            else:
+                lobes.append([later_sign, peak, turn + index, total])
+
+    # Drop lobes that move the line by less than a hundredth of its excursion
+    # after the first turn, such as the solver's wiggles on a slow settle,
+    # which can make a small lobe seem to grow into the settle itself. The
+    # excursion of the whole window would be the recovery's, and would drop
+    # the ring's later lobes.
+    lobes = merge_small_lobes(lobes, LOBE_SWING * np.ptp(line[turn:]) / np.diff(grid)[0])
+
+    # Compare each qualified lobe with the next one of its sign, a full period
+    # later, and take the square root, since a settle under the ringing adds
+    # to both lobes alike. A lobe qualifies at a tenth of the largest lobe
+    # after the first. Fewer than three qualified lobes cannot form a ratio,
+    # whether the line settles without a turn or rings too slowly or too
+    # weakly for the window, so the caller must not read that as zero.
+    if len(lobes) < 2:
+        return None, len(lobes), len(lobes)
+    floor = LOBE_FLOOR * max(peak for _, peak, _, _ in lobes[1:])
+    qualified = [number for number, (_, peak, _, _) in enumerate(lobes) if peak >= floor]
+    if len(qualified) < 3:
+        return None, len(lobes), len(qualified)
+    ratios = [math.sqrt(lobes[number + 2][1] / lobes[number][1]) for number in qualified if number + 2 < len(lobes)]
+    return max(ratios), len(lobes), len(qualified)
 
 
 def measure_biaskick(options):
@@ -668,6 +695,7 @@ def measure_biaskick(options):
     # than the floor in the window has settled with the edge, and the turns of
     # its slope are solver wiggles of microvolts, so it reads zero.
     ratios = []
+    undecided = []
     for node, trace in zip(nodes, traces):
         window = window_samples(time, trace, options.start, options.stop)[1]
         excursion = window.max() - window.min()
@@ -677,9 +705,19 @@ def measure_biaskick(options):
             report(f"biaskick: {node} moves {excursion * 1e3:.3g} mV after the edge, under the floor, ring ratio 0")
             ratios.append(0.0)
             continue
-        ratio, count = ring_ratio(time, trace, options.start, options.stop, node)
-        report(f"biaskick: {node} slope has {count} lobes, ring ratio {ratio:.4g}")
+        ratio, count, qualified = ring_ratio(time, trace, options.start, options.stop, node)
+        if ratio is None:
+            report(f"biaskick: {node} moves {excursion * 1e3:.3g} mV after the edge, but its slope has {count} "
+                   f"lobes and {qualified} qualify, fewer than the three a ratio needs")
+            undecided.append(node)
+            continue
+        report(f"biaskick: {node} slope has {count} lobes, {qualified} qualify, ring ratio {ratio:.4g}")
         ratios.append(ratio)
+
+    # Withhold the figure when any line above the floor cannot be judged
+    if undecided:
+        report(f"biaskick: ring_ratio_max withheld, {', '.join(undecided)} cannot be judged in the window")
+        return []
     return [("ring_ratio_max", max(ratios))]
 
 

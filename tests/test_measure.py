@@ -735,10 +735,34 @@ def settling(constant=20e-9, amplitude=1e-3):
     return lambda time: first_order(time, 60e-9, constant, amplitude)
 
 
+def quiet():
+    """Settle by less than the floor, which reads zero."""
+    return settling(amplitude=0.05e-3)
+
+
+def ring_behind_recovery(ratio, jump=10e-3, constant=5e-9, frequency=5e6, amplitude=1e-3):
+    """Recover from the kick with a fast time constant, under a slow two-pole ring of the given ratio."""
+    def line(time):
+        elapsed = np.clip(time - 50.5e-9, 0, None)
+        omega = 2 * np.pi * frequency
+        sigma = -math.log(ratio) * omega / math.pi
+        ring = 1 - np.exp(-sigma * elapsed) * (np.cos(omega * elapsed) + sigma / omega * np.sin(omega * elapsed))
+        return np.where(time > 50.5e-9, jump * np.exp(-elapsed / constant), 0.0) + amplitude * ring
+    return line
+
+
+def expect_withheld(capsys, path, node, lobes):
+    status, figures, messages = run(capsys, *biaskick_arguments(path))
+    assert status == 0
+    assert figures == {}
+    assert f"{node} moves" in messages and f"slope has {lobes} lobes" in messages
+    assert "ring_ratio_max withheld" in messages
+
+
 @pytest.mark.parametrize("lines", [
-    [ringing(0.3), ringing(0.12), settling(), settling()],
-    [settling(), settling(), ringing(0.12), ringing(0.3)],
-    [settling(), ringing(0.3, amplitude=2e-3), settling(), ringing(0.12, amplitude=-20e-3)],
+    [ringing(0.3), ringing(0.12), quiet(), quiet()],
+    [quiet(), quiet(), ringing(0.12), ringing(0.3)],
+    [quiet(), ringing(0.3, amplitude=2e-3), quiet(), ringing(0.12, amplitude=-20e-3)],
 ], ids=["worst_first", "worst_last", "rising_and_large"])
 def test_biaskick_ratio_of_two_pole_loop(lines, tmp_path, capsys):
     path = write_biaskick(tmp_path / "biaskick.txt", lines)
@@ -749,34 +773,53 @@ def test_biaskick_ratio_of_two_pole_loop(lines, tmp_path, capsys):
 
 @pytest.mark.parametrize("ratio", [0.15, 0.23, 0.45])
 def test_biaskick_ratio_follows_damping(ratio, tmp_path, capsys):
-    path = write_biaskick(tmp_path / "biaskick.txt", [settling(), ringing(ratio), settling(), settling()])
+    path = write_biaskick(tmp_path / "biaskick.txt", [quiet(), ringing(ratio), quiet(), quiet()])
     _, figures, _ = run(capsys, *biaskick_arguments(path))
     assert figures["ring_ratio_max"] == pytest.approx(ratio, abs=0.01)
 
 
-def test_biaskick_reads_zero_below_a_tenth(tmp_path, capsys):
+@pytest.mark.parametrize("ratio", [0.3, 0.8])
+@pytest.mark.parametrize("jump", [10e-3, -20e-3], ids=["falling", "rising"])
+def test_biaskick_ring_behind_a_fast_recovery(ratio, jump, tmp_path, capsys):
+    # The recovery's slope is over twenty times the ring's, and a lobe floor
+    # taken from it read 0 for a ratio of 0.3 and 0.18 for 0.8.
+    path = write_biaskick(tmp_path / "biaskick.txt", [quiet(), ring_behind_recovery(ratio, jump), quiet(), quiet()])
+    status, figures, _ = run(capsys, *biaskick_arguments(path))
+    assert status == 0
+    assert figures == {"ring_ratio_max": pytest.approx(ratio, abs=0.02)}
+
+
+def test_biaskick_quiet_lines_read_zero(tmp_path, capsys):
+    path = write_biaskick(tmp_path / "biaskick.txt", [quiet(), quiet(), quiet(), quiet()])
+    status, figures, messages = run(capsys, *biaskick_arguments(path))
+    assert status == 0
+    assert figures == {"ring_ratio_max": 0}
+    assert messages.count("under the floor, ring ratio 0") == 4
+
+
+def test_biaskick_withholds_a_ring_too_damped_to_compare(tmp_path, capsys):
     # A ratio of 0.05 leaves the third lobe of the slope at 0.25% of the first,
-    # inside the band that rounding may fill.
-    path = write_biaskick(tmp_path / "biaskick.txt", [settling(), ringing(0.05), settling(), settling()])
-    _, figures, _ = run(capsys, *biaskick_arguments(path))
-    assert figures["ring_ratio_max"] == 0
+    # under a tenth of the second, so only two lobes qualify.
+    path = write_biaskick(tmp_path / "biaskick.txt", [quiet(), ringing(0.05), quiet(), quiet()])
+    expect_withheld(capsys, path, "vb1c", 3)
 
 
 def test_biaskick_independent_of_kick_size(tmp_path, capsys):
-    small = write_biaskick(tmp_path / "small.txt", [ringing(0.2, 0.5e-3), settling(), settling(), settling()])
-    large = write_biaskick(tmp_path / "large.txt", [ringing(0.2, 50e-3), settling(), settling(), settling()])
+    small = write_biaskick(tmp_path / "small.txt", [ringing(0.2, 0.5e-3), quiet(), quiet(), quiet()])
+    large = write_biaskick(tmp_path / "large.txt", [ringing(0.2, 50e-3), quiet(), quiet(), quiet()])
     _, first, _ = run(capsys, *biaskick_arguments(small))
     _, second, _ = run(capsys, *biaskick_arguments(large))
     assert first["ring_ratio_max"] == pytest.approx(0.2, abs=0.01)
     assert second["ring_ratio_max"] == pytest.approx(first["ring_ratio_max"], abs=1e-3)
 
 
-def test_biaskick_monotonic_settle(tmp_path, capsys):
-    lines = [settling(20e-9, 1e-3), settling(40e-9, -3e-3), settling(5e-9, 0.2e-3), settling(60e-9, 1.5e-3)]
-    path = write_biaskick(tmp_path / "biaskick.txt", lines)
-    status, figures, _ = run(capsys, *biaskick_arguments(path))
-    assert status == 0
-    assert figures == {"ring_ratio_max": 0}
+@pytest.mark.parametrize("line", [settling(20e-9, 1e-3), settling(40e-9, -3e-3), settling(1e-6, 1.5e-3)],
+                         ids=["fast", "falling", "slower_than_the_window"])
+def test_biaskick_withholds_a_monotonic_settle(line, tmp_path, capsys):
+    # A line above the floor with a single lobe cannot tell a damped loop from
+    # a ring slower than the window.
+    path = write_biaskick(tmp_path / "biaskick.txt", [quiet(), quiet(), quiet(), line])
+    expect_withheld(capsys, path, "ngate", 1)
 
 
 def overshoot(time):
@@ -790,12 +833,9 @@ def bump(time):
 
 
 @pytest.mark.parametrize("shape", [overshoot, bump], ids=["overshoot", "bump"])
-def test_biaskick_one_turn_is_not_ringing(shape, tmp_path, capsys):
-    path = write_biaskick(tmp_path / "biaskick.txt", [settling(), settling(), shape, settling()])
-    status, figures, messages = run(capsys, *biaskick_arguments(path))
-    assert status == 0
-    assert figures == {"ring_ratio_max": 0}
-    assert "pgate slope has 2 lobes" in messages
+def test_biaskick_withholds_one_turn(shape, tmp_path, capsys):
+    path = write_biaskick(tmp_path / "biaskick.txt", [quiet(), quiet(), shape, quiet()])
+    expect_withheld(capsys, path, "pgate", 2)
 
 
 def test_biaskick_ringing_on_a_slow_settle(tmp_path, capsys):
@@ -804,21 +844,21 @@ def test_biaskick_ringing_on_a_slow_settle(tmp_path, capsys):
     def riding(time):
         return first_order(time, 60e-9, 1e-6, 20e-3) + second_order(time, 60e-9, 0.3, 2e-3)
 
-    path = write_biaskick(tmp_path / "biaskick.txt", [settling(), riding, settling(), settling()])
+    path = write_biaskick(tmp_path / "biaskick.txt", [quiet(), riding, quiet(), quiet()])
     _, figures, _ = run(capsys, *biaskick_arguments(path))
     assert 0.29 < figures["ring_ratio_max"] < 0.5
 
 
-def test_biaskick_wiggle_before_a_slow_settle(tmp_path, capsys):
-    # A 1 uV wiggle ahead of a slow 1 mV settle turns the slope twice, and
-    # without the swing rule its first lobe would seem to grow into the settle.
-    def wiggle_then_settle(time):
-        wiggle = np.where((time > 56e-9) & (time < 61e-9), 1e-6 * np.sin(2 * np.pi * 0.2e9 * (time - 56e-9)), 0.0)
-        return first_order(time, 61e-9, 200e-9, 1e-3) + wiggle
+def test_biaskick_wiggle_before_a_ring(tmp_path, capsys):
+    # A 1 uV wiggle ahead of a 1 mV ring turns the slope twice, and without
+    # the swing rule its lobes would be compared with the ring's.
+    def wiggle_then_ring(time):
+        wiggle = np.where((time > 56e-9) & (time < 59e-9), 1e-6 * np.sin(2 * np.pi * 0.33e9 * (time - 56e-9)), 0.0)
+        return second_order(time, 60e-9, 0.3, 1e-3) + wiggle
 
-    path = write_biaskick(tmp_path / "biaskick.txt", [settling(), settling(), wiggle_then_settle, settling()])
+    path = write_biaskick(tmp_path / "biaskick.txt", [quiet(), quiet(), wiggle_then_ring, quiet()])
     _, figures, _ = run(capsys, *biaskick_arguments(path))
-    assert figures["ring_ratio_max"] == 0
+    assert figures["ring_ratio_max"] == pytest.approx(0.3, abs=0.01)
 
 
 @pytest.mark.parametrize("ratio", [1.0, 1.3], ids=["sustained", "growing"])
@@ -828,26 +868,26 @@ def test_biaskick_undamped(ratio, tmp_path, capsys):
         growth = ratio ** (elapsed * 2 * RING_FREQUENCY)
         return 1e-3 * growth * np.sin(2 * np.pi * RING_FREQUENCY * elapsed)
 
-    path = write_biaskick(tmp_path / "biaskick.txt", [settling(), settling(), oscillation, settling()])
+    path = write_biaskick(tmp_path / "biaskick.txt", [quiet(), quiet(), oscillation, quiet()])
     _, figures, _ = run(capsys, *biaskick_arguments(path))
     assert figures["ring_ratio_max"] >= ratio - 0.01
 
 
 def test_biaskick_line_that_does_not_move(tmp_path, capsys):
-    path = write_biaskick(tmp_path / "biaskick.txt", [settling(), settling(), lambda time: 0 * time, settling()])
+    path = write_biaskick(tmp_path / "biaskick.txt", [quiet(), quiet(), lambda time: 0 * time, quiet()])
     assert "pgate does not move" in expect_error(capsys, *biaskick_arguments(path))
 
 
 def test_biaskick_window_too_short(tmp_path, capsys):
-    path = write_biaskick(tmp_path / "biaskick.txt", [ringing(0.3), settling(), settling(), settling()])
+    path = write_biaskick(tmp_path / "biaskick.txt", [ringing(0.3), quiet(), quiet(), quiet()])
     assert "too short" in expect_error(capsys, "biaskick", path, "--from", KICK_FROM, "--to", 58e-9,
                                        "--floor", KICK_FLOOR)
 
 
 def test_biaskick_floor(tmp_path, capsys):
     # The same ringing reads zero under the floor and its ratio above it.
-    small = write_biaskick(tmp_path / "small.txt", [settling(), settling(), ringing(0.4, 0.05e-3), settling()])
-    large = write_biaskick(tmp_path / "large.txt", [settling(), settling(), ringing(0.4, 1e-3), settling()])
+    small = write_biaskick(tmp_path / "small.txt", [quiet(), quiet(), ringing(0.4, 0.05e-3), quiet()])
+    large = write_biaskick(tmp_path / "large.txt", [quiet(), quiet(), ringing(0.4, 1e-3), quiet()])
     _, below, messages = run(capsys, *biaskick_arguments(small))
     assert below["ring_ratio_max"] == 0
     assert "pgate moves" in messages and "under the floor" in messages
@@ -857,12 +897,12 @@ def test_biaskick_floor(tmp_path, capsys):
 
 @pytest.mark.parametrize("floor", [0, -1e-3])
 def test_biaskick_floor_must_be_positive(floor, tmp_path, capsys):
-    path = write_biaskick(tmp_path / "biaskick.txt", [ringing(0.3), settling(), settling(), settling()])
+    path = write_biaskick(tmp_path / "biaskick.txt", [ringing(0.3), quiet(), quiet(), quiet()])
     assert "floor" in expect_error(capsys, "biaskick", path, "--from", KICK_FROM, "--to", KICK_TO, "--floor", floor)
 
 
 def test_biaskick_supply_check(tmp_path, capsys):
-    path = write_biaskick(tmp_path / "biaskick.txt", [ringing(0.3), settling(), settling(), settling()])
+    path = write_biaskick(tmp_path / "biaskick.txt", [ringing(0.3), quiet(), quiet(), quiet()])
     status, figures, messages = run(capsys, *biaskick_arguments(path), "--supply", write_supply(tmp_path, 1e-3),
                                     "--corner", "tt")
     assert status == 0
@@ -934,7 +974,7 @@ def startup_case(tmp_path):
 
 
 def biaskick_case(tmp_path):
-    path = write_biaskick(tmp_path / "biaskick.txt", [ringing(0.3), settling(), settling(), settling()])
+    path = write_biaskick(tmp_path / "biaskick.txt", [ringing(0.3), quiet(), quiet(), quiet()])
     return path, biaskick_arguments(path)
 
 
