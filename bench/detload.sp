@@ -29,10 +29,12 @@ echo $&idd > supply.txt
 sp lin 21 3G 5G
 wrs2p test_low.s2p
 
-* raise test and repeat
+* raise test and repeat, recording the current the detector adds
 alterparam teston=1
 reset
 op
+let idd_high = -i(vdd)
+echo $&idd_high > supply_high.txt
 sp lin 21 3G 5G
 wrs2p test_high.s2p
 .endc

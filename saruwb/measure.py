@@ -26,6 +26,11 @@ LOBE_BAND = 0.01
 LOBE_FLOOR = 0.1
 LOBE_SWING = 0.01
 
+# Least supply current that raising test must add (mA). The detector draws its
+# replica's and its own 20 uA and six times that in the load, 0.16 mA at tt and
+# 0.10 mA at ss_cold on the schematic, and half the slow corner's is required.
+DETECTOR_LEAST_MA = 0.05
+
 # Expected supply current with TEST low (mA)
 EXPECTED_SUPPLY_MA = {
     "tt": 8.9,
@@ -310,10 +315,24 @@ def measure_shift(options):
     if len(low.f) != len(high.f) or not np.allclose(low.f, high.f, rtol=1e-9, atol=0):
         raise MeasureError(f"{options.file} and {options.other} do not share their frequencies")
 
+    # Prove the detector on in the TEST-high run
+    # Two runs with the detector off give the same files and a shift of zero,
+    # so the shift is printed only when raising test adds the detector's current.
+    if options.supply is None:
+        raise MeasureError("shift needs --supply, the TEST-low supply current, to prove the detector on")
+    detector_supply = options.detector_supply or os.path.join(os.path.dirname(options.other), "supply_high.txt")
+    added = (read_number(detector_supply) - read_number(options.supply)) * 1e3
+    report(f"shift: raising test adds {added:.4g} mA to the supply current, from {detector_supply}")
+    figures = [("detector_ma", added)]
+    if added < DETECTOR_LEAST_MA:
+        report(f"shift: s21_shift_db withheld, raising test adds {added:.4g} mA, under the "
+               f"{DETECTOR_LEAST_MA:g} mA the detector draws, so it did not turn on")
+        return figures
+
     # Keep the greatest move of S21 either way
     passband = band_mask(low.f, PASSBAND, options.file)
     change = decibels(high.s[passband, 1, 0]) - decibels(low.s[passband, 1, 0])
-    return [("s21_shift_db", np.abs(change).max())]
+    return figures + [("s21_shift_db", np.abs(change).max())]
 
 
 def measure_noise(options):
@@ -743,6 +762,8 @@ def build_parser():
 
     shift = command("shift", measure_shift, "greatest change of S21 between two Touchstone files")
     shift.add_argument("other")
+    shift.add_argument("--detector-supply",
+                       help="file holding the TEST-high supply current in A, default supply_high.txt beside other")
 
     command("stack", measure_stack, "headroom of M1 and M1c from their Vds and Vdsat")
 

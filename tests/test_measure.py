@@ -1093,15 +1093,57 @@ def shifted_copy(path, changes_db):
     return path
 
 
+def shift_arguments(tmp_path, low, high, low_current=8.87e-3, high_current=9.04e-3):
+    """Arguments of the shift post, with the supply currents of both runs written beside the files."""
+    (tmp_path / "supply_high.txt").write_text(f"{high_current:.6e}\n")
+    return ["shift", low, high, "--supply", write_supply(tmp_path, low_current), "--corner", "tt",
+            "--detector-supply", tmp_path / "supply_high.txt"]
+
+
 @pytest.mark.parametrize("changes", [{3.5e9: 0.3, 4.5e9: -0.1}, {3.5e9: 0.1, 4.5e9: -0.3}, {3.0e9: -0.3, 5.0e9: 0.1}],
                          ids=["largest_first", "largest_last_falling", "band_edges"])
 def test_shift_greatest_in_band(changes, tmp_path, capsys):
     # A larger move at 6 GHz lies outside the band and must not count.
     high = shifted_copy(tmp_path / "high.s2p", changes | {6.0e9: 2.0})
     for first, second in ((CASES / "worst_first.s2p", high), (high, CASES / "worst_first.s2p")):
-        status, figures, _ = run(capsys, "shift", first, second)
+        status, figures, _ = run(capsys, *shift_arguments(tmp_path, first, second))
         assert status == 0
         assert figures["s21_shift_db"] == pytest.approx(0.3, abs=1e-5)
+        assert figures["detector_ma"] == pytest.approx(0.17, abs=1e-6)
+
+
+def test_shift_identical_files_need_proof(tmp_path, capsys):
+    # Two runs with the detector off give the same files, and nothing proves
+    # the detector on: no TEST-high current beside them, or no TEST-low one.
+    same = CASES / "worst_first.s2p"
+    assert "supply_high.txt" in expect_error(capsys, "shift", same, same, "--supply",
+                                             write_supply(tmp_path, 8.87e-3), "--corner", "tt")
+    assert "--supply" in expect_error(capsys, "shift", same, same)
+
+
+@pytest.mark.parametrize("high_current, shown", [(8.87e-3, False), (8.90e-3, False), (8.93e-3, True), (9.04e-3, True)],
+                         ids=["off", "under_the_least", "over_the_least", "typical"])
+def test_shift_needs_the_detector_current(high_current, shown, tmp_path, capsys):
+    same = CASES / "worst_first.s2p"
+    status, figures, messages = run(capsys, *shift_arguments(tmp_path, same, same, high_current=high_current))
+    assert status == 0
+    assert figures["detector_ma"] == pytest.approx((high_current - 8.87e-3) * 1e3, abs=1e-6)
+    assert ("s21_shift_db" in figures) == shown
+    if shown:
+        assert figures["s21_shift_db"] == 0
+    else:
+        assert "s21_shift_db withheld" in messages and "did not turn on" in messages
+
+
+def test_shift_finds_the_proof_beside_the_files(tmp_path, capsys):
+    low, high = tmp_path / "test_low.s2p", tmp_path / "test_high.s2p"
+    shutil.copy(CASES / "worst_first.s2p", low)
+    shutil.copy(CASES / "worst_first.s2p", high)
+    (tmp_path / "supply_high.txt").write_text("9.04e-3\n")
+    status, figures, _ = run(capsys, "shift", low, high, "--supply", write_supply(tmp_path, 8.87e-3),
+                             "--corner", "tt")
+    assert status == 0
+    assert figures == {"idd_ma": pytest.approx(8.87), "detector_ma": pytest.approx(0.17), "s21_shift_db": 0}
 
 
 def test_shift_needs_the_same_frequencies(tmp_path, capsys):
