@@ -1,5 +1,5 @@
 * saruwb_core stack headroom
-.include ../ip/saruwb_core.spice
+.include ../ip/saruwb.spice
 
 * supply and test input
 vdd vdd 0 {vdd}
@@ -10,13 +10,6 @@ rtest testdrive test 1k
 ven endrive 0 {vdd}
 ren endrive en 1k
 
-* coils as their series loss at DC, 2 pi 4 GHz L / 8 for a Q of 8
-rlg1 rfin lg1 {2*3.14159265*4e9*2.63n/8}
-rls1 s1 0 {2*3.14159265*4e9*0.70n/8}
-rl1 d1 s2 {2*3.14159265*4e9*6.33n/8}
-rlg2 cs1 g2 {2*3.14159265*4e9*4.84n/8}
-rld ld vdd {2*3.14159265*4e9*1.27n/8}
-
 * 50 ohm ports
 rsource rfin 0 50
 rload rfout 0 50
@@ -25,7 +18,9 @@ rload rfout 0 50
 catest atest 0 10p
 ratest atest 0 1meg
 
-x1 lg1 s1 d1 s2 cs1 g2 ld rfout test atest en vdd 0 saruwb_core
+* Bias the whole IP, so that each coil's series loss in the stack comes from
+* ip/saruwb.spice and the coil model, and a retune reaches this bench.
+x1 rfin rfout test atest en vdd 0 saruwb
 
 * The extracted core renumbers its devices, so Vds and Vdsat of M1 and M1c
 * cannot be read there. Each probe is one 5 um finger of the device, held
@@ -46,11 +41,11 @@ let idd = -i(vdd)
 echo $&idd > supply.txt
 
 * copy M1's and M1c's terminals onto the probes
-let m1_drain = v(x1.n1)
-let m1_gate = v(x1.g1)
-let m1_source = v(s1)
-let m1c_drain = v(d1)
-let m1c_gate = v(x1.vb1c)
+let m1_drain = v(x1.xcore.n1)
+let m1_gate = v(x1.xcore.g1)
+let m1_source = v(x1.s1)
+let m1c_drain = v(x1.d1)
+let m1c_gate = v(x1.xcore.vb1c)
 alter vprobe1_drain dc = m1_drain
 alter vprobe1_gate dc = m1_gate
 alter vprobe1_source dc = m1_source
