@@ -7,6 +7,7 @@ export PATH := $(abspath $(BIN)):$(PATH)
 
 BENCHES := sparam noise startup biaskick main detector detload iip3
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+JOBS ?= $(shell nproc)
 
 .PHONY: setup main test pytest signoff crossings gds layout-png views plots pass-window clean
 
@@ -44,14 +45,22 @@ $(BIN)/python: requirements.txt
 
 setup: $(BIN)/python
 
-# run every bench of the whole circuit at the typical corner
+# run every bench of the whole circuit at the typical corner, side by side
 main: setup gds
-	@for bench in $(BENCHES); do \
-		echo "== $$bench at tt"; \
-		signoff sim signoff/saruwb.toml $$bench --corner tt --samples 0 --out build/main/$$bench || exit 1; \
-	done
-	@echo "== headroom at tt"
-	@signoff sim signoff/core.toml headroom --corner tt --out build/main/headroom
+	@$(MAKE) --no-print-directory --keep-going --output-sync=target -j $(JOBS) $(addprefix main-,$(BENCHES) headroom)
+
+# Run one bench of `make main` in its own folder. Print its figures, or the
+# tail of its log when it fails.
+main-%:
+	@run=build/main/$*; \
+	rm -rf $$run $$run.log; mkdir -p build/main; \
+	echo "== $* at tt, log in $$run.log"; \
+	if signoff sim $(if $(filter headroom,$*),signoff/core.toml,signoff/saruwb.toml) $* --corner tt \
+		--samples 0 --out $$run >$$run.log 2>&1; then \
+		cat $$run.log; \
+	else \
+		tail -n 20 $$run.log; echo "== $* at tt failed, see $$run.log"; exit 1; \
+	fi
 
 # measurement tests, then the whole sign-off
 test: pytest signoff
