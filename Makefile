@@ -9,7 +9,7 @@ BENCHES := sparam noise startup biaskick main detector detload iip3
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 JOBS ?= $(shell nproc)
 
-.PHONY: setup main test pytest signoff crossings gds layout-png views plots pass-window clean
+.PHONY: setup main test pytest signoff crossings gds lef layout-png views plots pass-window clean
 
 # Run a bench at every corner at once, each in its own folder, then copy out
 # one file of each run. Arguments: bench, file it writes, run folder, copy.
@@ -69,7 +69,7 @@ pytest: setup
 	$(BIN)/python -m pytest -q tests
 
 # Run every configuration, so one failure does not hide the others
-signoff: setup gds
+signoff: setup gds lef
 	@status=0; \
 	for configuration in signoff/saruwb.toml signoff/core.toml signoff/crossings.toml; do \
 		echo "== signoff run $$configuration"; \
@@ -86,6 +86,14 @@ crossings: setup gds
 # draw the core layout
 gds: setup
 	$(BIN)/python layout/saruwb_core.py build/gds/saruwb_core.gds
+
+# write the core's LEF abstract with Magic, its pins from the layout's labels
+lef: gds
+	@mkdir -p build/lef; rm -f build/lef/saruwb_core.lef
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lef.tcl \
+		build/gds/saruwb_core.gds build/lef/saruwb_core.lef </dev/null >build/lef/magic.log 2>&1 \
+		&& test -s build/lef/saruwb_core.lef || { tail -n 20 build/lef/magic.log; exit 1; }
+	@grep "^lef:" build/lef/magic.log
 
 # render the drawn core for the docs
 layout-png: gds
