@@ -8,6 +8,7 @@ export PATH := $(abspath $(BIN)):$(PATH)
 BENCHES := sparam noise startup biaskick main detector detload iip3
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 JOBS ?= $(shell nproc)
+export PDK_ROOT ?= /opt/pdk
 
 .PHONY: setup main test pytest signoff crossings gds lef layout-png views plots pass-window clean
 
