@@ -95,7 +95,21 @@ Over 30 mismatch seeds at tt the supply current of the first circuit spread from
 
 ## Bias-kick figure read solver wiggles
 
-The ring figure of the biaskick bench compares lobes of each bias line's slope. At ff_hot, pgate settles within 1 ns of the supply edge and then moves by only 50 uV, and the turns of that residue read as a ring ratio of 0.43. A line whose excursion after the edge stays under 0.5 mV, 1% of the 50 mV kick, now reads zero, and a line that does not move at all is an error. After the change pgate reads 0 at ff_hot. On the extracted core at ss_hot pgate moved 0.7 mV, above that floor, and a 1 uV wiggle of its slope near 55 ns was taken as a first lobe that grew into the slow settle behind it, for a ratio of 1.47. Lobes that move the line by less than 1% of its excursion are now dropped before lobes are compared, and pgate reads 0 there. The pytest case test_biaskick_wiggle_before_a_slow_settle fails without that rule.
+The ring figure of the biaskick bench compares lobes of each bias line's slope. At ff_hot, pgate settles within 1 ns of the supply edge and then moves by only 50 uV, and the turns of that residue read as a ring ratio of 0.43. A line whose excursion after the edge stays under 0.5 mV, 1% of the 50 mV kick, now reads zero, and a line that does not move at all is an error. After the change pgate reads 0 at ff_hot. On the extracted core at ss_hot pgate moved 0.7 mV, above that floor, and a 1 uV wiggle of its slope near 55 ns was taken as a first lobe that grew into the slow settle behind it, for a ratio of 1.47. Lobes that move the line by less than 1% of its excursion are now dropped before lobes are compared, and pgate reads 0 there. The pytest case test_biaskick_wiggle_before_a_ring fails without that rule.
+
+## Bias ring hidden behind the kick's recovery
+
+The ring figure took its lobe floor and its band from the steepest slope in the window, which is the fast recovery from the supply edge at the window's start. A slower ring behind it read low or not at all (a true ratio of 0.3 read 0 and 0.8 read 0.18), and every corner read exactly 0. The first lobe is now split off at the slope's first turn, and the later lobes are found with a band, a swing rule and a floor of their own. A line that moves more than the 0.5 mV floor without three lobes above that floor withholds the figure, because it cannot be told from a ring slower than the window. The pytest cases test_biaskick_ring_behind_a_fast_recovery read 0.3 and 0.8 within 0.02 behind a recovery twenty times steeper than the ring.
+
+With the mended figure the biaskick bench withholds ring_ratio_max at every corner of row bias_ring on the extracted core, so the row is not met (`signoff sim signoff/saruwb.toml biaskick --corner tt,ss_cold,ff_cold`, design with the power-down drawn). Each line's excursion after the edge is given with the lobes of its slope.
+
+| Corner | vb1 | vb1c | pgate | ngate |
+|---|---|---|---|---|
+| tt | 0.35 mV, under the floor | 2.66 mV, 2 lobes | 0.63 mV, 1 lobe | 2.59 mV, 1 lobe |
+| ss_cold | 0.42 mV, under the floor | 2.70 mV, 2 lobes | 0.65 mV, 1 lobe | 2.79 mV, 1 lobe |
+| ff_cold | 0.28 mV, under the floor | 2.68 mV, 2 lobes | 0.64 mV, 1 lobe | 2.31 mV, 1 lobe |
+
+The same extracted decks run for 10 us instead of 1.05 us at ss_cold and ff_cold show that the loops do not ring. vb1c overshoots its final value by 3.0 mV (ss_cold) and 2.8 mV (ff_cold), vb1 by 0.44 and 0.30 mV, and both return with a time constant of 0.32 to 0.40 us, while pgate and ngate approach their final values from one side. No line crosses its final value by more than a few nanovolts afterwards. At the end of the 1.05 us window vb1c is still 0.26 mV (ss_cold) from its final value. The bias circuit was not changed. The row can be closed by a bench that shows such a line settled, for example a window of about 3 us in which a line without three lobes must end within a small fraction of the floor, or by a ring figure that does not need a third lobe.
 
 ## Load resistor legs below the rules' least length
 
