@@ -7,8 +7,10 @@ export PATH := $(abspath $(BIN)):$(PATH)
 
 BENCHES := sparam noise startup biaskick main detector detload iip3
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+JOBS ?= $(shell nproc)
+export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup main test pytest signoff crossings gds layout-png views plots pass-window clean
+.PHONY: setup main test pytest signoff crossings gds lef layout-png views plots pass-window clean
 
 # Run a bench at every corner at once, each in its own folder, then copy out
 # one file of each run. Arguments: bench, file it writes, run folder, copy.
@@ -44,14 +46,22 @@ $(BIN)/python: requirements.txt
 
 setup: $(BIN)/python
 
-# run every bench of the whole circuit at the typical corner
+# run every bench of the whole circuit at the typical corner, side by side
 main: setup gds
-	@for bench in $(BENCHES); do \
-		echo "== $$bench at tt"; \
-		signoff sim signoff/saruwb.toml $$bench --corner tt --samples 0 --out build/main/$$bench || exit 1; \
-	done
-	@echo "== headroom at tt"
-	@signoff sim signoff/core.toml headroom --corner tt --out build/main/headroom
+	@$(MAKE) --no-print-directory --keep-going --output-sync=target -j $(JOBS) $(addprefix main-,$(BENCHES) headroom)
+
+# Run one bench of `make main` in its own folder. Print its figures, or the
+# tail of its log when it fails.
+main-%:
+	@run=build/main/$*; \
+	rm -rf $$run $$run.log; mkdir -p build/main; \
+	echo "== $* at tt, log in $$run.log"; \
+	if signoff sim $(if $(filter headroom,$*),signoff/core.toml,signoff/saruwb.toml) $* --corner tt \
+		--samples 0 --out $$run >$$run.log 2>&1; then \
+		cat $$run.log; \
+	else \
+		tail -n 20 $$run.log; echo "== $* at tt failed, see $$run.log"; exit 1; \
+	fi
 
 # measurement tests, then the whole sign-off
 test: pytest signoff
@@ -60,7 +70,7 @@ pytest: setup
 	$(BIN)/python -m pytest -q tests
 
 # Run every configuration, so one failure does not hide the others
-signoff: setup gds
+signoff: setup gds lef
 	@status=0; \
 	for configuration in signoff/saruwb.toml signoff/core.toml signoff/crossings.toml; do \
 		echo "== signoff run $$configuration"; \
@@ -77,6 +87,14 @@ crossings: setup gds
 # draw the core layout
 gds: setup
 	$(BIN)/python layout/saruwb_core.py build/gds/saruwb_core.gds
+
+# write the core's LEF abstract with Magic, its pins from the layout's labels
+lef: gds
+	@mkdir -p build/lef; rm -f build/lef/saruwb_core.lef
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lef.tcl \
+		build/gds/saruwb_core.gds build/lef/saruwb_core.lef </dev/null >build/lef/magic.log 2>&1 \
+		&& test -s build/lef/saruwb_core.lef || { tail -n 20 build/lef/magic.log; exit 1; }
+	@grep "^lef:" build/lef/magic.log
 
 # render the drawn core for the docs
 layout-png: gds
