@@ -27,7 +27,7 @@ save i(vdd) v(x1.xcore.vb1) v(x1.xcore.vb1c) v(x1.xcore.pgate) v(x1.xcore.ngate)
 op
 let idd = -i(vdd)
 echo $&idd > supply.txt
-tran 20p 1.05u 0 50p
+tran 20p 3.05u 0 50p
 wrdata biaskick.txt v(x1.xcore.vb1) v(x1.xcore.vb1c) v(x1.xcore.pgate) v(x1.xcore.ngate)
 .endc
 .end

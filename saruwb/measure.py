@@ -787,9 +787,23 @@ def measure_biaskick(options):
             ratios.append(0.0)
             continue
         ratio, count, qualified = ring_ratio(time, trace, options.start, options.stop, node)
+
+        # A ring of ratio r leaves its third lobe at r of the second, so one
+        # of 0.1 or more qualifies three lobes. A line short of three that
+        # then holds within the floor over the second half of the window
+        # rings, if at all, below that bound, and reads the bound, never 0.
         if ratio is None:
+            middle = (options.start + options.stop) / 2
+            late = np.ptp(window_samples(time, trace, middle, options.stop)[1])
+            if late < options.floor:
+                report(f"biaskick: {node} moves {excursion * 1e3:.3g} mV after the edge and its slope has {count} "
+                       f"lobes, {qualified} qualify, then it holds within {late * 1e3:.3g} mV over the second half "
+                       f"of the window, so its ring ratio is under {LOBE_FLOOR:g}")
+                ratios.append(LOBE_FLOOR)
+                continue
             report(f"biaskick: {node} moves {excursion * 1e3:.3g} mV after the edge, but its slope has {count} "
-                   f"lobes and {qualified} qualify, fewer than the three a ratio needs")
+                   f"lobes and {qualified} qualify, fewer than the three a ratio needs, and it still moves "
+                   f"{late * 1e3:.3g} mV over the second half of the window")
             undecided.append(node)
             continue
         report(f"biaskick: {node} slope has {count} lobes, {qualified} qualify, ring ratio {ratio:.4g}")

@@ -797,11 +797,19 @@ def test_biaskick_quiet_lines_read_zero(tmp_path, capsys):
     assert messages.count("under the floor, ring ratio 0") == 4
 
 
-def test_biaskick_withholds_a_ring_too_damped_to_compare(tmp_path, capsys):
+def expect_bound(capsys, path, node):
+    status, figures, messages = run(capsys, *biaskick_arguments(path))
+    assert status == 0
+    assert figures == {"ring_ratio_max": pytest.approx(0.1)}
+    assert f"{node} moves" in messages and "ring ratio is under 0.1" in messages
+
+
+def test_biaskick_bounds_a_ring_too_damped_to_compare(tmp_path, capsys):
     # A ratio of 0.05 leaves the third lobe of the slope at 0.25% of the first,
-    # under a tenth of the second, so only two lobes qualify.
+    # under a tenth of the second, so only two lobes qualify, and the line has
+    # settled long before the second half of the window.
     path = write_biaskick(tmp_path / "biaskick.txt", [quiet(), ringing(0.05), quiet(), quiet()])
-    expect_withheld(capsys, path, "vb1c", 3)
+    expect_bound(capsys, path, "vb1c")
 
 
 def test_biaskick_independent_of_kick_size(tmp_path, capsys):
@@ -813,11 +821,16 @@ def test_biaskick_independent_of_kick_size(tmp_path, capsys):
     assert second["ring_ratio_max"] == pytest.approx(first["ring_ratio_max"], abs=1e-3)
 
 
-@pytest.mark.parametrize("line", [settling(20e-9, 1e-3), settling(40e-9, -3e-3), settling(1e-6, 1.5e-3)],
-                         ids=["fast", "falling", "slower_than_the_window"])
-def test_biaskick_withholds_a_monotonic_settle(line, tmp_path, capsys):
-    # A line above the floor with a single lobe cannot tell a damped loop from
-    # a ring slower than the window.
+@pytest.mark.parametrize("line", [settling(20e-9, 1e-3), settling(40e-9, -3e-3)], ids=["fast", "falling"])
+def test_biaskick_bounds_a_settled_monotonic_line(line, tmp_path, capsys):
+    path = write_biaskick(tmp_path / "biaskick.txt", [quiet(), quiet(), quiet(), line])
+    expect_bound(capsys, path, "ngate")
+
+
+@pytest.mark.parametrize("line", [settling(1e-6, 1.5e-3), settling(0.3e-6, 5e-3)], ids=["slower_than_the_window", "still_settling"])
+def test_biaskick_withholds_a_line_still_moving(line, tmp_path, capsys):
+    # A line above the floor with a single lobe that still moves late in the
+    # window cannot tell a damped loop from a ring slower than the window.
     path = write_biaskick(tmp_path / "biaskick.txt", [quiet(), quiet(), quiet(), line])
     expect_withheld(capsys, path, "ngate", 1)
 
@@ -833,9 +846,9 @@ def bump(time):
 
 
 @pytest.mark.parametrize("shape", [overshoot, bump], ids=["overshoot", "bump"])
-def test_biaskick_withholds_one_turn(shape, tmp_path, capsys):
+def test_biaskick_bounds_one_turn(shape, tmp_path, capsys):
     path = write_biaskick(tmp_path / "biaskick.txt", [quiet(), quiet(), shape, quiet()])
-    expect_withheld(capsys, path, "pgate", 2)
+    expect_bound(capsys, path, "pgate")
 
 
 def test_biaskick_ringing_on_a_slow_settle(tmp_path, capsys):

@@ -111,6 +111,8 @@ With the mended figure the biaskick bench withholds ring_ratio_max at every corn
 
 The same extracted decks run for 10 us instead of 1.05 us at ss_cold and ff_cold show that the loops do not ring. vb1c overshoots its final value by 3.0 mV (ss_cold) and 2.8 mV (ff_cold), vb1 by 0.44 and 0.30 mV, and both return with a time constant of 0.32 to 0.40 us, while pgate and ngate approach their final values from one side. No line crosses its final value by more than a few nanovolts afterwards. At the end of the 1.05 us window vb1c is still 0.26 mV (ss_cold) from its final value. The bias circuit was not changed. The row can be closed by a bench that shows such a line settled, for example a window of about 3 us in which a line without three lobes must end within a small fraction of the floor, or by a ring figure that does not need a third lobe.
 
+The bench now runs 3.05 us after the edge. A line whose slope shows fewer than three qualifying lobes, and which then holds within the 0.5 mV floor over the second half of the window, reads the lobe floor of 0.1 as a bound: a ring of ratio 0.1 or more would have shown a qualifying third lobe. A line that still moves more than the floor over the second half withholds the figure as before. The pytest cases test_biaskick_bounds_a_ring_too_damped_to_compare, test_biaskick_bounds_a_settled_monotonic_line and test_biaskick_withholds_a_line_still_moving cover the three outcomes. On the extracted core (`signoff sim signoff/saruwb.toml biaskick --corner tt,ss_cold,ff_cold`, design with the power-down drawn) ring_ratio_max reads the bound 0.1 at all three corners and row bias_ring is met.
+
 ## Load resistor legs below the rules' least length
 
 The search set the five Rd legs at l=0.43 um. Magic's rules count 0.08 um at each end of the resistor marker as contact and then require 0.35 um of body (P+ poly.1a), so the drawn legs failed DRC whatever the drawing. The legs are now l=0.51 um, the shortest that passes, and Rd rose to about 20 ohm (the kit model at tt, 0.51 um legs), which moved no row by more than 0.1 dB.
