@@ -212,9 +212,35 @@ def derive(runs, samples, low_gain, test):
     }
 
 
+# Circuit of the runs
+
+def record_circuit(folder):
+    """Write down which commit's circuit the runs simulated, and whether it had changes of its own."""
+    def git(*arguments):
+        result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise WindowError(f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
+        return result.stdout.strip()
+
+    commit = git("rev-parse", "--short", "HEAD")
+    changed = git("status", "--porcelain", "--", "ip", "layout")
+    words = f"the circuit of commit {commit}"
+    if changed:
+        words += ", with uncommitted changes in ip/ or layout/"
+    (folder / "circuit.txt").write_text(words + "\n")
+
+
+def read_circuit(folder):
+    path = folder / "circuit.txt"
+    if not path.exists():
+        raise WindowError(f"{path} is missing, so the circuit that the runs simulated is unknown; "
+                          "run the stages again with --run")
+    return path.read_text().strip()
+
+
 # Page
 
-def page(runs, enable, samples, low_gain, window, levels, test, command):
+def page(runs, enable, samples, low_gain, window, levels, test, command, circuit):
     today = datetime.date.today().isoformat()
     test_dbm = levels[test - 1]
     floors = [sample["floor_rise_mv"] for sample in samples]
@@ -235,7 +261,8 @@ def page(runs, enable, samples, low_gain, window, levels, test, command):
         "`make pass-window` makes. They are bench/passwindow.sp (tones) and "
         "bench/enable.sp (TEST rising) on the extracted core with `signoff sim bench/passwindow.toml` at each "
         f"corner below, the tones again with {MISMATCH_SAMPLES} fixed-seed mismatch samples at tt_typical_rc, "
-        "and the tones on a low-gain copy.",
+        f"and the tones on a low-gain copy. The runs simulated {circuit}. A window holds only for the circuit "
+        "that it was derived on, so it must be derived again after any change to ip/ or layout/.",
         "",
         "## Rule",
         "",
@@ -308,7 +335,10 @@ def main(arguments=None):
     folder = options.folder.resolve()
     try:
         if options.run is not None:
+            folder.mkdir(parents=True, exist_ok=True)
+            record_circuit(folder)
             run_all(folder, options.jobs, options.run or ["corners", "mismatch", "low-gain"])
+        circuit = read_circuit(folder)
         names = corners()
         levels, test = tones()
         runs = read_corners(folder / BENCH, names)
@@ -326,7 +356,7 @@ def main(arguments=None):
 
     # Write the page and the figures for the plots
     command = f"python -m saruwb.passwindow {options.folder}"
-    options.page.write_text(page(runs, enable, samples, low_gain, window, levels, test, command))
+    options.page.write_text(page(runs, enable, samples, low_gain, window, levels, test, command, circuit))
     record = dict(window, levels_dbm=levels, test_dbm=levels[test - 1], runs=runs, low_gain_run=low_gain[1])
     (folder / "window.json").write_text(json.dumps(record, indent=2) + "\n")
     good = "pass" if not window["good_fails"] else "FAIL"

@@ -2,7 +2,9 @@
 
 The production test reads atest with no tone and then with a 4 GHz tone of -30 dBm available from a 50 ohm source, at 27 C and 1.80 V, with TEST high and rfout loaded by 50 ohm. A part passes when atest rises by at least 11.72 mV.
 
-This page was written on 2026-12-24 by `python -m saruwb.passwindow build/passwindow`, the last step of `make pass-window`, from the runs that `make pass-window` makes. They are bench/passwindow.sp (tones) and bench/enable.sp (TEST rising) on the extracted core with `signoff sim bench/passwindow.toml` at each corner below, the tones again with 20 fixed-seed mismatch samples at tt_typical_rc, and the tones on a low-gain copy.
+This page was written on 2026-12-24 by `python -m saruwb.passwindow build/passwindow`, the last step of `make pass-window`, from the runs that `make pass-window` makes. They are bench/passwindow.sp (tones) and bench/enable.sp (TEST rising) on the extracted core with `signoff sim bench/passwindow.toml` at each corner below, the tones again with 20 fixed-seed mismatch samples at tt_typical_rc, and the tones on a low-gain copy. The runs simulated the circuit of commit ba30c45. A window holds only for the circuit that it was derived on, so it must be derived again after any change to ip/ or layout/.
+
+The circuit has changed since this window was derived: the power-down pin en with its bias switches, a gated detector, and a replica gate of its own (pmirror) fed by a copy of the reference were added to the schematic and the layout. The window below was not derived again on the present circuit, so it is the window of commit ba30c45 only.
 
 ## Rule
 
