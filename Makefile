@@ -5,7 +5,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 export PATH := $(abspath $(BIN)):$(PATH)
 
-BENCHES := sparam noise startup biaskick powerdown main detector detload iip3
+BENCHES := sparam noise startup biaskick powerdown pullup main detector detload iip3
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk

@@ -323,3 +323,92 @@ by ``signoff run`` in CI.
      - moderate
      - signoff/core.toml holds all five corners, with the headroom row.
      - ``signoff run signoff/core.toml`` in CI.
+
+Findings of the review of the signed-off circuit
+------------------------------------------------
+
+These cases were measured on the circuit that was signed off before the
+power-down pin was added. Figures in the "Covered by" column come from the
+extracted core, from ``signoff sim signoff/saruwb.toml BENCH --corner C`` (or
+``signoff/crossings.toml`` and ``signoff/core.toml`` where named), and the
+same rows are judged by ``signoff run`` in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R27
+     - The noise figure misses at ff transistors, high resistors and MIM,
+       85 C (5.48 dB at 1.89 V, 5.66 dB at 1.71 V), and the crossings ran
+       at one supply end only.
+     - serious
+     - R27_FIX
+     - R27_COVER
+   * - R28
+     - The supply current holds 10 mA under mismatch by 0.05 mA, and the
+       extracted core spreads wider (sigma 0.43 mA) than the schematic
+       (0.27 mA).
+     - serious
+     - R28_FIX
+     - R28_COVER
+   * - R31
+     - With the bias held off, the vb2 divider, the start-up pull-up and an
+       en pull-up sized like test's pull-down leave 11.6 uA (tt) and
+       15.3 uA (ff_cold) flowing.
+     - serious
+     - The divider's foot (xfoot) and the start-up pull-up (xstart_pullup)
+       are opened by the enable logic, every bias line is pulled to its
+       off rail, and en's pull-up is eight long pfets in series, well under
+       0.2 uA.
+     - Rows pd_current_tt and pd_current, bench powerdown: R31_COVER. The
+       planted fault tests/faults/divider_foot.patch (foot left closed in
+       the schematic and the layout script) must fail pd_current_tt, a
+       [[fault]] of signoff/saruwb.toml.
+   * - R32
+     - Wake from power-down takes 1.12 us at ss_cold, because the start-up
+       drags pgate 0.09 V past its final value while 11 pF of mirror gates
+       hang on it.
+     - serious
+     - The replica sources moved to a gate of their own (pmirror), fed by
+       two copy units of the reference, so the beta multiplier's gate
+       carries only its own mirror. Both start-up devices sink through one
+       divider unit, which holds their pull near the reference current.
+       doc/design_notes.md gives the five attempts.
+     - Row wake, bench powerdown, at all five corners: R32_COVER. Row
+       wake_repeat holds the settled currents after the two wakes within
+       1% of each other.
+   * - R36
+     - bench/headroom.sp typed each coil's DC loss a second time.
+     - minor
+     - The headroom bench takes the core and the coils from ip/saruwb.spice,
+       with the coils' series losses in one place.
+     - ``signoff sim signoff/core.toml headroom`` at tt and ss_hot gave
+       0.1459 and 0.0761 V both before and after the change, and row
+       stack_headroom in signoff/core.toml holds it at every corner.
+   * - R38
+     - The bias-ring row never judged a lobe: a fast recovery at the
+       window's start hid a slow ring, so every corner read 0.
+     - serious
+     - The first lobe is split off at the slope's first turn, and the later
+       lobes get a floor of their own. A line above the floor with fewer
+       than three lobes withholds the figure unless it holds within the
+       floor over the second half of a 3 us window, where it reads the
+       bound 0.1.
+     - pytest cases test_biaskick_ring_behind_a_fast_recovery (true ratios
+       0.3 and 0.8 read within 0.02), test_biaskick_bounds_a_settled_monotonic_line
+       and test_biaskick_withholds_a_line_still_moving. Row bias_ring,
+       bench biaskick, at tt, ss_cold and ff_cold: R38_COVER.
+   * - R40
+     - Two identical Touchstone files gave an S21 shift of 0, which passed,
+       and the detload bench recorded nothing from its TEST-high run.
+     - moderate
+     - detload records the detector's current in the TEST-high run, and the
+       shift is withheld unless that current is at least 0.05 mA.
+     - pytest cases test_shift_identical_files_need_proof and
+       test_shift_needs_the_detector_current. Row det_s21_shift, bench
+       detload: R40_COVER.
