@@ -1,6 +1,6 @@
 # saruwb
 
-saruwb is a 3.0 to 5.0 GHz current-reuse low-noise amplifier for the receive front end of UWB ranging radios on SKY130. One supply current flows through a cascoded, inductively degenerated input stage and a second common-source stage stacked above it, a source follower drives the 50 ohm output, and a square-law detector on the output gives a production tester a DC voltage on the atest pin that rises with the gain. Every transistor is nfet_01v8 or pfet_01v8 at 1.8 V, the resistors are res_high_po and the capacitors MIM (cap_mim_m3_1). The five coils are lumped models with a series Q of 8 at 4 GHz and sit outside the drawn core.
+saruwb is a 3.0 to 5.0 GHz current-reuse low-noise amplifier for the receive front end of UWB ranging radios on SKY130. One supply current flows through a cascoded, inductively degenerated input stage and a second common-source stage stacked above it, a source follower drives the 50 ohm output, and a square-law detector on the output gives a production tester a DC voltage on the atest pin that rises with the gain. Pulling the en pin low puts the amplifier in power-down between a radio's exchanges. Every transistor is nfet_01v8 or pfet_01v8 at 1.8 V, the resistors are res_high_po and the capacitors MIM (cap_mim_m3_1). The five coils are lumped models with a series Q of 8 at 4 GHz and sit outside the drawn core.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), is the user guide: ports, operating conditions, the coils you supply, the results at every corner, the scikit-rf model and the production test with its pass window.
 
@@ -32,6 +32,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), is the user guide: ports, o
  rfout --- Cdet --- detector nfet --- pfet mirror x6 --- load and RC filter --- transmission gate --- atest
  test (weak pull-down) --- two inverters --- detector enable and gate drives
  bias: beta multiplier with start-up, cascoded M1 replica (vb1, vb1c), vdd divider (vb2), M4 replica (vb3), detector current (ibd)
+ en (weak pull-up) --- two inverters --- asleep, awake: bias lines to their off rails, divider foot and start-up pull-up open, detector off
 ```
 
 ## Results
@@ -76,6 +77,8 @@ Run the whole circuit's benches at the typical corner, with their figures printe
 
     make main
 
+The benches run side by side, one a core (set JOBS to use fewer), so the job takes about as long as its longest bench, the detector's.
+
 Run the tests (the measurement code's pytest cases, then `make gds` and `signoff run` on signoff/saruwb.toml, signoff/core.toml and signoff/crossings.toml, with every corner, the mismatch samples and the planted faults):
 
     make test
@@ -87,7 +90,7 @@ To run one bench at one corner, set up the environment and put it first on PATH,
     make setup
     PATH=$PWD/.venv/bin:$PATH signoff sim signoff/saruwb.toml sparam --corner ss_hot --out build/sim/sparam
 
-`make gds` draws the core into build/gds/saruwb_core.gds, `make layout-png` renders doc/layout.png, and `make crossings` runs the crossings and rewrites doc/crossings.md. `make pass-window` runs the production test on the extracted core at 27 C and 1.80 V at fifteen process, resistor and MIM corners, with mismatch and on a low-gain copy, and rewrites doc/pass_window.md (about 30 minutes on 8 cores). `make views` writes Touchstone files of the extracted circuit at each corner into build/views, and `make plots` redraws the datasheet's plots from those, the noise bench and the pass-window run.
+`make gds` draws the core into build/gds/saruwb_core.gds, `make lef` writes its LEF abstract into build/lef/saruwb_core.lef, `make layout-png` renders doc/layout.png, and `make crossings` runs the crossings and rewrites doc/crossings.md. `make pass-window` runs the production test on the extracted core at 27 C and 1.80 V at fifteen process, resistor and MIM corners, with mismatch and on a low-gain copy, and rewrites doc/pass_window.md (about 30 minutes on 8 cores). `make views` writes Touchstone files of the extracted circuit at each corner into build/views, and `make plots` redraws the datasheet's plots from those, the noise bench and the pass-window run.
 
 ## Ports and coils
 
@@ -95,7 +98,7 @@ The ports, the operating conditions and the five coils that you supply (value, Q
 
 ## Layout
 
-layout/saruwb_core.py draws the core with klayout.db from the kit's layers: both stacked stages, the buffer, the bias and the detector with its gates and inverters. The RF path runs along the bottom edge from Cin to rfout, with M1, Cex, M1c and M1's replica in one guard ring, and M2 in its own p-well over deep n-well. The bias and the detector sit above, each in its own ring, with the matching that the architecture's Layout table asks for. The pins lg1, s1, d1, s2, cs1, g2 and ld are on the bottom edge in the order of the coils, rfout, test and atest on the right edge, and vdd and vss on the left. The GDS is built from source and never committed.
+layout/saruwb_core.py draws the core with klayout.db from the kit's layers: both stacked stages, the buffer, the bias and the detector with its gates and inverters. The RF path runs along the bottom edge from Cin to rfout, with M1, Cex, M1c and M1's replica in one guard ring, and M2 in its own p-well over deep n-well. The bias and the detector sit above, each in its own ring, with the matching that the architecture's Layout table asks for. The pins lg1, s1, d1, s2, cs1, g2 and ld are on the bottom edge in the order of the coils, rfout, test, atest and en on the right edge, and vdd and vss on the left. The GDS is built from source and never committed, and so is the LEF abstract that `make lef` writes from it with Magic (build/lef/saruwb_core.lef, pins from the layout's labels), which signoff/core.toml judges.
 
 ![saruwb_core as drawn](doc/layout.png)
 

@@ -1,6 +1,6 @@
 # saruwb datasheet
 
-saruwb is a 3.0 to 5.0 GHz low-noise amplifier for the receive front end of UWB ranging radios on SKY130. A cascoded, inductively degenerated input stage and a second common-source stage stacked above it share one supply current, a source follower drives the 50 ohm output, and a square-law detector on the output gives a DC voltage on the atest pin when TEST is high. A production tester can screen the gain with a 4 GHz tone and a voltmeter, as described under Production test.
+saruwb is a 3.0 to 5.0 GHz low-noise amplifier for the receive front end of UWB ranging radios on SKY130. A cascoded, inductively degenerated input stage and a second common-source stage stacked above it share one supply current, a source follower drives the 50 ohm output, and a square-law detector on the output gives a DC voltage on the atest pin when TEST is high. A production tester can screen the gain with a 4 GHz tone and a voltmeter, as described under Production test. Between a radio's exchanges the en pin puts the amplifier in power-down, where it draws well under a microamp.
 
 The core (`saruwb_core`) is drawn by layout/saruwb_core.py and contains only transistors (nfet_01v8, pfet_01v8), res_high_po resistors and MIM capacitors. You place the five coils outside it. `saruwb` in ip/saruwb.spice is the core with its coils and pin leads, and is the circuit that every figure below was simulated with.
 
@@ -32,6 +32,7 @@ The core (`saruwb_core`) is drawn by layout/saruwb_core.py and contains only tra
  rfout --- Cdet --- detector nfet --- pfet mirror x6 --- load and RC filter --- transmission gate --- atest
  test (weak pull-down) --- two inverters --- detector enable and gate drives
  bias: beta multiplier with start-up, cascoded M1 replica (vb1, vb1c), vdd divider (vb2), M4 replica (vb3), detector current (ibd)
+ en (weak pull-up) --- two inverters --- asleep, awake: bias lines to their off rails, divider foot and start-up pull-up open, detector off
 ```
 
 ## Ports
@@ -42,10 +43,11 @@ The core (`saruwb_core`) is drawn by layout/saruwb_core.py and contains only tra
 | rfout | output | 50 ohm RF output, AC coupled by Cout |
 | test | input | 1.8 V CMOS with a weak pull-down (about 4 uA). High enables the detector and the transmission gate to atest |
 | atest | analog output | Filtered detector voltage, rising with tone level, when test is high. High impedance when test is low |
+| en | input | 1.8 V CMOS with a weak pull-up (at most 0.2 uA). High or open runs the amplifier, low puts it in power-down |
 | vdd | supply | 1.71 to 1.89 V |
 | vss | ground | |
 
-The core's own pins are lg1, s1, d1, s2, cs1, g2, ld, rfout, test, atest, vdd and vss. The pins lg1 to ld connect to the coils below.
+The core's own pins are lg1, s1, d1, s2, cs1, g2, ld, rfout, test, atest, en, vdd and vss. The pins lg1 to ld connect to the coils below.
 
 ## Operating conditions
 
@@ -102,7 +104,7 @@ Under mismatch (fixed seeds at tt, extracted core, `--samples 30`, 20 for the de
 
 ![Noise figure at the five corners](noise_figure.png)
 
-`make views` writes the S-parameters of the extracted circuit at each corner as Touchstone files, build/views/saruwb_tt.s2p, saruwb_ss_cold.s2p, saruwb_ss_hot.s2p, saruwb_ff_cold.s2p and saruwb_ff_hot.s2p, from 0.1 to 20 GHz with test low. They are the outputs of the sparam bench and are not committed. `make plots` draws the plots in this datasheet from those files, from the noise bench at each corner and from the pass-window run.
+`make views` writes the S-parameters of the extracted circuit at each corner as Touchstone files, build/views/saruwb_tt.s2p, saruwb_ss_cold.s2p, saruwb_ss_hot.s2p, saruwb_ff_cold.s2p and saruwb_ff_hot.s2p, from 0.1 to 20 GHz with test low. They are the outputs of the sparam bench and are not committed. The views of the core are thus the schematic (ip/saruwb_core.spice), the GDS (`make gds`), the LEF abstract (`make lef`) and these Touchstone files. `make plots` draws the plots in this datasheet from those files, from the noise bench at each corner and from the pass-window run.
 
 ## Model
 
@@ -154,7 +156,9 @@ Note that the rule reads a 9 dB part's rise high. At fs_low_rc the low-gain copy
 
 ![saruwb_core as drawn](layout.png)
 
-The drawn core is 405 x 153 um. The pins lg1, s1, d1, s2, cs1, g2 and ld are on the bottom edge in the order of the coils, rfout, test and atest on the right edge, and vdd and vss on the left. signoff/core.toml holds it to zero DRC errors in the PDK's KLayout deck and Magic's rules, an LVS match and capacitance extraction.
+The drawn core is 405 x 153 um. The pins lg1, s1, d1, s2, cs1, g2 and ld are on the bottom edge in the order of the coils, rfout, test, atest and en on the right edge, and vdd and vss on the left. signoff/core.toml holds it to zero DRC errors in the PDK's KLayout deck and Magic's rules, an LVS match and capacitance extraction.
+
+`make lef` writes the core's LEF abstract, build/lef/saruwb_core.lef, from the GDS with Magic's LEF writer, with its 13 pins taken from the layout's labels. signoff/core.toml lists it as the cell's LEF, so the sign-off judges it against the layout. Like the GDS, it is built from source and never committed.
 
 ## What is not met
 
