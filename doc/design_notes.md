@@ -196,3 +196,15 @@ The power-down switches hold pgate at vdd, ngate and kick at vss and every bias 
 | 5 | Replica sources on a gate of their own (pmirror), fed by two nfet units copied from ngate into two pfet diode units, with a second start-up device slewing pmirror through the same limit | 0.41 to 0.62 us on the extracted core at every corner |
 
 The fifth attempt works because the beta multiplier is left with two mirror units and settles in about 0.1 us, while pmirror is a plain diode node with no loop, which recovers in about 0.1 us from any overshoot. The copies cost 0.8% of supply current at tt (8.81 against 8.88 mA), because the nfet copies run at a lower drain voltage than the reference diode.
+
+## Crossings over both supply ends and both temperature ends
+
+The crossings first ran each process and resistor corner at one supply and temperature only. signoff/crossings.toml now runs the RF rows at every process (tt, ss, ff) with each resistor and MIM corner (typical, high, low), at 1.71 and 1.89 V and at -40 and 85 C, 36 crossings, and at the eight coil crossings with the same four ends. The first run on the present circuit (`signoff run signoff/crossings.toml`, extracted core, design with the power-down and pmirror drawn) found three faults.
+
+| Row | Worst crossing | Figure | Limit |
+|---|---|---|---|
+| S11 | ss, low resistors and MIM, 85 C, 1.71 V | -5.90 dB | at most -7 dB |
+| Noise figure | ff, high resistors and MIM, 85 C, 1.71 V | 5.69 dB (5.49 dB at 1.89 V) | at most 5.5 dB |
+| Bias settling | tt, ss and ff with typical and high resistors, -40 C, 1.89 V | no figure: the start-up gate ends at 0.53 to 0.73 V, against 0.3 V | at most 2 us |
+
+The start-up fault was new: its pull-up (a 0.42/5 pfet) outruns the sense device (0.5/0.75 on ngate) when cold at the high supply, so the start-up never releases. No sign-off corner runs cold at 1.89 V except ff_cold, where the sense is stronger.
