@@ -1,4 +1,4 @@
-* saruwb constant-gm bias
+* saruwb bias
 .subckt bias vdd vss vb1 vb1c vb2 vb3 ibd pgate ngate kick awake asleep
 
 * Mirror the core current from the top
@@ -6,19 +6,29 @@ xcore_p_diode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 
 xcore_p_out ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror unit
 
 * Set the reference with the degenerated pair
-xcore_n_diode ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ nfet unit, strong inversion, 16 um^2 for matching
-xcore_n_wide0 pgate ngate degen vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ K = 4, unit 1
-xcore_n_wide1 pgate ngate degen vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ K = 4, unit 2
-xcore_n_wide2 pgate ngate degen vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ K = 4, unit 3
-xcore_n_wide3 pgate ngate degen vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ K = 4, unit 4
-xcore_res degen vss vss sky130_fd_pr__res_high_po_0p69 l=25.3 $ 12.4 kohm for 10 uA
+* The pair runs in weak inversion, so the current is n kT ln(8) / (q R). It
+* follows the resistor corner as 1/R and hardly the transistors' mobility,
+* where a pair in strong inversion drew 1/(mu R^2) and spread 13.6 to 7.4 mA
+* over the hot crossings at 1.71 V. Eight wide units put 78 mV across the
+* resistor, so an offset of the pair moves the current a third less than four.
+xcore_n_diode ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ nfet unit, W/L of 16 for weak inversion, 16 um^2 for matching
+xcore_n_wide0 pgate ngate degen vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ K = 8, unit 1
+xcore_n_wide1 pgate ngate degen vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ K = 8, unit 2
+xcore_n_wide2 pgate ngate degen vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ K = 8, unit 3
+xcore_n_wide3 pgate ngate degen vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ K = 8, unit 4
+xcore_n_wide4 pgate ngate degen vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ K = 8, unit 5
+xcore_n_wide5 pgate ngate degen vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ K = 8, unit 6
+xcore_n_wide6 pgate ngate degen vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ K = 8, unit 7
+xcore_n_wide7 pgate ngate degen vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ K = 8, unit 8
+xcore_res degen vss vss sky130_fd_pr__res_high_po_0p69 l=16.27 $ 8.2 kohm, 78 mV of n kT ln(8)/q at 9.5 uA
 
 * Pull the core and the replica gate out of the zero state
 * Both start-up devices sink through one divider unit, which keeps their pull
-* near the reference current. Its release waits for a quarter of the
-* reference current in ngate.
+* near the reference current. The sense is a copy of the reference unit, so
+* it sinks the reference current at every corner, at least twice what the
+* pull-up gives even cold at 1.89 V.
 xstart_pullup kick asleep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, about 2 uA, opened in power-down
-xstart_sense kick ngate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.75 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 6 uA at the reference current, outruns the pull-up
+xstart_sense kick ngate vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ nfet unit, releases once the reference passes the pull-up
 xstart pgate kick start_source vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks tens of uA when kicked
 xstart_mirror pmirror kick start_source vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slews the replica gate while kicked
 xstart_limit start_source vss vss sky130_fd_pr__res_high_po_0p69 l=26 $ 12.8 kohm, a divider unit
@@ -27,8 +37,8 @@ xstart_limit start_source vss vss sky130_fd_pr__res_high_po_0p69 l=26 $ 12.8 koh
 * The replicas' 17 pF sit on their own gate, fed by two units of the
 * reference, so the beta multiplier keeps a small gate and settles within
 * about 0.1 us of a wake instead of 1 us.
-xcopy_n0 pmirror ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ nfet unit, drawn at an end of the reference row
-xcopy_n1 pmirror ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ nfet unit, drawn at the other end
+xcopy_n0 pmirror ngate vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ nfet unit, drawn at an end of the reference row
+xcopy_n1 pmirror ngate vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ nfet unit, drawn at the other end
 xcopy_p pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ two mirror units, 20 uA
 
 * Source the detector current

@@ -11,9 +11,9 @@ SIZES = dict(
     m2=(130, 0.15, 26), cs1=24.6, cbyp=(23.4, 9), rb2=(0.35, 10), rd=(5.73, 0.51, 5),
     m3=(45, 0.15, 9), m4=(60, 0.25, 12), cout=(25, 8),
     mirror_unit=(16, 2, 1), mirror_units=dict(pgate=1, ngate=1, ibd=2, vb1c=39, vb3=20, pmirror=2),
-    core_unit=(4, 4, 2), core_wide=4, core_res=(0.69, 25.3), divider=(0.69, 26, 13),
+    core_unit=(16, 1, 2), core_wide=8, core_res=(0.69, 16.27), divider=(0.69, 26, 13),
     decouple=30, decouple_units=dict(vb1=1, vb1c=4),
-    start_pullup=(0.42, 5, 1), start_sense=(0.5, 0.75, 1), start=(1, 1, 1), start_limit=(0.69, 26),
+    start_pullup=(0.42, 5, 1), start=(1, 1, 1), start_limit=(0.69, 26),
     line_off=(0.84, 0.15, 2), pgate_off=(1, 0.15, 1), pullup=(3.36, 10, 8),
     rep1=(20, 0.15, 4), rep1c=(20, 0.15, 4), rep1_shift=(1.41, 3.77), rep4=(4, 0.25, 2),
     replica=(40, 0.5, 2), pulldown=(0.42, 15, 1), logic_n=(1, 0.15, 1), logic_p=(2, 0.15, 1),
@@ -401,7 +401,7 @@ def bias(layout):
     wide = dict(unit, gates=["ngate"] * 2, columns=["degen", "pgate", "degen"], down="degen")
     diode = dict(unit, gates=["ngate"] * 2, columns=["vss", "ngate", "vss"])
     ends = dict(unit, gates=["ngate"] * 2, columns=["vss", "pmirror", "vss"])
-    sense = dict(fingers("start_sense"), gates=["ngate"], columns=["vss", "kick"])
+    sense = dict(unit, gates=["ngate"] * 2, columns=["vss", "kick", "vss"])
     start = dict(fingers("start"), gates=["kick"] * 2, columns=["pgate", "start_source", "pmirror"],
                  down="start_source")
 
@@ -985,7 +985,7 @@ def core(layout):
     top.label("met3", "rfout", right - 0.5, rfout[1] + 5.0)
 
     # ring the bias and the detector
-    for block, x in ((bias_pins, 2.0), (det, 20.0)):
+    for block, x in ((bias_pins, 1.3), (det, 20.0)):
         inner = (block["box"][0] - 1.5, block["box"][1] - 1.5, block["box"][2] + 1.5, block["box"][3] + 1.5)
         ring(top, *inner, "p")
         x += block["box"][0]

@@ -25,6 +25,7 @@ SLOPE_SPACING = 0.5e-9
 LOBE_BAND = 0.01
 LOBE_FLOOR = 0.1
 LOBE_SWING = 0.01
+SETTLED_SWING = 1e-6
 
 # Least supply current that raising test must add (mA). The detector draws its
 # replica's and its own 20 uA and six times that in the load, 0.16 mA at tt and
@@ -731,7 +732,10 @@ def ring_ratio(time, values, start, stop, node):
     head = np.abs(slope[:turn])
     lobes = [[sign, head.max(), int(head.argmax()), head.sum()]]
     rest = slope[turn:]
-    if np.any(rest):
+
+    # Take no later lobes from a line that moves less than a microvolt after
+    # its first turn. It has settled, and its turns are the last printed digit.
+    if np.any(rest) and np.ptp(line[turn:]) >= SETTLED_SWING:
         for later_sign, peak, index, total in lobe_peaks(rest, LOBE_BAND * np.abs(rest).max()):
             if later_sign == lobes[-1][0]:
                 lobes[-1] = [later_sign, max(lobes[-1][1], peak), lobes[-1][2], lobes[-1][3] + total]

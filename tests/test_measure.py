@@ -827,6 +827,20 @@ def test_biaskick_bounds_a_settled_monotonic_line(line, tmp_path, capsys):
     expect_bound(capsys, path, "ngate")
 
 
+def rounded(line, step=1e-9, frequency=3e6):
+    """Flip the last printed digit of a trace at a few MHz, as the solver does once it has settled."""
+    return lambda time: line(time) + step * np.sign(np.sin(2 * np.pi * frequency * time))
+
+
+@pytest.mark.parametrize("line", [settling(15e-9, 4.5e-3), settling(15e-9, -4e-3)], ids=["falling", "rising"])
+def test_biaskick_bounds_a_settled_line_with_rounding(line, tmp_path, capsys):
+    # ngate of the weak-inversion reference settled within 200 ns and then
+    # turned only with the trace's last digit, 10 pV, and those turns read
+    # as eight lobes of ratio 1.3.
+    path = write_biaskick(tmp_path / "biaskick.txt", [quiet(), quiet(), quiet(), rounded(line)])
+    expect_bound(capsys, path, "ngate")
+
+
 @pytest.mark.parametrize("line", [settling(1e-6, 1.5e-3), settling(0.3e-6, 5e-3)], ids=["slower_than_the_window", "still_settling"])
 def test_biaskick_withholds_a_line_still_moving(line, tmp_path, capsys):
     # A line above the floor with a single lobe that still moves late in the

@@ -113,6 +113,8 @@ The same extracted decks run for 10 us instead of 1.05 us at ss_cold and ff_cold
 
 The bench now runs 3.05 us after the edge. A line whose slope shows fewer than three qualifying lobes, and which then holds within the 0.5 mV floor over the second half of the window, reads the lobe floor of 0.1 as a bound: a ring of ratio 0.1 or more would have shown a qualifying third lobe. A line that still moves more than the floor over the second half withholds the figure as before. The pytest cases test_biaskick_bounds_a_ring_too_damped_to_compare, test_biaskick_bounds_a_settled_monotonic_line and test_biaskick_withholds_a_line_still_moving cover the three outcomes. On the extracted core (`signoff sim signoff/saruwb.toml biaskick --corner tt,ss_cold,ff_cold`, design with the power-down drawn) ring_ratio_max reads the bound 0.1 at all three corners and row bias_ring is met.
 
+With the weak-inversion reference ngate falls back within about 150 ns of the kick, with a time constant near 15 ns and no overshoot. At ss_cold and ff_hot its slope then turned only with the trace's last printed digit, 10 pV, near 0.8 and 1.2 us, and those turns read as eight lobes with ratios of 1.31 and 1.37. A line that moves less than 1 uV after its slope's first turn now takes no later lobes, so it reads the bound of 0.1 when it holds within the floor. The pytest case test_biaskick_bounds_a_settled_line_with_rounding fails without that rule. On the extracted core ring_ratio_max reads 0.1 at all five locked corners (`signoff sim signoff/saruwb.toml biaskick --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3`).
+
 ## Load resistor legs below the rules' least length
 
 The search set the five Rd legs at l=0.43 um. Magic's rules count 0.08 um at each end of the resistor marker as contact and then require 0.35 um of body (P+ poly.1a), so the drawn legs failed DRC whatever the drawing. The legs are now l=0.51 um, the shortest that passes, and Rd rose to about 20 ohm (the kit model at tt, 0.51 um legs), which moved no row by more than 0.1 dB.
@@ -134,9 +136,47 @@ The constant-gm bias draws 1/(mu R^2), so with slow transistors, low resistors a
 | 1 | M1c widened from 120 to 180 um, then 240 um, for a lower saturation voltage | -5.9 dB, then -3.4 dB | S11 at the locked corners fell to -7.1 dB |
 | 2 | M1c at 180 um and M2 at 250 um, for a lower gate-source voltage of M2 | +2.7 dB | the interstage detuned, S11 above 0 dB near 5 GHz |
 | 3 | Search with M2 of at least 250 um and M1c of at least 150 um, with K and headroom held at the crossings | -7.5 dB | noise figure at ss_hot 5.73 dB, headroom at the crossing still -0.07 V |
-| 4 | Search with K of at least 3 at the crossings (the design in ip/) | -10.9 dB schematic, -5.54 dB extracted | none at the locked corners |
+| 4 | Search with K of at least 3 at the crossings (the stack in ip/) | -10.9 dB schematic, -5.54 dB extracted | none at the locked corners |
+| 5 | Constant-gm resistor lengthened from 25.3 to 27, 28.5 and 30 um, to find the current the crossing takes (scratch edits of the extracted netlist) | -8.2, -10.6 and -9.9 dB at 12.5, 11.5 and 10.6 mA | noise figure at ff with high resistors at 85 C and 1.71 V 6.0 to 6.5 dB |
+| 6 | Reference pair moved into weak inversion, units of 8/0.5 um, K of 4, start-up sense made a unit (scratch edits of the extracted netlist) | -10.87 dB, worst of the 36 crossings -7.63 dB | supply current under mismatch spread by 0.57 mA (sigma of 30 seeds at tt, schematic operating point), greatest 9.98 mA |
+| 7 | The same pair with 16/1 um units, 16 um^2 as before, drawn | -10.85 dB extracted | idd_mismatch greatest 9.88 mA of 30 samples |
+| 8 | Attempt 7 with eight wide units (K of 8), the design in ip/ | -10.85 dB extracted | stack headroom at ss_hot 0.063 V against 0.082 V |
 
-The cause is the current's spread over the resistor corner, which no size in the stack removes. A fix needs a bias whose current does not follow 1/R^2 across the resistor corners, or more of the stack's headroom at high current.
+The cause is the current's spread over the resistor corner, which no size in the stack removes. Attempt 5 shows that the crossing holds -7.5 dB up to about 12 mA. The reference now runs its pair in weak inversion, where the degenerated beta multiplier gives n kT ln(K) / (q R). That current follows the resistor corner as 1/R and the transistors' mobility hardly at all, while the strong-inversion pair gave 1/(mu R^2). The resistor is 16.27 um for 8.2 kohm and 78 mV at tt, and the units are 16/1 um (W/L of 16, 16 um^2 each), so the tt current is unchanged at 8.81 mA. Eight wide units instead of four raise the voltage across the resistor from 53 to 78 mV, so an offset of the pair moves the current a third less. Under mismatch the 30 samples of idd_mismatch reach 9.35 mA with eight units and 9.88 mA with four.
+
+The figures below are from the extracted core, `signoff sim signoff/crossings.toml sparam noise --corner tt_typical_rc,tt_high_rc,tt_low_rc,ss_typical_rc,ss_high_rc,ss_low_rc,ff_typical_rc,ff_high_rc,ff_low_rc --at vdd=1.71,1.89 --at temp=-40,85 -j 3`, before and after the change.
+
+| Crossing | Supply current | S11 | K |
+|---|---|---|---|
+| ss_low_rc, 85 C, 1.71 V, before | 13.55 mA | -5.90 dB | 2.44 |
+| ss_low_rc, 85 C, 1.71 V, after | 11.42 mA | -10.85 dB | 6.40 |
+| tt_low_rc, 85 C, 1.71 V, before | 13.11 mA | -7.31 dB | 5.28 |
+| tt_low_rc, 85 C, 1.71 V, after | 11.23 mA | -10.41 dB | 7.89 |
+| ss_low_rc, -40 C, 1.89 V, before | 9.72 mA | -7.64 dB | 1.15 |
+| ss_low_rc, -40 C, 1.89 V, after | 9.16 mA | -7.63 dB | 1.61 |
+
+S11 is now -7.63 dB or less at all 36 crossings, the worst being slow transistors with low resistors at -40 C and 1.89 V, and -7.76 dB or less at the 32 runs of the coil crossings (the same command with the eight coil corners). On the locked corners of signoff/saruwb.toml every row that passed before still passes (sparam, noise, startup, powerdown, biaskick, detload, main, detector and model at the five corners, and headroom in signoff/core.toml). The tt figures are unchanged to within 0.01 dB: S21 14.79 dB, S11 -8.55 dB, S22 -12.41 dB, K 8.74, noise figure 3.92 dB and 8.81 mA.
+
+## Noise figure with fast transistors and high resistors at 85 C
+
+With the constant-gm reference the noise figure at ff with high resistors and capacitors, 85 C and 1.71 V was 5.69 dB on the extracted core, and 5.49 dB at 1.89 V, because the reference gave only 7.37 mA there. The aim is 5.2 dB at every crossing. The weak-inversion reference of the previous entry raised the current to 8.17 mA and brought the noise figure to 5.41 dB at 1.71 V and 5.20 dB at 1.89 V, inside the 5.5 dB row but still short of the aim. The next worst crossing is ff with typical resistors at 85 C and 1.71 V, at 5.06 dB.
+
+The fast corner costs gain as well as current. S21 there is 11.2 dB, the least of all crossings, and on the schematic operating point M1 carries 13.4 times the replica's current against 14.3 times at tt and 85 C, because at 1.71 V M1's drain sits at 0.29 V against the replica's 0.41 V. Attempt 4 below shows that about 8.9 mA would reach the aim, which is 9% more current at 85 C with the same current at tt. Figures are from the extracted core at ff_high_rc, 85 C and 1.71 V, with the reference of four wide units, unless they say otherwise.
+
+| Attempt | Change | Noise figure | Cost |
+|---|---|---|---|
+| 1 | Weak-inversion reference, K of 8 (the design in ip/) | 5.41 dB, 5.20 dB at 1.89 V | none at the locked corners |
+| 2 | Units of 40/1 um, deeper in weak inversion, K of 4 (scratch edits of the extracted netlist) | 5.37 dB with 8.28 mA, against 5.42 dB with 8.15 mA for 16/1 um units | fingers of 20 um, too tall for the reference row |
+| 3 | Half of the resistor as res_xhigh_po_2p85 (4.25 um), whose model card gives its body a tc1 of -2.5e-3 per K, to raise the current when hot | 5.36 dB, with 8.33 mA | ngspice applies no temperature coefficient to that body, which a scratch deck reads as 3088, 3090 and 3084 ohm at -40, 27 and 85 C, so the current rose 2% instead of 10% |
+| 4 | Every current 11% higher, resistor 11% shorter (units of 8/0.5 um) | 5.17 dB, with 8.97 mA | the tt current rises with it, and K at ss_low_rc, -40 C and 1.89 V falls to 0.985 |
+
+The row is met at every crossing, and the aim is missed at these two. Closing it needs a reference whose current rises about 9% more from 27 to 85 C than n kT / (q R) with the kit's high-resistance poly, or a replica that holds M1 at its nominal share of the current when the stack is squeezed at 1.71 V.
+
+## Start-up release cold at 1.89 V
+
+At -40 C and 1.89 V the start-up gate (kick) ended at 0.53 to 0.73 V with tt, ss and ff transistors and typical or high resistors, against the bench's 0.3 V, so the startup bench withheld settle_us at those six crossings (extracted core, `signoff sim signoff/crossings.toml startup` at each). The pull-up (pfet 0.42/5 um, gate on asleep) draws more with the supply, and the sense (nfet 0.5/0.75 um on ngate) was matched to nothing in the reference, so cold, with high resistors, it sank no more than the pull-up gave. With kick high the start-up devices also kept adding to the reference. On the schematic at ff with high resistors and -40 C the supply current was 6.97 mA at 1.89 V against 5.06 mA at 1.71 V, with kick at 0.69 V.
+
+The sense is now a copy of the reference unit (16/1 um on ngate), so it sinks the reference current at every corner, at least 6.8 uA, against at most 3.2 uA from the pull-up (ff, -40 C, 1.89 V), from schematic operating points at the crossings with high and low resistors. It releases once the reference passes the pull-up. On the extracted core kick ends at 7.7 to 22 mV at all 36 crossings and settle_us is -1.05 to -0.47 us (`signoff sim signoff/crossings.toml startup` with the nine process and resistor corners at both supply and temperature ends). The wake time of the powerdown bench is 0.44 to 0.64 us at the five locked corners against 0.41 to 0.62 us before, and pd_ua is at most 0.55 uA.
 
 ## Model read the schematic's gain 5% high outside the sign-off
 
