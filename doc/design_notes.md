@@ -169,6 +169,7 @@ The fast corner costs gain as well as current. S21 there is 11.2 dB, the least o
 | 2 | Units of 40/1 um, deeper in weak inversion, K of 4 (scratch edits of the extracted netlist) | 5.37 dB with 8.28 mA, against 5.42 dB with 8.15 mA for 16/1 um units | fingers of 20 um, too tall for the reference row |
 | 3 | Half of the resistor as res_xhigh_po_2p85 (4.25 um), whose model card gives its body a tc1 of -2.5e-3 per K, to raise the current when hot | 5.36 dB, with 8.33 mA | ngspice applies no temperature coefficient to that body, which a scratch deck reads as 3088, 3090 and 3084 ohm at -40, 27 and 85 C, so the current rose 2% instead of 10% |
 | 4 | Every current 11% higher, resistor 11% shorter (units of 8/0.5 um) | 5.17 dB, with 8.97 mA | the tt current rises with it, and K at ss_low_rc, -40 C and 1.89 V falls to 0.985 |
+| 5 | Replica cascode rep1c cut from four 5 um fingers to two, then one, nearer M1c's current density, so M1 keeps its share when its drain is low (scratch edits of the extracted netlist, K of 8) | 5.28 dB with 8.51 mA, then 5.11 dB with 9.07 mA | the tt current rises to 9.03 and 9.40 mA, and trimmed back to 8.81 mA it would leave about 8.3 and 8.5 mA here, while K at ss_low_rc, -40 C and 1.89 V falls to 1.35 and 1.02 |
 
 The row is met at every crossing, and the aim is missed at these two. Closing it needs a reference whose current rises about 9% more from 27 to 85 C than n kT / (q R) with the kit's high-resistance poly, or a replica that holds M1 at its nominal share of the current when the stack is squeezed at 1.71 V.
 
