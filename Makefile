@@ -10,7 +10,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup main test pytest signoff crossings gds lef layout-png views plots pass-window clean
+.PHONY: setup main test pytest signoff crossings gds lef layout-png views plots pass-window mirror-mismatch clean
 
 # Run a bench at every corner at once, each in its own folder, then copy out
 # one file of each run. Arguments: bench, file it writes, run folder, copy.
@@ -114,6 +114,23 @@ plots: setup views layout-png
 	$(BIN)/python -m saruwb.plots sparameters build/views doc/sparameters.png
 	$(BIN)/python -m saruwb.plots noise build/plots doc/noise_figure.png
 	$(BIN)/python -m saruwb.plots detector build/passwindow doc/detector.png
+
+# Run bench/mirror_mismatch.sp once a seed, three at a time, each in its own
+# folder with the kit's tt_mm library, and print each figure's mean and sigma
+SEEDS ?= 300
+MIRROR_RUN ?= build/mirror_mismatch
+mirror-mismatch:
+	@run=$(MIRROR_RUN); rm -rf $$run; mkdir -p $$run; \
+	echo "== bench/mirror_mismatch.sp, seeds 1 to $(SEEDS), in $$run"; \
+	seq $(SEEDS) | xargs -P 3 -I SEED sh -c 'mkdir -p $$0/SEED && cd $$0/SEED && \
+		printf "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n" >.spiceinit && \
+		printf ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt_mm\n.option seed=SEED\n" >kit.spice && \
+		ngspice -b $(CURDIR)/bench/mirror_mismatch.sp >run.log 2>&1 && grep -q "m1_ratio_single = " run.log || \
+		{ echo "== seed SEED failed, see $$0/SEED/run.log"; exit 1; }; \
+		[ $$((SEED % 50)) -ne 0 ] || echo "== seed SEED done"' $$run && \
+	cat $$run/*/run.log | awk '$$2 == "=" { n[$$1]++; sum[$$1] += $$3; squares[$$1] += $$3 * $$3 } \
+		END { for (name in n) { mean = sum[name] / n[name]; sigma = sqrt((squares[name] - n[name] * mean * mean) / (n[name] - 1)); \
+		printf "%s: mean %.5g, sigma %.4g (%.3f%%), %d seeds\n", name, mean, sigma, 100 * sigma / mean, n[name] } }' | sort
 
 clean:
 	rm -rf build spec

@@ -2,8 +2,12 @@
 .subckt bias vdd vss vb1 vb1c vb2 vb3 ibd pgate ngate kick awake asleep
 
 * Mirror the core current from the top
-xcore_p_diode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA mirror unit, l=2 and 32 um^2 for matching
-xcore_p_out ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror unit
+* The ratio of this pair sets the reference current and so the supply current.
+* With one 16/2 unit each its mismatch gave 0.35 of the 0.42 mA sigma of the
+* supply current, so each side is two 16/4 fingers, drawn ABBA, at the same
+* W/L and four times the area.
+xcore_p_diode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=2 ad=9.28 as=4.64 pd=65.16 ps=32.58 $ 10 uA, the outer fingers
+xcore_p_out ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ the inner fingers, on one drain
 
 * Set the reference with the degenerated pair
 * The pair runs in weak inversion, so the current is n kT ln(8) / (q R). It

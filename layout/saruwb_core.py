@@ -10,7 +10,7 @@ SIZES = dict(
     m1=(375, 0.15, 75), m1c=(105, 0.15, 21), cex=7.15, cin=(27, 2), cbc=(22.2, 2), rb1=(0.35, 10),
     m2=(130, 0.15, 26), cs1=24.6, cbyp=(23.4, 9), rb2=(0.35, 10), rd=(5.73, 0.51, 5),
     m3=(45, 0.15, 9), m4=(60, 0.25, 12), cout=(25, 8),
-    mirror_unit=(16, 2, 1), mirror_units=dict(pgate=1, ngate=1, ibd=2, vb1c=39, vb3=20, pmirror=2),
+    mirror_unit=(16, 2, 1), mirror_units=dict(ibd=2, vb1c=39, vb3=20, pmirror=2), core_p=(32, 4, 2),
     core_unit=(16, 1, 2), core_wide=8, core_res=(0.69, 16.27), divider=(0.69, 26, 13),
     decouple=30, decouple_units=dict(vb1=1, vb1c=4),
     start_pullup=(0.42, 5, 1), start=(1, 1, 1), start_limit=(0.69, 26),
@@ -436,15 +436,11 @@ def bias(layout):
     pairs = interleave({net: n // 2 for net, n in mirror_units.items() if n > 1})
     doubled = [net for net in pairs for _ in range(2)]
     split = len(pairs) // 2 * 2
-    odd = [net for net, n in mirror_units.items() if n % 2 and net not in ("pgate", "ngate")]
-    orders = (odd + doubled[:split] + ["pgate"], doubled[split:] + ["ngate"])
+    odd = [net for net, n in mirror_units.items() if n % 2]
+    orders = (odd + doubled[:split], doubled[split:])
     mirror = fingers("mirror_unit")
     drains = {net: net for net in mirror_units}
-
-    def gate(net):
-        return "pgate" if net in ("pgate", "ngate") else "pmirror"
-
-    rows = [[dict(mirror, gates=[gate(net) for net in order], columns=drain_columns(order, drains, "vdd"))]
+    rows = [[dict(mirror, gates=["pmirror"] * len(order), columns=drain_columns(order, drains, "vdd"))]
             for order in orders]
     rows[0].append(dict(fingers("start_pullup"), gates=["asleep"], columns=["vdd", "kick"]))
     rows[0].append(dict(fingers("pgate_off"), gates=["awake"], columns=["vdd", "pgate"]))
@@ -455,7 +451,7 @@ def bias(layout):
 
     span = (-1.2, max(length(devices) for devices in rows) + 1.2)
 
-    # stack the two rows on one tap side, diode and output fingers at the right
+    # stack the two rows on one tap side
     pcell = Sheet(layout, "bias_pfet")
     pstubs = []
     for k, devices in enumerate(rows):
@@ -465,7 +461,8 @@ def bias(layout):
             pbox = box
 
     # stand the resistors beside the mirror
-    rstubs, rright = resistor_row(sheet, max(span[1] + 1.5, nbox[2] + 1.2), nbox[1] + 0.2, units, inner)
+    rstart = max(span[1] + 1.5, nbox[2] + 1.2)
+    rstubs, rright = resistor_row(sheet, rstart, nbox[1] + 0.2, units, inner)
     stubs += rstubs
 
     # Tie vdd over the start-up pull-up's long gate, because every column pitch
@@ -473,6 +470,35 @@ def bias(layout):
     tie = length(rows[0][:1]) + 1.4 + SIZES["start_pullup"][1] / 2
     tracks = rows_channel(sheet, stubs, nbox, pcell, pstubs, pbox, max(right, rright), tie=tie,
                           apart=("asleep", "awake", "ibd", "vb3", "pmirror"))
+
+    # Draw the core mirror's diode (A) and output (B) fingers as ABBA, because
+    # their ratio sets the reference current and so the supply current.
+    pair = Sheet(layout, "bias_core_p")
+    order = ["pgate", "ngate", "ngate", "pgate"]
+    core_p = dict(fingers("core_p"), gates=["pgate"] * len(order),
+                  columns=drain_columns(order, dict(pgate="pgate", ngate="ngate"), "vdd"))
+    found, _, box = row(pair, 0, 0, "p", [core_p], "vdd")
+    tie_x = box[0] + 0.5
+    via_pad(pair, tie_x, box[3] + 0.085, "met1", "met2")
+    found.append(("vdd", tie_x, box[3] + 0.085))
+
+    # Stand the pair over the divider, clear of the resistor heads and of the
+    # heads' stubs at the row's left end, flipped so its stubs face the channel.
+    width, _, _ = SIZES["divider"]
+    resistors_top = nbox[1] + 0.2 + max(l for _, l, _, _ in units) + 4.16 + 0.2
+    x0 = rstart + 2 * (width + 2.0) + 2.5
+    y0 = resistors_top + 1.0 + box[3] + 0.52
+    sheet.place(pair, x0, y0, mirror=True)
+
+    # drop each stub to its track in the lower channel, lengthening the track
+    for net, x, end in found:
+        x, top = x0 + x, y0 - end
+        if tracks[net][2] < x + 0.25:
+            extend(sheet, tracks[net], x)
+            tracks[net] = (tracks[net][0], tracks[net][1], x + 0.3, tracks[net][3])
+        ty = middle(tracks[net])
+        sheet.box("met2", x - 0.15, ty - 0.185, x + 0.15, top)
+        sheet.box("via2", x - 0.1, ty - 0.1, x + 0.1, ty + 0.1)
     return sheet, tracks
 
 

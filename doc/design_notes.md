@@ -249,3 +249,75 @@ The crossings first ran each process and resistor corner at one supply and tempe
 | Bias settling | tt, ss and ff with typical and high resistors, -40 C, 1.89 V | no figure: the start-up gate ends at 0.53 to 0.73 V, against 0.3 V | at most 2 us |
 
 The start-up fault was new: its pull-up (a 0.42/5 pfet) outruns the sense device (0.5/0.75 on ngate) when cold at the high supply, so the start-up never releases. No sign-off corner runs cold at 1.89 V except ff_cold, where the sense is stronger.
+
+## Supply current spread on the extracted core
+
+The supply current with TEST low follows the beta multiplier's reference current, which xcopy_n0/n1 and xcopy_p copy onto pmirror and the replica sources carry into the replicas of M1 and M4. With the replicas on pmirror (commit 298dd2d) the 30 fixed seeds of the sign-off spread it wider on the extracted core than on the schematic, and the mean plus three sigma (row idd_3sigma) came out above 10 mA on the extracted core. The runs were `signoff sim signoff/saruwb.toml startup --corner tt --samples 30 -j 3`, with and without `--schematic`.
+
+| Netlist, 30 seeds at tt | Mean | Sigma | Least | Greatest | Mean + 3 sigma |
+|---|---|---|---|---|---|
+| Extracted, before | 8.775 mA | 0.412 mA | 7.392 mA | 9.336 mA | 10.011 mA (missed) |
+| Schematic, before | 8.817 mA | 0.340 mA | 8.212 mA | 9.483 mA | 9.837 mA |
+| Extracted, after the change below | 8.864 mA | 0.317 mA | 8.394 mA | 9.498 mA | 9.814 mA |
+| Schematic, after the change below | 8.844 mA | 0.251 mA | 8.403 mA | 9.317 mA | 9.598 mA |
+
+### Thirty seeds against a thousand
+
+Thirty samples give sigma to about 13% (one standard error), and the two netlists draw different numbers from the same seed, because the extracted netlist has one instance a finger and so a different list of devices. A scratch copy of each startup run's deck (run.sp and cells.spice of the run folder) with the supply ramp replaced by a DC source and `op` in place of the transient gives the same supply current as the startup bench, sample for sample, and was run over seeds 1 to 1000 (the sign-off's sample k is seed k).
+
+| Netlist, seeds 1 to 1000 at tt | Mean | Sigma |
+|---|---|---|
+| Extracted, before | 8.801 mA | 0.420 mA |
+| Schematic, before | 8.807 mA | 0.386 mA |
+| Extracted, after | 8.837 mA | 0.304 mA |
+| Schematic, after | 8.830 mA | 0.270 mA |
+
+Before the change, the sigma of consecutive blocks of 30 seeds on the schematic ranged from 0.28 to 0.50 mA, and seeds 1 to 30 gave one of the lowest. Most of the gap between the two 30-seed figures is therefore the sampling of 30 seeds, and the rest, 9% before and 12% after the change, is the extracted core's own wider spread, explained next.
+
+### One instance a finger
+
+The bias block's devices in the extracted netlist match the schematic in W, L and number of fingers, with no extra device, and differ only in the drain and source areas that neighbouring fingers share, which do not move the DC current. Magic extracts every finger as an instance of its own, and the kit draws mismatch for each instance. For sky130_fd_pr__pfet_01v8 the threshold mismatch goes as 1/sqrt(W L), so many fingers average to the same spread as one instance of their total width. For sky130_fd_pr__nfet_01v8 the same term is multiplied by (0.965 + 0.245/W)(0.999 + 0.056/(W L)), where W is the instance's width. That is the whole width for a schematic instance with nf, but the finger's width on the extracted core, so narrow nfet fingers spread more there.
+
+bench/mirror_mismatch.sp holds both forms at the schematic's operating point: the replica source (39 fingers of 16/2) on its pfet diode (2 fingers), and M1 (75 fingers of 5/0.15) against its replica (4 fingers), once with one instance a finger and once with one instance each. `make mirror-mismatch SEEDS=1000` runs it once a seed and prints the spread (model: the kit's tt_mm library).
+
+| Bench figure, 1000 seeds | As drawn, one instance a finger | One instance each |
+|---|---|---|
+| Replica source current (365 uA), sigma | 0.752% | 0.730% |
+| M1 over its replica (17.1), sigma | 3.47% | 3.11% |
+
+The pfet mirror spreads the same in both forms, within the 2.2% standard error of each figure, while M1's replica spreads 12% wider as drawn. The extracted core is the more faithful of the two, because the kit's narrow-width term describes the fingers as drawn, so the schematic understates the spread.
+
+### Which device sets the spread
+
+Each device's share was found on the schematic over seeds 1 to 300 with the device's mismatch multiplied by zero (a scratch copy of the kit's nfet, pfet and high-resistance poly models). Every other device keeps its random draw, so the change in supply current is that device's part, sample by sample.
+
+| Device switched off | Sigma of its part of the supply current |
+|---|---|
+| xcore_p_diode and xcore_p_out (pfet mirror of the beta multiplier) | 0.345 mA |
+| xcore_n_diode | 0.130 mA |
+| xrep1 (M1's replica) | 0.126 mA |
+| xcore_res | 0.086 mA |
+| xrep4 (M4's replica) | 0.064 mA |
+| xcopy_p | 0.053 mA |
+| xcore_n_wide0 to 3 | 0.046 mA |
+| xcopy_n0 and xcopy_n1 | 0.031 mA |
+| M1 | 0.029 mA |
+| xrep1_source, xrep4_source, M4, every other device | under 0.02 mA each |
+
+The beta multiplier's pfet pair carried 73% of the variance. Its ratio sets the reference current, and each percent of ratio error moved the supply current by about 2.7%. With one 16/2 unit a side the pair had a threshold mismatch of 1.46 mV at a gm/Id of 9.9 /V, a ratio error of 1.4% (one sigma). The supply current followed pgate with a correlation of -0.88 on the extracted core.
+
+### Change
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | Pair sizes in scratch copies of the schematic, seeds 1 to 300 | four 16/2 units a side: sigma 0.349 mA; 32/4 (two 16/4 fingers): 0.286 mA at a mean of 8.82 mA; 48/6: 0.250 mA, mean 8.74 mA; 64/8: 0.235 mA, mean 8.70 mA; 16/8: 0.235 mA, mean 8.58 mA; 32/4 with xcopy_p and xcopy_n doubled: 0.282 mA |
+| 2 | 32/4 a side, drawn ABBA as a device of the pfet rows, the rows rebalanced | the layout script found crossing stubs for most orders, and the best order widened the bias block by 4.6 um, into the MIM of Cbyp (DRC capm.11, met3.3d and capm.2b_a, and LVS shorted vdd to vss) |
+| 3 | 32/4 a side, drawn ABBA in a cell of its own over the divider, its stubs dropped to the lower channel | DRC and LVS pass, and the bias block is 1 um narrower, because ngate no longer joins the two channels |
+
+Attempt 3 is the design. xcore_p_diode and xcore_p_out are w=32 l=4 nf=2 each, at the former W/L and four times the area, so pgate and the supply current stay where they were (8.83 mA at tt on the extracted core, 8.81 mA before). The diode's fingers are the outer two (layout cell bias_core_p). The 30 fixed seeds now give 9.814 mA for the mean plus three sigma on the extracted core, and row idd_3sigma is met with 0.19 mA to spare. Over 1000 seeds the figure is 9.75 mA.
+
+With the change, `signoff sim signoff/saruwb.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on the extracted core meets every row of startup, powerdown (wake 0.39 to 0.60 us), sparam, noise, detector, detload and main, biaskick meets bias_ring at its three corners, and headroom (signoff/core.toml) reads at least 0.080 V. The mismatch rows at tt with 30 seeds are met: S21 at least 14.41 dB, S11 at most -8.48 dB, noise figure at most 4.02 dB. The stretch rows flatness and iip3 are missed as before. `signoff run signoff/core.toml --only drc,lvs` passes.
+
+The same switch-off runs on the changed schematic (seeds 1 to 300, sigma 0.286 mA) give the pfet pair 0.174 mA, xcore_n_diode 0.130 mA, xrep1 0.126 mA, xcore_res 0.086 mA, xrep4 0.064 mA and xcopy_p 0.054 mA. The pair is still the largest part, but a larger one (48/6 a side, 0.250 mA on the schematic) needs a cell about 41 um wide, which the space over the divider does not hold without moving the resistor heads' stubs. M1's replica cannot grow without drawing more current, and the reference nfets and resistor were left as they are. The extracted core still spreads about 12% wider than the schematic, because of its nfet fingers.
+
+The change was made on the constant-gm reference and then joined with the weak-inversion reference of the entry on S11 with slow transistors and low resistors. On the joined design the 30 fixed seeds at tt give 7.99 to 9.36 mA on the extracted core, and the mean plus three sigma is 9.78 mA, so row idd_3sigma is met with 0.22 mA to spare (`signoff sim signoff/saruwb.toml startup --corner tt --samples 30`).
