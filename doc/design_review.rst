@@ -347,15 +347,38 @@ same rows are judged by ``signoff run`` in CI.
        85 C (5.48 dB at 1.89 V, 5.66 dB at 1.71 V), and the crossings ran
        at one supply end only.
      - serious
-     - R27_FIX
-     - R27_COVER
+     - The bias reference runs its pair in weak inversion, so its current
+       goes as n kT ln(8) / (q R). It follows the resistor corner as 1/R and
+       hardly the transistors' mobility, where the strong-inversion pair
+       drew 1/(mu R^2), so the current at ss with low resistors and 85 C
+       falls from 13.6 to 11.4 mA and at ff with high resistors rises. The
+       start-up sense is a copy of a reference unit, because the first run
+       over both supply ends found the start-up held on cold at 1.89 V.
+     - signoff/crossings.toml runs the RF rows at the 36 crossings of
+       process, resistors and MIM, supply and temperature, and at the coil
+       crossings at both ends, in CI. doc/crossings.md gives each row's
+       least margin. In the run of commit f27304a in CI the least margins
+       are 0.63 dB for S11 (ss, low resistors, -40 C, 1.89 V) and 0.09 dB
+       for the noise figure (5.41 dB at ff, high resistors, 85 C, 1.71 V,
+       and 5.21 dB there at 1.89 V). The 0.3 dB noise aim is missed at
+       those two crossings, with the attempts in doc/design_notes.md.
    * - R28
      - The supply current holds 10 mA under mismatch by 0.05 mA, and the
        extracted core spreads wider (sigma 0.43 mA) than the schematic
        (0.27 mA).
      - serious
-     - R28_FIX
-     - R28_COVER
+     - Over seeds 1 to 1000 the two netlists spread 0.420 and 0.386 mA,
+       so most of the gap was the sampling of 30 seeds. The rest comes from
+       the kit's nfet mismatch, which grows for narrow instances and so
+       for the extracted core's one-finger instances. Most of the variance
+       (73%) came from the beta multiplier's pfet pair, now two 16/4
+       fingers a side (four times the area) drawn ABBA.
+     - Row idd_3sigma (statistic 3sigma, 30 samples at tt): 9.78 mA in
+       the CI run of commit f27304a (30 samples from 7.99 to 9.36 mA).
+       ``make mirror-mismatch`` runs bench/mirror_mismatch.sp, the replica
+       source and M1 against its replica as drawn and as one instance each:
+       sigmas 0.752% and 0.730% for the pfet mirror, 3.47% and 3.11% for
+       M1 over its replica (1000 seeds, recorded in doc/design_notes.md).
    * - R31
      - With the bias held off, the vb2 divider, the start-up pull-up and an
        en pull-up sized like test's pull-down leave 11.6 uA (tt) and
@@ -365,7 +388,9 @@ same rows are judged by ``signoff run`` in CI.
        are opened by the enable logic, every bias line is pulled to its
        off rail, and en's pull-up is eight long pfets in series, well under
        0.2 uA.
-     - Rows pd_current_tt and pd_current, bench powerdown: R31_COVER. The
+     - Rows pd_current_tt and pd_current, bench powerdown: 0.31 uA at tt,
+       0.25 to 0.56 uA at the other corners (ff_hot greatest). Row
+       en_pullup, bench pullup: at most 0.19 uA (ff_cold). The
        planted fault tests/faults/divider_foot.patch (foot left closed in
        the schematic and the layout script) must fail pd_current_tt, a
        [[fault]] of signoff/saruwb.toml.
@@ -379,7 +404,8 @@ same rows are judged by ``signoff run`` in CI.
        carries only its own mirror. Both start-up devices sink through one
        divider unit, which holds their pull near the reference current.
        doc/design_notes.md gives the five attempts.
-     - Row wake, bench powerdown, at all five corners: R32_COVER. Row
+     - Row wake, bench powerdown, at all five corners: 0.42 us (ff_cold) to
+       0.64 us (ss_hot). Row
        wake_repeat holds the settled currents after the two wakes within
        1% of each other.
    * - R36
@@ -402,7 +428,8 @@ same rows are judged by ``signoff run`` in CI.
      - pytest cases test_biaskick_ring_behind_a_fast_recovery (true ratios
        0.3 and 0.8 read within 0.02), test_biaskick_bounds_a_settled_monotonic_line
        and test_biaskick_withholds_a_line_still_moving. Row bias_ring,
-       bench biaskick, at tt, ss_cold and ff_cold: R38_COVER.
+       bench biaskick, at tt, ss_cold and ff_cold: 0.1, the bound of a line
+       that settles without three lobes, at all three.
    * - R40
      - Two identical Touchstone files gave an S21 shift of 0, which passed,
        and the detload bench recorded nothing from its TEST-high run.
@@ -411,4 +438,5 @@ same rows are judged by ``signoff run`` in CI.
        shift is withheld unless that current is at least 0.05 mA.
      - pytest cases test_shift_identical_files_need_proof and
        test_shift_needs_the_detector_current. Row det_s21_shift, bench
-       detload: R40_COVER.
+       detload: the detector draws 0.11 to 0.23 mA in the TEST-high run
+       at the five corners, and the shift is at most 0.047 dB (ss_hot).

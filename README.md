@@ -37,37 +37,58 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), is the user guide: ports, o
 
 ## Results
 
-Every figure below comes from the extracted core (the layout drawn by layout/saruwb_core.py, extracted with capacitance by the sign-off) with the coils and pin leads of ip/saruwb.spice, from `signoff sim signoff/saruwb.toml BENCH --corner C` (and `signoff/core.toml` for the headroom bench), the same runs that `signoff run` judges in CI. The mismatch rows use 30 fixed seeds at tt (20 for the detector slope).
+Every figure below comes from the extracted core (the layout drawn by layout/saruwb_core.py, extracted with capacitance by the sign-off) with the coils and pin leads of ip/saruwb.spice, from `signoff sim signoff/saruwb.toml BENCH --corner C` (and `signoff/core.toml` for the headroom bench), the same runs that `signoff run` judges in CI. The figures are those of the `.ci/run` of commit f27304a on a fresh clone, whose `signoff run signoff/saruwb.toml` and `signoff run signoff/core.toml` ended SIGNOFF PASS. The mismatch rows use 30 fixed seeds at tt (20 for the detector slope).
 
 | Quantity | Bench | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| S21, least from 3.0 to 5.0 GHz (dB) | sparam | at least 9 | 14.86 | 12.98 | 13.35 | 16.74 | 14.28 |
-| Noise figure, greatest in band (dB) | noise | at most 5.5 | 3.90 | 3.80 | 4.93 | 2.90 | 4.30 |
-| S11, greatest in band (dB) | sparam | at most -7 | -8.57 | -8.50 | -9.58 | -8.65 | -10.48 |
-| S22, greatest in band (dB) | sparam | at most -10 | -12.42 | -12.34 | -12.29 | -11.12 | -12.16 |
-| Rollett K, least from 0.1 to 20 GHz | sparam | above 1 | 8.64 | 10.16 | 14.28 | 9.99 | 19.62 |
-| abs(delta), greatest from 0.1 to 20 GHz | sparam | below 1 | 0.832 | 0.790 | 0.789 | 0.881 | 0.867 |
-| Bias settling, from the end of a 10 us ramp (us) | startup | at most 2 | -1.03 | -0.74 | -0.81 | -1.04 | -0.91 |
-| Supply current, test low (mA) | startup | at most 10 at tt | 8.87 | 5.91 | 8.62 | 8.52 | 12.96 |
-| Transducer gain at 4 GHz, -30 dBm, after power-up (dB) | main | at least 9 | 15.18 | 13.77 | 13.40 | 16.88 | 14.40 |
-| Detector slope, least step, -30 to -20 dBm (mV/dB) | detector | at least 0.05 | 8.37 | 5.34 | 5.23 | 12.84 | 7.11 |
+| S21, least from 3.0 to 5.0 GHz (dB) | sparam | at least 9 | 14.79 | 13.80 | 13.49 | 16.78 | 13.54 |
+| Noise figure, greatest in band (dB) | noise | at most 5.5 | 3.92 | 3.61 | 4.89 | 2.89 | 4.55 |
+| S11, greatest in band (dB) | sparam | at most -7 | -8.55 | -8.52 | -9.72 | -8.66 | -9.69 |
+| S22, greatest in band (dB) | sparam | at most -10 | -12.41 | -12.39 | -12.30 | -11.09 | -12.29 |
+| Rollett K, least from 0.1 to 20 GHz | sparam | above 1 | 8.74 | 10.14 | 14.13 | 10.03 | 18.72 |
+| abs(delta), greatest from 0.1 to 20 GHz | sparam | below 1 | 0.832 | 0.795 | 0.789 | 0.881 | 0.863 |
+| Bias settling, from the end of a 10 us ramp (us) | startup | at most 2 | -0.94 | -0.46 | -0.76 | -0.75 | -0.88 |
+| Supply current, test low (mA) | startup | at most 10 at tt | 8.81 | 6.50 | 8.79 | 8.60 | 11.32 |
+| Transducer gain at 4 GHz, -30 dBm, after power-up (dB) | main | at least 9 | 14.99 | 13.89 | 13.49 | 16.77 | 13.87 |
+| Detector slope, least step, -30 to -20 dBm (mV/dB) | detector | at least 0.05 | 8.17 | 7.01 | 5.43 | 12.97 | 5.56 |
 | S21 shift with test raised (dB) | detload | below 0.5 | 0.038 | 0.040 | 0.047 | 0.024 | 0.036 |
-| Bias-line ring ratio after a supply kick | biaskick | at most 0.23 at tt, ss_cold, ff_cold | 0 | 0 | 0 | 0 | 0 |
-| Stack headroom, Vds less Vdsat of M1 and M1c (V) | headroom | at least 0.05 | 0.146 | 0.096 | 0.074 | 0.167 | 0.102 |
-| vdd less M2's gate bias (V) | sparam | at least 0.1 | 0.138 | 0.132 | 0.132 | 0.145 | 0.145 |
-| Gain flatness in band, stretch (dB) | sparam | at most 2 | 5.35 | 6.06 | 4.61 | 4.39 | 3.81 |
-| IIP3 at 4 GHz, stretch (dBm) | iip3 | at least -10 at tt | -15.6 | | | | |
-| Model S21 at 4 GHz less the transistors' (dB) | model | at most 1 | 0.35 | 0.35 | 0.36 | 0.41 | 0.39 |
+| Bias-line ring ratio after a supply kick (0.1 is the bound of a line that settles without three lobes) | biaskick | at most 0.23 at tt, ss_cold, ff_cold | 0.1 | 0.1 | | 0.1 |  |
+| Stack headroom, Vds less Vdsat of M1 and M1c (V) | headroom | at least 0.05 | 0.144 | 0.113 | 0.064 | 0.169 | 0.157 |
+| vdd less M2's gate bias (V) | sparam | at least 0.1 | 0.138 | 0.131 | 0.130 | 0.145 | 0.144 |
+| Gain flatness in band, stretch (dB) | sparam | at most 2 | 5.38 | 5.89 | 4.38 | 4.38 | 4.37 |
+| IIP3 at 4 GHz, stretch (dBm) | iip3 | at least -10 at tt | -15.7 | | | |  |
+| Model S21 at 4 GHz less the transistors' (dB) | model | at most 1 | 0.35 | 0.36 | 0.36 | 0.42 | 0.37 |
 
 | Mismatch row at tt | Bench | Limit | Least | Greatest |
 |---|---|---|---|---|
-| Supply current (mA), 30 samples | startup | at most 10 | 8.25 | 9.95 |
-| S21 (dB), 30 samples | sparam | at least 9 | 14.19 | 15.58 |
-| S11 (dB), 30 samples | sparam | at most -7 | -8.78 | -8.45 |
-| Noise figure (dB), 30 samples | noise | at most 5.5 | 3.73 | 4.08 |
-| Detector slope (mV/dB), 20 samples | detector | at least 3 | 7.14 | 9.94 |
+| Supply current (mA), 30 samples | startup | at most 10 | 7.99 | 9.36 |
+| Supply current, mean plus three sigma (mA), 30 samples | startup | at most 10 | | 9.78 |
+| S21 (dB), 30 samples | sparam | at least 9 | 14.06 | 15.21 |
+| S11 (dB), 30 samples | sparam | at most -7 | -8.65 | -8.45 |
+| Noise figure (dB), 30 samples | noise | at most 5.5 | 3.81 | 4.09 |
+| Detector slope (mV/dB), 20 samples | detector | at least 3 | 6.88 | 9.67 |
 
-The mismatch figures come from the extracted core too (`signoff sim signoff/saruwb.toml BENCH --corner tt --samples 30`). The supply current holds its limit in every sample but only by 0.05 mA in the worst one, and its spread on the extracted core (sigma 0.43 mA) is wider than on the schematic (0.27 mA), which is not yet explained. The flatness and IIP3 stretch rows are missed. One crossing misses a row: S11 is -5.54 dB with slow transistors, low resistors and capacitors at 85 C (doc/crossings.md). signoff/pending lists these, and CI prints that list. The model row compares the scikit-rf model (saruwb/model.py) with an S-parameter run of the extracted circuit at each corner. The production test's pass window comes from `make pass-window` and is given in the datasheet. doc/design_notes.md keeps the failures met on the way and the attempts at each hard row, and doc/design_review.rst the review findings with the runs that cover them.
+| Power-down at each corner | Bench | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| Supply current with en low (uA) | powerdown | at most 1 at tt, 10 at every corner | 0.31 | 0.25 | 0.35 | 0.33 | 0.56 |
+| Wake, en rising to current within 5% (us) | powerdown | at most 1 | 0.54 | 0.62 | 0.64 | 0.42 | 0.44 |
+| Current after the second wake over the first | powerdown | 0.99 to 1.01 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| en pull-up into 0 V (uA) | pullup | at most 0.2 | 0.13 | 0.10 | 0.10 | 0.19 | 0.18 |
+
+The crossings (signoff/crossings.toml, doc/crossings.md) hold the specification's rows at every process with each resistor and MIM corner, at both supply ends and both temperature ends, and at the coils off their values. In the CI run of commit f27304a every row holds at every crossing, SIGNOFF PASS, with these least margins:
+
+| Row at the crossings | Limit | Least margin | Where |
+|---|---|---|---|
+| S21 | at least 9 dB | 2.21 dB | ff, high resistors and MIM, 85 C, 1.71 V |
+| Noise figure | at most 5.5 dB | 0.09 dB | ff, high resistors and MIM, 85 C, 1.71 V |
+| S11 | at most -7 dB | 0.63 dB | ss, low resistors and MIM, -40 C, 1.89 V |
+| S22 | at most -10 dB | 1.09 dB | ff, low resistors and MIM, -40 C, 1.89 V |
+| Rollett K | at least 1 | 0.61 | ss, low resistors and MIM, -40 C, 1.89 V |
+| abs(delta) | at most 1 | 0.12 | ff, low resistors and MIM, -40 C, 1.89 V |
+
+The design aims for 0.3 dB of noise figure margin and 0.5 dB of S11 margin at every crossing. The S11 aim is met, and the noise aim is missed at ff with high resistors and MIM at 85 C (5.41 dB at 1.71 V, 5.21 dB at 1.89 V), with the attempts in doc/design_notes.md.
+
+The mismatch figures come from the extracted core too (`signoff sim signoff/saruwb.toml BENCH --corner tt --samples 30`). The supply current's mean plus three sigma over those 30 samples is held by row idd_3sigma. The extracted core spreads a little wider than the schematic, because the kit scales an nfet's mismatch with the width of each instance and Magic extracts one instance a finger; `make mirror-mismatch` runs the replica mirrors as drawn and as one instance each (doc/design_notes.md, Supply current spread on the extracted core). The flatness and IIP3 stretch rows are missed, and signoff/pending lists them, which CI prints. The model row compares the scikit-rf model (saruwb/model.py) with an S-parameter run of the extracted circuit at each corner. The production test's pass window comes from `make pass-window` and is given in the datasheet. It was derived on the circuit of commit ba30c45, before the power-down pin, the replica gate pmirror and the weak-inversion reference were added, and it has not been derived again on the present circuit. doc/design_notes.md keeps the failures met on the way and the attempts at each hard row, and doc/design_review.rst the review findings with the runs that cover them.
 
 ## Getting started
 
@@ -90,7 +111,7 @@ To run one bench at one corner, set up the environment and put it first on PATH,
     make setup
     PATH=$PWD/.venv/bin:$PATH signoff sim signoff/saruwb.toml sparam --corner ss_hot --out build/sim/sparam
 
-`make gds` draws the core into build/gds/saruwb_core.gds, `make lef` writes its LEF abstract into build/lef/saruwb_core.lef, `make layout-png` renders doc/layout.png, and `make crossings` runs the crossings and rewrites doc/crossings.md. `make pass-window` runs the production test on the extracted core at 27 C and 1.80 V at fifteen process, resistor and MIM corners, with mismatch and on a low-gain copy, and rewrites doc/pass_window.md (about 30 minutes on 8 cores). `make views` writes Touchstone files of the extracted circuit at each corner into build/views, and `make plots` redraws the datasheet's plots from those, the noise bench and the pass-window run.
+`make gds` draws the core into build/gds/saruwb_core.gds, `make lef` writes its LEF abstract into build/lef/saruwb_core.lef, `make layout-png` renders doc/layout.png, and `make crossings` runs the crossings and rewrites doc/crossings.md. `make pass-window` runs the production test on the extracted core at 27 C and 1.80 V at fifteen process, resistor and MIM corners, with mismatch and on a low-gain copy, and rewrites doc/pass_window.md (about 30 minutes on 8 cores). `make mirror-mismatch` runs bench/mirror_mismatch.sp over 300 seeds (SEEDS sets the count), the replica mirrors and M1's replica as drawn and as one instance each, and prints each figure's spread. `make views` writes Touchstone files of the extracted circuit at each corner into build/views, and `make plots` redraws the datasheet's plots from those, the noise bench and the pass-window run.
 
 ## Ports and coils
 
@@ -118,6 +139,8 @@ Every bench is a plain ngspice deck in bench/ that includes ip/saruwb.spice, dri
 | detector | transient from the operating point, test high, six tone levels | slope_min_mv_per_db | 331 s |
 | detload | .sp with test low and high | s21_shift_db | 6 s |
 | iip3 | two-tone transient from the operating point, 3.95 and 4.05 GHz, -35 dBm each | iip3_dbm | 58 s |
+| powerdown | transient with the supply settled: en low, high, low with TEST raised, high | pd_ua, pd_test_ua, atest_off_mv, wake_us, settled_ratio | not timed |
+| pullup | operating point with en held at 0 V | en_pullup_ua | not timed |
 | headroom | operating point of the core alone, coils as their DC loss, with probe transistors | stack_headroom_v | 6 s |
 | model | command: operating point and drain noise of the schematic core, scikit-rf model, .sp of the extracted circuit | s21_error_db, model_s21_db, model_s11_db, model_s22_db, model_nf_db | 5 s |
 | production | transient from the operating point, test high, no tone then -40 to -20 dBm (bench/passwindow.toml, `make pass-window` only) | rise_mv_N, gain_db_N, floor_rise_mv | 351 s |
@@ -125,4 +148,4 @@ Every bench is a plain ngspice deck in bench/ that includes ip/saruwb.spice, dri
 
 Times are the wall time of `signoff sim` for one run on the extracted core, measured with eight runs at once on an 8-core machine. The extracted core holds about 280 transistors, one a drawn finger, against about 100 instances in the schematic, so the transient benches run several times slower than on the schematic.
 
-`.ci/run` on a fresh clone of commit 3ebf30f with an empty HOME took 1918 s (32 minutes) on 8 cores, with the package installs, the Python environment, 213 pytest cases, `make gds` and the three sign-off runs, which is above the 30-minute aim (an earlier run of the same benches on commit ba30c45 took 28 minutes). signoff/saruwb.toml ended SIGNOFF PASS (its rows took 23 minutes, its three faults 33 s), signoff/core.toml SIGNOFF PASS, and signoff/crossings.toml SIGNOFF OPEN with its one listed miss (7 minutes). Most of that is the detector bench, which runs 31 times (five corners, 20 mismatch samples and six crossings) at about 5 minutes each on the extracted core, so on a 2-core machine CI would take well over an hour.
+`.ci/run` on a fresh clone of commit f27304a with an empty HOME took 1672 s (28 minutes) on 8 cores, with the package installs, the Python environment, 238 pytest cases, `make gds`, `make lef` and the three sign-off runs. signoff/saruwb.toml ended SIGNOFF PASS (its rows took 20 minutes, its four faults 20 s), signoff/core.toml SIGNOFF PASS, and signoff/crossings.toml SIGNOFF PASS (6 minutes). Most of the time is the detector bench, which runs 31 times (five corners, 20 mismatch samples and six crossings) at about 3 to 5 minutes each on the extracted core, so on a 2-core machine CI would take well over an hour.

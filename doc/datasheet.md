@@ -57,7 +57,7 @@ The core's own pins are lg1, s1, d1, s2, cs1, g2, ld, rfout, test, atest, en, vd
 | Temperature | -40 to 85 C |
 | Source and load at rfin and rfout | 50 ohm |
 | Load on atest | up to 10 pF, at least 1 Mohm (the benches use a tester pin of 10 pF and 1 Mohm) |
-| Supply current, test low, tt | 8.87 mA (limit 10 mA) |
+| Supply current, test low, tt | 8.81 mA (limit 10 mA) |
 
 The figures hold at the five sign-off corners of the table below, which cover these ranges at the process, resistor and MIM corners.
 
@@ -77,28 +77,28 @@ Each coil may be 5% below or above its value with its port capacitance 20% below
 
 ## Performance
 
-Every figure in this table comes from the extracted core with its coils and leads, from `signoff sim signoff/saruwb.toml BENCH --corner C`, which are the runs that `signoff run` judges in CI. The headroom row comes from `signoff sim signoff/core.toml headroom --corner C`.
+Every figure in this table comes from the extracted core with its coils and leads, from `signoff sim signoff/saruwb.toml BENCH --corner C`, which are the runs that `signoff run` judges in CI. The headroom row comes from `signoff sim signoff/core.toml headroom --corner C`. The figures are those of the `.ci/run` of commit f27304a on a fresh clone. The plots below were drawn by `make views` and the noise bench on the same circuit.
 
 | Quantity | Bench | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | Corner: process, supply, temperature | | | tt, 1.80 V, 27 C | ss, 1.71 V, -40 C | ss, 1.71 V, 85 C | ff, 1.89 V, -40 C | ff, 1.89 V, 85 C |
 | Resistors and MIM | | | typical | high | high | low | low |
-| S21, least from 3.0 to 5.0 GHz (dB) | sparam | at least 9 | 14.86 | 12.98 | 13.35 | 16.74 | 14.28 |
-| Noise figure, greatest in band (dB) | noise | at most 5.5 | 3.90 | 3.80 | 4.93 | 2.90 | 4.30 |
-| S11, greatest in band (dB) | sparam | at most -7 | -8.57 | -8.50 | -9.58 | -8.65 | -10.48 |
-| S22, greatest in band (dB) | sparam | at most -10 | -12.42 | -12.34 | -12.29 | -11.12 | -12.16 |
-| Rollett K, least from 0.1 to 20 GHz | sparam | above 1 | 8.64 | 10.16 | 14.28 | 9.99 | 19.62 |
-| abs(delta), greatest from 0.1 to 20 GHz | sparam | below 1 | 0.832 | 0.790 | 0.789 | 0.881 | 0.867 |
-| Bias settling after the end of a 10 us ramp (us) | startup | at most 2 | -1.03 | -0.74 | -0.81 | -1.04 | -0.91 |
-| Supply current, test low (mA) | startup | at most 10 at tt | 8.87 | 5.91 | 8.62 | 8.52 | 12.96 |
-| Transducer gain at 4 GHz, -30 dBm, after power-up (dB) | main | at least 9 | 15.18 | 13.77 | 13.40 | 16.88 | 14.40 |
-| Detector slope, least step, -30 to -20 dBm (mV/dB) | detector | at least 0.05 | 8.37 | 5.34 | 5.23 | 12.84 | 7.11 |
+| S21, least from 3.0 to 5.0 GHz (dB) | sparam | at least 9 | 14.79 | 13.80 | 13.49 | 16.78 | 13.54 |
+| Noise figure, greatest in band (dB) | noise | at most 5.5 | 3.92 | 3.61 | 4.89 | 2.89 | 4.55 |
+| S11, greatest in band (dB) | sparam | at most -7 | -8.55 | -8.52 | -9.72 | -8.66 | -9.69 |
+| S22, greatest in band (dB) | sparam | at most -10 | -12.41 | -12.39 | -12.30 | -11.09 | -12.29 |
+| Rollett K, least from 0.1 to 20 GHz | sparam | above 1 | 8.74 | 10.14 | 14.13 | 10.03 | 18.72 |
+| abs(delta), greatest from 0.1 to 20 GHz | sparam | below 1 | 0.832 | 0.795 | 0.789 | 0.881 | 0.863 |
+| Bias settling after the end of a 10 us ramp (us) | startup | at most 2 | -0.94 | -0.46 | -0.76 | -0.75 | -0.88 |
+| Supply current, test low (mA) | startup | at most 10 at tt | 8.81 | 6.50 | 8.79 | 8.60 | 11.32 |
+| Transducer gain at 4 GHz, -30 dBm, after power-up (dB) | main | at least 9 | 14.99 | 13.89 | 13.49 | 16.77 | 13.87 |
+| Detector slope, least step, -30 to -20 dBm (mV/dB) | detector | at least 0.05 | 8.17 | 7.01 | 5.43 | 12.97 | 5.56 |
 | S21 shift with test raised (dB) | detload | below 0.5 | 0.038 | 0.040 | 0.047 | 0.024 | 0.036 |
-| Stack headroom, Vds less Vdsat of M1 and M1c (V) | headroom | at least 0.05 | 0.146 | 0.096 | 0.074 | 0.167 | 0.102 |
-| Gain flatness in band, stretch (dB) | sparam | at most 2 | 5.35 | 6.06 | 4.61 | 4.39 | 3.81 |
-| IIP3 at 4 GHz, stretch (dBm) | iip3 | at least -10 at tt | -15.6 | | | | |
+| Stack headroom, Vds less Vdsat of M1 and M1c (V) | headroom | at least 0.05 | 0.144 | 0.113 | 0.064 | 0.169 | 0.157 |
+| Gain flatness in band, stretch (dB) | sparam | at most 2 | 5.38 | 5.89 | 4.38 | 4.38 | 4.37 |
+| IIP3 at 4 GHz, stretch (dBm) | iip3 | at least -10 at tt | -15.7 | | | |  |
 
-Under mismatch (fixed seeds at tt, extracted core, `--samples 30`, 20 for the detector) the supply current with test low is 8.25 to 9.95 mA, S21 14.19 to 15.58 dB, S11 -8.78 to -8.45 dB, the noise figure 3.73 to 4.08 dB and the detector slope 7.14 to 9.94 mV/dB.
+Under mismatch (fixed seeds at tt, extracted core, `--samples 30`, 20 for the detector) the supply current with test low is 7.99 to 9.36 mA, with a mean plus three sigma of 9.78 mA, S21 14.06 to 15.21 dB, S11 -8.65 to -8.45 dB, the noise figure 3.81 to 4.09 dB and the detector slope 6.88 to 9.67 mV/dB.
 
 ![S21, S11 and S22 at the five corners](sparameters.png)
 
@@ -106,23 +106,52 @@ Under mismatch (fixed seeds at tt, extracted core, `--samples 30`, 20 for the de
 
 `make views` writes the S-parameters of the extracted circuit at each corner as Touchstone files, build/views/saruwb_tt.s2p, saruwb_ss_cold.s2p, saruwb_ss_hot.s2p, saruwb_ff_cold.s2p and saruwb_ff_hot.s2p, from 0.1 to 20 GHz with test low. They are the outputs of the sparam bench and are not committed. The views of the core are thus the schematic (ip/saruwb_core.spice), the GDS (`make gds`), the LEF abstract (`make lef`) and these Touchstone files. `make plots` draws the plots in this datasheet from those files, from the noise bench at each corner and from the pass-window run.
 
+## Crossings
+
+The rows also hold where the specification's ranges cross: every process (tt, ss, ff) with each resistor and MIM corner (typical, high, low), at 1.71 and 1.89 V and at -40 and 85 C, and the coils 5% off their value with 20% more or less port capacitance. signoff/crossings.toml holds them and doc/crossings.md gives every figure. The least margins in the CI run of commit f27304a, on the extracted core:
+
+| Row | Limit | Least margin | Where |
+|---|---|---|---|
+| S21 | at least 9 dB | 2.21 dB | ff, high resistors and MIM, 85 C, 1.71 V |
+| Noise figure | at most 5.5 dB | 0.09 dB | ff, high resistors and MIM, 85 C, 1.71 V |
+| S11 | at most -7 dB | 0.63 dB | ss, low resistors and MIM, -40 C, 1.89 V |
+| S22 | at most -10 dB | 1.09 dB | ff, low resistors and MIM, -40 C, 1.89 V |
+| Rollett K | at least 1 | 0.61 | ss, low resistors and MIM, -40 C, 1.89 V |
+| abs(delta) | at most 1 | 0.12 | ff, low resistors and MIM, -40 C, 1.89 V |
+| Bias settling | at most 2 us | 2.46 us | ss, high resistors and MIM, -40 C, 1.71 V |
+| S21 shift with test raised | at most 0.5 dB | 0.45 dB | ss, high resistors and MIM, 85 C, 1.71 V |
+
+## Power-down
+
+Drive en low to put the amplifier in power-down between exchanges, and high, or leave it open, to run it. With en low the beta multiplier stops, every bias line goes to its off rail, the vb2 divider's foot and the start-up pull-up are opened, the detector is off and atest is high impedance, whatever the level on test. The switches sit on bias lines only, so the RF figures above hold with en high. After en rises, the supply current settles within 5% of its final value in under a microsecond.
+
+| Quantity | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Supply current with en low, test low or high (uA) | at most 1 at tt, 10 at every corner | 0.31 | 0.25 | 0.35 | 0.33 | 0.56 |
+| Wake, from en rising until the supply current holds within 5% (us) | at most 1 | 0.54 | 0.62 | 0.64 | 0.42 | 0.44 |
+| Settled current after a second wake over that after the first | 0.99 to 1.01 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| atest with en low and test high (mV) | at most 10 | 1.3 | 1.3 | 1.3 | 1.4 | 1.4 |
+| Current from en's pull-up into a pin held at 0 V (uA) | at most 0.2 | 0.13 | 0.10 | 0.10 | 0.19 | 0.18 |
+
+The figures come from the extracted core, `signoff sim signoff/saruwb.toml powerdown pullup --corner C`. The powerdown bench holds the supply, drops en, raises it, and then drops and raises it again with test raised during one power-down. The power-down current is the pull-up on en plus leakage.
+
 ## Model
 
 saruwb/model.py is a small-signal model of the amplifier in scikit-rf. Each RF transistor (M1, M1c, M2, M3, M4) is a hybrid-pi with gm, gmbs, gds, Cgs, Cgd, Cgb, Cdb and Csb, and its drain current noise, all taken from an operating point of the schematic core at the corner being run. The coils follow ip/coil.spice, the MIMs and resistors are read from the same operating point, and the wiring capacitance of each RF net is read from the extracted netlist. The detector's input (Cdet and its gate devices with test low) loads rfout. Bench model in signoff/saruwb.toml runs it at every corner, compares its S21 at 4 GHz with an S-parameter run of the extracted circuit, and row model_s21 holds the difference to 1 dB.
 
 | Figure at 4 GHz | | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| S21 (dB) | model | 15.88 | 14.12 | 14.14 | 17.77 | 15.14 |
-| | transistors | 15.53 | 13.77 | 13.79 | 17.36 | 14.75 |
-| S21 difference, row model_s21 (dB) | | 0.35 | 0.35 | 0.36 | 0.41 | 0.39 |
-| S11 (dB) | model | -16.10 | -17.24 | -18.21 | -13.81 | -15.65 |
-| | transistors | -15.83 | -16.66 | -17.65 | -13.71 | -15.50 |
-| S22 (dB) | model | -13.02 | -13.16 | -13.09 | -11.09 | -12.49 |
-| | transistors | -13.43 | -13.49 | -13.41 | -11.61 | -12.95 |
-| Noise figure (dB) | model | 2.85 | 2.72 | 3.66 | 2.13 | 3.23 |
-| | transistors | 2.90 | 2.77 | 3.72 | 2.17 | 3.30 |
+| S21 (dB) | model | 15.81 | 14.90 | 14.23 | 17.81 | 14.52 |
+| | transistors | 15.46 | 14.55 | 13.88 | 17.39 | 14.15 |
+| S21 difference, row model_s21 (dB) | | 0.35 | 0.36 | 0.36 | 0.42 | 0.37 |
+| S11 (dB) | model | -16.13 | -17.29 | -18.18 | -13.79 | -15.80 |
+| | transistors | -15.85 | -16.77 | -17.65 | -13.69 | -15.51 |
+| S22 (dB) | model | -13.02 | -13.15 | -13.09 | -11.06 | -12.74 |
+| | transistors | -13.43 | -13.52 | -13.42 | -11.58 | -13.17 |
+| Noise figure (dB) | model | 2.87 | 2.57 | 3.63 | 2.12 | 3.42 |
+| | transistors | 2.92 | 2.62 | 3.69 | 2.17 | 3.49 |
 
-The model's figures are from `signoff sim signoff/saruwb.toml model --corner C`, the transistors' S-parameters from its own run of bench/sparam.sp on the extracted circuit (the same values as build/views), and the transistors' noise figure from the noise bench on the extracted core. The model reads S21 0.35 to 0.41 dB high at every corner. You can run it on the schematic at tt, with no wiring of the drawn core, by `python -m saruwb.model check --s21-min 9`, which prints its S21 at 4 GHz and fails below the floor given.
+The model's figures are from `signoff sim signoff/saruwb.toml model --corner C`, the transistors' S-parameters from its own run of bench/sparam.sp on the extracted circuit (the same values as build/views), and the transistors' noise figure from the noise bench on the extracted core. The model reads S21 0.35 to 0.42 dB high at every corner. You can run it on the schematic at tt, with no wiring of the drawn core, by `python -m saruwb.model check --s21-min 9`, which prints its S21 at 4 GHz and fails below the floor given.
 
 ## Production test
 
@@ -137,7 +166,7 @@ In simulation atest settles within 0.1 mV no later than 1.50 us after TEST rises
 
 ### Pass window
 
-The window is derived from the extracted core at 27 C and 1.80 V by `make pass-window`, which writes doc/pass_window.md with every figure. The figures here come from its runs, made in its three stages (`python -m saruwb.passwindow build/passwindow --run corners`, then `--run mismatch` and `--run low-gain`). It covers the five process corners (tt, ss, ff, sf, fs), each with typical, high and low resistors and MIM.
+The window is derived from the extracted core at 27 C and 1.80 V by `make pass-window`, which writes doc/pass_window.md with every figure. The figures here come from its runs, made in its three stages (`python -m saruwb.passwindow build/passwindow --run corners`, then `--run mismatch` and `--run low-gain`). It covers the five process corners (tt, ss, ff, sf, fs), each with typical, high and low resistors and MIM. Note that the window was derived on the circuit of commit ba30c45, before the power-down pin, the replica gate pmirror and the weak-inversion bias reference were added. It has not been derived again on the present circuit, so treat its limit as that of the earlier circuit until `make pass-window` is run again.
 
 The detector on rfout sees the output power, so a part whose gain at 4 GHz is exactly 9 dB gives, at the -30 dBm tone, the rise that the same corner gives at -21 dBm out. That rise is read off each corner's rise at five tone levels (-40 to -20 dBm). It is 7.50 mV (ff_high_rc) to 10.36 mV (fs_low_rc). Detector mismatch spreads it by a sigma of 4.11% (20 fixed-seed samples at tt), and the window allows 3 sigma of that, a factor of 1.131. The lower limit is the greatest rise of a 9 dB part times that factor, 10.36 x 1.131 = 11.72 mV. There is no upper limit, because a higher gain is no fault.
 
@@ -156,7 +185,7 @@ Note that the rule reads a 9 dB part's rise high. At fs_low_rc the low-gain copy
 
 ![saruwb_core as drawn](layout.png)
 
-The drawn core is 405 x 153 um. The pins lg1, s1, d1, s2, cs1, g2 and ld are on the bottom edge in the order of the coils, rfout, test, atest and en on the right edge, and vdd and vss on the left. signoff/core.toml holds it to zero DRC errors in the PDK's KLayout deck and Magic's rules, an LVS match and capacitance extraction.
+The drawn core is 406 x 164 um. The pins lg1, s1, d1, s2, cs1, g2 and ld are on the bottom edge in the order of the coils, rfout, test, atest and en on the right edge, and vdd and vss on the left. signoff/core.toml holds it to zero DRC errors in the PDK's KLayout deck and Magic's rules, an LVS match and capacitance extraction.
 
 `make lef` writes the core's LEF abstract, build/lef/saruwb_core.lef, from the GDS with Magic's LEF writer, with its 13 pins taken from the layout's labels. signoff/core.toml lists it as the cell's LEF, so the sign-off judges it against the layout. Like the GDS, it is built from source and never committed.
 
@@ -166,8 +195,7 @@ signoff/pending lists every open item, and CI prints it.
 
 | Item | Figure | Limit |
 |---|---|---|
-| S11 at slow transistors, low resistors and MIM, 1.71 V and 85 C, a crossing outside the sign-off corners (doc/crossings.md) | -5.54 dB | at most -7 dB |
 | Gain flatness, stretch | 3.81 to 6.06 dB | at most 2 dB |
 | IIP3 at tt, stretch | -15.6 dBm | at least -10 dBm |
 
-The supply current under mismatch holds its limit by only 0.05 mA in the worst of 30 samples.
+Every row of the specification holds at the 36 crossings of process, resistors and MIM, supply and temperature (doc/crossings.md). The design aims for 0.3 dB of noise figure margin at every crossing, and misses that aim with fast transistors, high resistors and MIM at 85 C, where the noise figure is 5.41 dB at 1.71 V and 5.21 dB at 1.89 V against its limit of 5.5 dB (CI run of commit f27304a).
