@@ -10,7 +10,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup main test pytest signoff crossings gds lef layout-png views plots pass-window mirror-mismatch clean
+.PHONY: setup main test pytest signoff crossings gds lef layout-png views plots pass-window detector-reference mirror-mismatch clean
 
 # Run a bench at every corner at once, each in its own folder, then copy out
 # one file of each run. Arguments: bench, file it writes, run folder, copy.
@@ -103,6 +103,11 @@ layout-png: gds
 # derive the production test window and write doc/pass_window.md
 pass-window: setup gds
 	$(BIN)/python -m saruwb.passwindow build/passwindow --run
+
+# Hold the cheaper transient benches against their references and write
+# doc/detector_reference.md
+detector-reference: setup gds
+	$(BIN)/python -m saruwb.reference build/reference --run
 
 # Touchstone files of the extracted core at every corner
 views: setup gds

@@ -22,12 +22,14 @@ ratest atest 0 1meg
 
 x1 rfin rfout test atest en vdd 0 saruwb
 
+.option klu
+
 .control
 save i(vdd) v(x1.xcore.vb1) v(x1.xcore.vb1c) v(x1.xcore.pgate) v(x1.xcore.ngate)
 op
 let idd = -i(vdd)
 echo $&idd > supply.txt
-tran 20p 3.05u 0 50p
+tran 20p 3.05u 0 200p
 wrdata biaskick.txt v(x1.xcore.vb1) v(x1.xcore.vb1c) v(x1.xcore.pgate) v(x1.xcore.ngate)
 .endc
 .end

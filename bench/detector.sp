@@ -10,10 +10,11 @@ rtest testdrive test 1k
 ven endrive 0 {vdd}
 ren endrive en 1k
 
-* The tone starts from the operating point at 40 ns and steps from -30 to
-* -20 dBm available every 160 ns, eight time constants of the atest pin. Each
-* open-circuit peak is sqrt(8 x 50 ohm x P).
-venvelope envelope 0 pwl(0 0 40n 0 41n 20.000m 200n 20.000m 201n 25.179m 360n 25.179m 361n 31.698m 520n 31.698m 521n 39.905m 680n 39.905m 681n 50.238m 840n 50.238m 841n 63.246m 1000n 63.246m)
+* The tone starts from the operating point at 5 ns and steps from -30 to
+* -20 dBm available every 40 ns, about four time constants of the atest pin,
+* and the post extrapolates each level from its settling. Each open-circuit
+* peak is sqrt(8 x 50 ohm x P).
+venvelope envelope 0 pwl(0 0 5n 0 6n 20.000m 45n 20.000m 46n 25.179m 85n 25.179m 86n 31.698m 125n 31.698m 126n 39.905m 165n 39.905m 166n 50.238m 205n 50.238m 206n 63.246m 245n 63.246m)
 btone source 0 v = v(envelope)*sin(2*3.14159265358979*4e9*time)
 rsource source rfin 50
 rload rfout 0 50
@@ -24,17 +25,19 @@ ratest atest 0 1meg
 
 x1 rfin rfout test atest en vdd 0 saruwb
 
-* The detector gate charge needs a tight tolerance. At the default reltol it
-* drifts by millivolts and gives a false rise at the first level. At 1e-4 the
-* slopes agree with a 1e-5 run within 0.2 mV/dB, at less than half its time.
-.option reltol=1e-4
+* Hold the step fixed at 10 ps, with the truncation-error control off. A step
+* that follows the tone's phase biases the average of the detector's current
+* and moved the levels by millivolts, more at a tight tolerance than at the
+* default. With a fixed step the levels converge as the step shrinks, and the
+* tolerance costs nothing.
+.option reltol=1e-5 trtol=1000 klu
 
 .control
 save v(atest) i(vdd)
 op
 let idd = -i(vdd)
 echo $&idd > supply.txt
-tran 10p 1u 0 10p
+tran 10p 245n 0 10p
 wrdata atest.txt v(atest)
 .endc
 .end

@@ -23,12 +23,14 @@ ratest atest 0 1meg
 
 x1 rfin rfout test atest en vdd 0 saruwb
 
+.option klu
+
 .control
 save v(rfout) i(vdd)
 op
 let idd = -i(vdd)
 echo $&idd > supply.txt
-tran 2p 70n 0 2p
+tran 5p 70n 0 5p
 wrdata iip3.txt v(rfout)
 .endc
 .end

@@ -23,14 +23,14 @@ ratest atest 0 1meg
 
 x1 rfin rfout test atest en vdd 0 saruwb
 
-* Let the step grow to 50 ps in the quiet ramp and hold accuracy with a
-* tight tolerance instead. At tt on the schematic this reads the gain 0.08 dB
-* below a run held at 5 ps, in a sixth of the time.
-.option reltol=1e-4
+* Let the step grow to 200 ps in the quiet ramp and hold accuracy with a
+* tight tolerance instead. The step shrinks again by itself once the kick and
+* the tone start.
+.option reltol=1e-4 klu
 
 .control
 save v(rfout) v(x1.g2) v(x1.s2) i(vdd)
-tran 5p 1.85u 1.5u 50p
+tran 5p 1.8u 1.5u 200p
 meas tran idd avg i(vdd) from=1.5u to=1.6u
 let isupply = -idd
 echo $&isupply > supply.txt

@@ -27,12 +27,12 @@ xdet fold gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd
 
 * fold into the load
 xmirrorin fold fold vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 20 um^2 for matching
-xmirrorout load fold vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=12 ad=34.8 as=40.6 pd=243.5 ps=284.1 $ gain of 6, set for the LNA gain near 17 dB
+xmirrorout load fold vdd vdd sky130_fd_pr__pfet_01v8 w=720 l=0.5 nf=36 ad=104.4 as=110.2 pd=730.44 ps=771.02 $ gain of 18 into a third of the load, so the pin settles faster
 xmirroroff fold on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch
-xrload load vss vss sky130_fd_pr__res_high_po_2p85 l=9.3 $ 1.2 kohm
+xrload load vss vss sky130_fd_pr__res_high_po_2p85 l=2.26 $ about 400 ohm, gain times load as before, so the slope holds
 
 * filter and drive atest
-xrfilter load filtered vss sky130_fd_pr__res_high_po_2p85 l=1 $ 260 ohm
+xrfilter load filtered vss sky130_fd_pr__res_high_po_2p85 l=0.51 $ about 200 ohm, shortest leg, corner near 800 MHz
 xcfilter filtered vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 xpassn filtered on atest vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ about 90 ohm with pfet
 xpassp filtered onb atest vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ about 90 ohm with nfet

@@ -19,8 +19,8 @@ SIZES = dict(
     replica=(40, 0.5, 2), pulldown=(0.42, 15, 1), logic_n=(1, 0.15, 1), logic_p=(2, 0.15, 1),
     ibd_switch=(2, 0.15, 1),
     detector=(40, 0.5, 2), bias_off=(0.42, 0.15, 1), gate_off=(0.42, 1, 1), mirror_in=(40, 0.5, 2),
-    mirror_out=(240, 0.5, 12), mirror_off=(1, 0.15, 1), pass_n=(10, 0.15, 2), pass_p=(20, 0.15, 4),
-    rbias=(0.35, 20), rload=(2.85, 9.3), rfilter=(2.85, 1), cdet=17, cfilter=22,
+    mirror_out=(720, 0.5, 36), mirror_off=(1, 0.15, 1), pass_n=(10, 0.15, 2), pass_p=(20, 0.15, 4),
+    rbias=(0.35, 20), rload=(2.85, 2.26), rfilter=(2.85, 0.51), cdet=17, cfilter=22,
 )
 
 # Set M2's body as ip/lna_reuse.spice ties it. With "s2", M2 gets its own
@@ -1007,7 +1007,10 @@ def core(layout):
     d2, gate = reuse["d2"], buf["d2"]
     top.box("met4", d2[0], d2[1], gate[2], d2[3])
     top.box("met4", gate[0], min(d2[1], gate[1]), gate[2], max(d2[3], gate[3]))
-    top.box("met3", rfout[2] - 1.0, rfout[1], right, rfout[1] + 10.0)
+    # Run rfout to the edge on a 3 um strap, because a wide strap over the
+    # length that the detector sets loaded the output with fringe capacitance.
+    top.box("met3", rfout[2] - 1.0, rfout[1] + 3.5, right, rfout[1] + 6.5)
+    top.box("met3", right - 2.0, rfout[1], right, rfout[1] + 10.0)
     top.label("met3", "rfout", right - 0.5, rfout[1] + 5.0)
 
     # ring the bias and the detector

@@ -20,6 +20,12 @@ BAND_TOLERANCE = 1e-3
 # Settling band of a detector step, as a fraction of the step
 STEP_BAND = 0.01
 
+# An extrapolated detector level must shrink by this ratio or more from one
+# reading window to the next, and is taken as it stands once both moves are
+# below the floor (mV).
+SETTLE_RATIO = 0.7
+SETTLED_MV = 1e-3
+
 # Slope of a bias line, and its lobes as fractions of the steepest slope
 SLOPE_SPACING = 0.5e-9
 LOBE_BAND = 0.01
@@ -368,6 +374,21 @@ def measure_stack(options):
     return [("m1_headroom_v", m1), ("m1c_headroom_v", m1c), ("stack_headroom_v", min(m1, m1c))]
 
 
+def settled_level(time, atest, start, stop, path, index):
+    """Extrapolate a level that settles as one exponential, from the means of three equal windows."""
+    width = (stop - start) / 3
+    means = [window_mean(time, atest, start + k * width, start + (k + 1) * width) * 1e3 for k in range(3)]
+    first, second = means[1] - means[0], means[2] - means[1]
+    if abs(first) <= SETTLED_MV and abs(second) <= SETTLED_MV:
+        return means[2], 0.0
+    ratio = second / first if first != 0 else math.inf
+    if not 0 < ratio <= SETTLE_RATIO:
+        raise MeasureError(
+            f"{path}: level {index} moves {first:.4g} then {second:.4g} mV over its reading, so it does not "
+            f"settle as one exponential")
+    return means[2] + second * ratio / (1 - ratio), -width / math.log(ratio)
+
+
 def measure_detector(options):
     path = options.file
     table = read_table(path, 2)
@@ -380,13 +401,19 @@ def measure_detector(options):
     if options.dwell <= 0 or not 0 < options.window <= 1:
         raise MeasureError("dwell must be positive and the window a fraction in (0, 1]")
 
-    # Average each level over the end of its dwell
+    # Read each level over the end of its dwell, as a mean or extrapolated
     values = []
     for index in range(len(levels)):
         stop = options.start + (index + 1) * options.dwell
         start = stop - options.window * options.dwell
         check_covered(time, start, stop, path, f"level {index + 1}")
-        values.append(window_mean(time, atest, start, stop) * 1e3)
+        if options.extrapolate:
+            value, constant = settled_level(time, atest, start, stop, path, index + 1)
+            report(f"detector: level {index + 1} settles to {value:.4f} mV with a time constant of "
+                   f"{constant * 1e9:.3g} ns")
+        else:
+            value = window_mean(time, atest, start, stop) * 1e3
+        values.append(value)
 
     # Form slopes between adjacent levels
     slopes = []
@@ -855,6 +882,8 @@ def build_parser():
     detector.add_argument("--dwell", type=float, required=True)
     detector.add_argument("--levels", type=float, nargs="+", required=True)
     detector.add_argument("--window", type=float, default=0.25)
+    detector.add_argument("--extrapolate", action="store_true",
+                          help="extrapolate each level from three equal windows over the reading")
 
     production = command("production", measure_production, "atest rise and detector constant at the test tones")
     production.add_argument("--freq", type=float, required=True)

@@ -223,6 +223,66 @@ def test_detector_window_fraction(tmp_path, capsys):
     assert figures["atest_mv_1"] > 150
 
 
+def write_settling(path, finals_mv, constant, start=5e-9, dwell=40e-9, ring=None):
+    """Write atest stepping to each final value as one exponential, on a fine uneven grid."""
+    time = uneven_time(start + len(finals_mv) * dwell, 5e-12, 15e-12, seed=11)
+    values = np.full(time.shape, 0.15)
+    level = 0.15
+    for index, final in enumerate(finals_mv):
+        begin = start + index * dwell
+        inside = time >= begin
+        elapsed = time[inside] - begin
+        step = final * 1e-3 - level
+        values[inside] = final * 1e-3 - step * np.exp(-elapsed / constant)
+        if ring is not None and index == ring:
+            values[inside] += 2e-3 * np.exp(-elapsed / (3 * constant)) * np.cos(2 * np.pi * elapsed / (0.8 * dwell))
+
+        # Start the next level where this one stands, as atest does
+        level = final * 1e-3 - step * math.exp(-dwell / constant)
+    return write_traces(path, time, values)
+
+
+def settling_arguments(path):
+    return ["detector", path, "--start", 5e-9, "--dwell", 40e-9, "--window", 0.45, "--extrapolate",
+            "--levels", *DETECTOR_LEVELS]
+
+
+@pytest.mark.parametrize("finals", [[180, 196, 219, 249, 286, 329], [180, 176, 219, 249, 286, 284]],
+                         ids=["rising", "falling_first_and_last"])
+def test_detector_extrapolates_a_level_short_of_settled(finals, tmp_path, capsys):
+    # At 4 time constants a level is still 2% of its step away, which the mean would keep.
+    path = write_settling(tmp_path / "atest.txt", finals, 10e-9)
+    status, figures, messages = run(capsys, *settling_arguments(path))
+    assert status == 0, messages
+    for index, final in enumerate(finals):
+        assert figures[f"atest_mv_{index + 1}"] == pytest.approx(final, abs=2e-3)
+    slopes = [(b - a) / 2 for a, b in zip(finals, finals[1:])]
+    assert figures["slope_min_mv_per_db"] == pytest.approx(min(slopes), abs=2e-3)
+    status, plain, _ = run(capsys, *[word for word in settling_arguments(path) if word != "--extrapolate"])
+    assert status == 0
+    assert abs(plain["atest_mv_1"] - finals[0]) > 0.1
+
+
+def test_detector_takes_a_settled_level_as_it_stands(tmp_path, capsys):
+    path = write_settling(tmp_path / "atest.txt", [180, 196, 219, 249, 286, 329], 0.5e-9)
+    status, figures, _ = run(capsys, *settling_arguments(path))
+    assert status == 0
+    assert figures["atest_mv_6"] == pytest.approx(329, abs=1e-4)
+
+
+def test_detector_refuses_a_ringing_level(tmp_path, capsys):
+    path = write_settling(tmp_path / "atest.txt", [180, 196, 219, 249, 286, 329], 4e-9, ring=2)
+    line = expect_error(capsys, *settling_arguments(path))
+    assert "level 3" in line and "one exponential" in line
+
+
+def test_detector_refuses_a_level_still_ramping(tmp_path, capsys):
+    # A time constant of ten dwells moves almost as much in each reading window.
+    path = write_settling(tmp_path / "atest.txt", [180, 196, 219, 249, 286, 329], 400e-9)
+    line = expect_error(capsys, *settling_arguments(path))
+    assert "level 1" in line and "one exponential" in line
+
+
 # Ring-down and gain of the whole circuit
 
 PULSE_FROM, PULSE_TO = 2e-9, 12e-9
