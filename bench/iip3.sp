@@ -11,7 +11,7 @@ ven endrive 0 {vdd}
 ren endrive en 1k
 
 * two tones 100 MHz apart from the operating point, each -35 dBm available
-* (11.25 mV open-circuit peak)
+* (11.25 mV open-circuit peak), read from 30 to 50 ns, whole periods of both
 vtone1 source mid dc 0 sin(0 11.25m 3.95g)
 vtone2 mid 0 dc 0 sin(0 11.25m 4.05g)
 rsource source rfin 50
@@ -30,7 +30,7 @@ save v(rfout) i(vdd)
 op
 let idd = -i(vdd)
 echo $&idd > supply.txt
-tran 5p 70n 0 5p
+tran 5p 50n 0 5p
 wrdata iip3.txt v(rfout)
 .endc
 .end

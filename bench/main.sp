@@ -23,14 +23,14 @@ ratest atest 0 1meg
 
 x1 rfin rfout test atest en vdd 0 saruwb
 
-* Let the step grow to 200 ps in the quiet ramp and hold accuracy with a
+* Let the step grow to 400 ps in the quiet ramp and hold accuracy with a
 * tight tolerance instead. The step shrinks again by itself once the kick and
 * the tone start.
 .option reltol=1e-4 klu
 
 .control
 save v(rfout) v(x1.g2) v(x1.s2) i(vdd)
-tran 5p 1.8u 1.5u 200p
+tran 5p 1.775u 1.5u 400p
 meas tran idd avg i(vdd) from=1.5u to=1.6u
 let isupply = -idd
 echo $&isupply > supply.txt

@@ -34,8 +34,9 @@ LOBE_SWING = 0.01
 SETTLED_SWING = 1e-6
 
 # Least supply current that raising test must add (mA). The detector draws its
-# replica's and its own 20 uA and six times that in the load, 0.16 mA at tt and
-# 0.10 mA at ss_cold on the schematic, and half the slow corner's is required.
+# replica's and its own 20 uA and eighteen times that in the load, 0.41 mA at
+# tt and 0.28 mA at ss_cold on the extracted core. The bound was half the slow
+# corner's current with the earlier mirror gain of 6, and is kept.
 DETECTOR_LEAST_MA = 0.05
 
 # Expected supply current with TEST low (mA)

@@ -14,6 +14,10 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
+from saruwb.measure import MeasureError, read_table, settle_time_in, window_mean
+
 ROOT = Path(__file__).resolve().parents[1]
 SIGNOFF = "signoff/saruwb.toml"
 CROSSINGS = "signoff/crossings.toml"
@@ -27,6 +31,13 @@ PRESENT_COMMIT = "4d0e0e3"
 AGREEMENT = 0.2
 SAMPLES = 20
 STEPS = 5
+
+# Timing of the tight reference's levels, and the band that a level settles in
+TIGHT_START = 40e-9
+TIGHT_DWELL = 160e-9
+SETTLE_BAND_MV = 0.1
+
+STAGES = ("pairs", "cheap", "tight")
 
 # Each bench of the sign-off beside its copy as it ran before, at tt and at the
 # extreme corner where the bias is slowest
@@ -80,7 +91,7 @@ def crossing_corners():
     return next(spec["corners"] for spec in specs if spec["name"] == "det_monotonic")
 
 
-def run_pairs(folder, jobs):
+def run_pairs(folder, jobs, benches=None):
     def pair(entry):
         bench, present, corner, _ = entry
         with ThreadPoolExecutor(max_workers=2) as both:
@@ -90,7 +101,7 @@ def run_pairs(folder, jobs):
                 run.result()
 
     with ThreadPoolExecutor(max_workers=max(1, jobs // 2)) as pool:
-        list(pool.map(pair, PAIRS))
+        list(pool.map(pair, [entry for entry in PAIRS if not benches or entry[0] in benches]))
 
 
 def run_cheap(folder, jobs):
@@ -178,6 +189,30 @@ def read_comparison(folder):
     return rows, cheap
 
 
+def settling(path):
+    """Time from each tone step of a tight run until atest stays within the band of its level."""
+    try:
+        table = read_table(path, 2)
+        time, atest = table[:, 0], table[:, 1] * 1e3
+        times = []
+        for index in range(STEPS + 1):
+            start = TIGHT_START + index * TIGHT_DWELL
+            stop = start + TIGHT_DWELL
+            final = window_mean(time, atest, stop - TIGHT_DWELL / 4, stop)
+            times.append(settle_time_in(time, atest, start, stop, final, SETTLE_BAND_MV, TIGHT_DWELL / 4, path))
+    except MeasureError as error:
+        raise ReferenceError(str(error)) from None
+    return times
+
+
+def read_settling(folder, rows):
+    """Settling of the tight runs at tt, at ss_hot and at the crossing."""
+    tight = folder / "tight"
+    corners = ["tt", "ss_hot", rows[-1][0]]
+    return {corner: settling(tight / corner / "spec" / "detector_tight" / corner / "atest.txt")
+            for corner in corners}
+
+
 def read_pairs(folder):
     pairs = []
     for bench, present, corner, figure in PAIRS:
@@ -193,7 +228,8 @@ def read_pairs(folder):
 
 # Circuit of the runs
 
-def record_circuit(folder):
+def record_circuit(folder, stages):
+    """Write down which commit each stage's runs simulated, and whether it had changes of its own."""
     def git(*arguments):
         result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
         if result.returncode != 0:
@@ -205,19 +241,27 @@ def record_circuit(folder):
     words = f"commit {commit}"
     if changed:
         words += ", with uncommitted changes in the circuit, the benches or the measurement code"
-    (folder / "circuit.txt").write_text(words + "\n")
+    path = folder / "circuit.json"
+    record = json.loads(path.read_text()) if path.exists() else {}
+    record.update({stage: words for stage in stages})
+    path.write_text(json.dumps(record, indent=2) + "\n")
 
 
 def read_circuit(folder):
-    path = folder / "circuit.txt"
-    if not path.exists():
-        raise ReferenceError(f"{path} is missing, so the commit that the runs simulated is unknown")
-    return path.read_text().strip()
+    path = folder / "circuit.json"
+    try:
+        record = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise ReferenceError(f"cannot read {path}, so the commit that the runs simulated is unknown: {error}") from None
+    missing = [stage for stage in STAGES if stage not in record]
+    if missing:
+        raise ReferenceError(f"{path} does not say which commit the {', '.join(missing)} runs simulated")
+    return record
 
 
 # Page
 
-def page(rows, cheap, pairs, circuit, command):
+def page(rows, cheap, pairs, settle, circuit, command):
     today = datetime.date.today().isoformat()
     worst_step = max(abs(a - b) for _, new, tight in rows for a, b in zip(new["steps"], tight["steps"]))
     worst_least = max(abs(new["least"] - tight["least"]) for _, new, tight in rows)
@@ -233,7 +277,9 @@ def page(rows, cheap, pairs, circuit, command):
         "1e-6 (bench/reference/detector_tight.sp). Both run on the same extracted core.",
         "",
         f"This page was written on {today} by `{command}`, the last step of `make detector-reference`, from the "
-        f"runs that it makes with `signoff sim` on the extracted core of {circuit}. The cheaper bench ran at tt "
+        "runs that it makes with `signoff sim` on the extracted core, the detector's on "
+        f"{circuit['cheap']} (reference on {circuit['tight']}) and the side-by-side runs on {circuit['pairs']}. "
+        "The cheaper bench ran at tt "
         f"with its {SAMPLES} mismatch samples, at ss_hot and at the detector's six crossings of "
         f"{CROSSINGS}, and the reference at tt, at ss_hot, at the mismatch sample and at the crossing where the "
         "cheaper bench reads the least slope, and at the samples before that one.",
@@ -259,6 +305,18 @@ def page(rows, cheap, pairs, circuit, command):
         f"The cheaper bench's least slope over the {SAMPLES} samples at tt is "
         f"{min(run['least'] for run in cheap['samples'].values()):.3f} mV/dB and over the six crossings "
         f"{min(run['least'] for run in cheap['crossings'].values()):.3f} mV/dB.",
+        "",
+        "## Settling",
+        "",
+        f"Each level of the tight reference settles within {SETTLE_BAND_MV:g} mV of its reading after the tone "
+        "steps to it, as below. The production test can use these times as its least wait at each level.",
+        "",
+        "| Run | " + " | ".join(f"Level {index} (ns)" for index in range(1, STEPS + 2)) + " |",
+        "|---|" + "---|" * (STEPS + 1),
+    ]
+    for corner, times in settle.items():
+        lines.append(f"| {corner} | " + " | ".join(f"{value * 1e9:.0f}" for value in times) + " |")
+    lines += [
         "",
         "## Run time",
         "",
@@ -287,6 +345,8 @@ def main(arguments=None):
     parser.add_argument("folder", type=Path, help="run folder, for example build/reference")
     parser.add_argument("--run", nargs="*", choices=["pairs", "cheap", "tight"],
                         help="run these stages first, every stage when none is named")
+    parser.add_argument("--benches", nargs="+", choices=sorted({entry[0] for entry in PAIRS}),
+                        help="run the side-by-side pairs of these benches only")
     parser.add_argument("--jobs", type=int, default=8)
     parser.add_argument("--page", type=Path, default=DOCUMENT)
     options = parser.parse_args(arguments)
@@ -294,10 +354,10 @@ def main(arguments=None):
     try:
         if options.run is not None:
             folder.mkdir(parents=True, exist_ok=True)
-            record_circuit(folder)
-            stages = options.run or ["pairs", "cheap", "tight"]
+            stages = options.run or list(STAGES)
+            record_circuit(folder, stages)
             if "pairs" in stages:
-                run_pairs(folder, options.jobs)
+                run_pairs(folder, options.jobs, options.benches)
             if "cheap" in stages:
                 run_cheap(folder, options.jobs)
             if "tight" in stages:
@@ -305,12 +365,13 @@ def main(arguments=None):
         circuit = read_circuit(folder)
         rows, cheap = read_comparison(folder)
         pairs = read_pairs(folder)
+        settle = read_settling(folder, rows)
     except ReferenceError as error:
         print(f"reference: error: {error}", file=sys.stderr)
         return 2
 
     command = f"python -m saruwb.reference {options.folder}"
-    options.page.write_text(page(rows, cheap, pairs, circuit, command))
+    options.page.write_text(page(rows, cheap, pairs, settle, circuit, command))
     worst = max(abs(new["least"] - tight["least"]) for _, new, tight in rows)
     report(f"reference: least slopes within {worst:.3f} mV/dB of the reference; wrote {options.page}")
     return 0 if worst <= AGREEMENT else 1

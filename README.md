@@ -29,7 +29,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), is the user guide: ports, o
                                       |
                                       s1 --- Ls1 0.70 nH --- vss
 
- rfout --- Cdet --- detector nfet --- pfet mirror x6 --- load and RC filter --- transmission gate --- atest
+ rfout --- Cdet --- detector nfet --- pfet mirror x18 --- load and RC filter --- transmission gate --- atest
  test (weak pull-down) --- two inverters --- detector enable and gate drives
  bias: beta multiplier with start-up, cascoded M1 replica (vb1, vb1c), vdd divider (vb2), M4 replica (vb3), detector current (ibd)
  en (weak pull-up) --- two inverters --- asleep, awake: bias lines to their off rails, divider foot and start-up pull-up open, detector off
