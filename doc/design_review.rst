@@ -78,9 +78,11 @@ Findings of the first review
      - Settling of atest and the detector bench's CPU time were
        underestimated.
      - moderate
-     - Load, filter and gates about 1.55 kohm at tt (18.5 ns with the 10 pF
-       pin), 160 ns a level, tones from the operating point, 1 us of run.
-     - Detector bench CPU time in the README.
+     - Load, filter and gates about 0.7 kohm at tt with a mirror gain of
+       18 (a settling time constant of 8.8 to 10.1 ns at tt with the 10 pF
+       pin), 40 ns a level read by extrapolating each level's settling,
+       tones from the operating point, 245 ns of run.
+     - Detector bench times in the README; doc/detector_reference.md (R44).
    * - R8
      - The follower loses about 7 dB, and S22 caps Zout near 26 ohm.
      - moderate
@@ -440,3 +442,31 @@ same rows are judged by ``signoff run`` in CI.
        test_shift_needs_the_detector_current. Row det_s21_shift, bench
        detload: the detector draws 0.11 to 0.23 mA in the TEST-high run
        at the five corners, and the shift is at most 0.047 dB (ss_hot).
+
+Findings of the review of the power-down, the crossings and the gain's shape
+----------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R44
+     - On a fresh clone of commit 4d0e0e3 on a slower 8-core machine,
+       ``.ci/run`` took 5,951 s of its 7,200 s, and one detector run took
+       1,262 s on average, 89% of the sign-off's run time.
+     - serious
+     - The detector settles three times faster (mirror gain 18 into a
+       third of the load), holds 40 ns a level on a fixed 10 ps step, and
+       its post extrapolates each level. main, biaskick and iip3 run with
+       KLU and longer quiet steps. No limit, ``minutes`` or ``patience``
+       moved.
+     - ``make detector-reference``, doc/detector_reference.md: the
+       cheaper detector bench beside the bench of commit 4d0e0e3, and its
+       least slope against a fixed 2.5 ps reference at tt, ss_hot, the
+       least mismatch sample and the least crossing. The closing
+       ``.ci/run``'s wall and processor time in the README.

@@ -117,10 +117,12 @@ def run_tight(folder, jobs):
     sample = least(cheap["samples"])
     crossing = least(cheap["crossings"])
     report(f"reference: least slope of the cheaper bench at sample {sample} and at {crossing}")
-    runs = [("tt", max(2, sample), jobs - 2), ("ss_hot", 0, 1), (crossing, 0, 1)]
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        list(pool.map(lambda run: simulate(REFERENCE, "detector_tight", run[0], folder / "tight" / run[0],
-                                           run[1], max(1, run[2])), runs))
+    # A run with samples holds only the samples, so tt runs once more without them.
+    runs = [("tt", "tt_samples", max(2, sample), jobs - 3), ("tt", "tt", 0, 1), ("ss_hot", "ss_hot", 0, 1),
+            (crossing, crossing, 0, 1)]
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        list(pool.map(lambda run: simulate(REFERENCE, "detector_tight", run[0], folder / "tight" / run[1],
+                                           run[2], max(1, run[3])), runs))
 
 
 # Readers
@@ -184,7 +186,7 @@ def read_comparison(folder):
     rows = [("tt", cheap["tt"], slopes(post_log(tight / "tt", "detector_tight", "tt"))),
             ("ss_hot", cheap["ss_hot"], slopes(post_log(tight / "ss_hot", "detector_tight", "ss_hot"))),
             (f"tt, mismatch sample {sample}", cheap["samples"][sample],
-             slopes(post_log(tight / "tt", "detector_tight", f"tt_sample_{sample}"))),
+             slopes(post_log(tight / "tt_samples", "detector_tight", f"tt_sample_{sample}"))),
             (crossing, cheap["crossings"][crossing], slopes(post_log(tight / crossing, "detector_tight", crossing)))]
     return rows, cheap
 

@@ -49,7 +49,7 @@ def write_runs(folder, shift):
         write_post(cheap / corner / f"spec/detector/{corner}/post.log", [least] + steps[1:])
     tight = folder / "tight"
     write_post(tight / "tt" / "spec/detector_tight/tt/post.log", [8.0 + shift] + steps[1:])
-    write_post(tight / "tt" / "spec/detector_tight/tt_sample_4/post.log", [7.05] + steps[1:])
+    write_post(tight / "tt_samples" / "spec/detector_tight/tt_sample_4/post.log", [7.05] + steps[1:])
     write_post(tight / "ss_hot" / "spec/detector_tight/ss_hot/post.log", [6.1] + steps[1:])
     write_post(tight / "ss_low_rc_hot" / "spec/detector_tight/ss_low_rc_hot/post.log", [4.9] + steps[1:])
     for corner in ("tt", "ss_hot", "ss_low_rc_hot"):

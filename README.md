@@ -111,7 +111,7 @@ To run one bench at one corner, set up the environment and put it first on PATH,
     make setup
     PATH=$PWD/.venv/bin:$PATH signoff sim signoff/saruwb.toml sparam --corner ss_hot --out build/sim/sparam
 
-`make gds` draws the core into build/gds/saruwb_core.gds, `make lef` writes its LEF abstract into build/lef/saruwb_core.lef, `make layout-png` renders doc/layout.png, and `make crossings` runs the crossings and rewrites doc/crossings.md. `make pass-window` runs the production test on the extracted core at 27 C and 1.80 V at fifteen process, resistor and MIM corners, with mismatch and on a low-gain copy, and rewrites doc/pass_window.md (about 30 minutes on 8 cores). `make mirror-mismatch` runs bench/mirror_mismatch.sp over 300 seeds (SEEDS sets the count), the replica mirrors and M1's replica as drawn and as one instance each, and prints each figure's spread. `make views` writes Touchstone files of the extracted circuit at each corner into build/views, and `make plots` redraws the datasheet's plots from those, the noise bench and the pass-window run.
+`make gds` draws the core into build/gds/saruwb_core.gds, `make lef` writes its LEF abstract into build/lef/saruwb_core.lef, `make layout-png` renders doc/layout.png, and `make crossings` runs the crossings and rewrites doc/crossings.md. `make pass-window` runs the production test on the extracted core at 27 C and 1.80 V at fifteen process, resistor and MIM corners, with mismatch and on a low-gain copy, and rewrites doc/pass_window.md (about 30 minutes on 8 cores). `make mirror-mismatch` runs bench/mirror_mismatch.sp over 300 seeds (SEEDS sets the count), the replica mirrors and M1's replica as drawn and as one instance each, and prints each figure's spread. `make detector-reference` runs the sign-off's detector, main, biaskick and iip3 benches beside their copies as they stood at commit 4d0e0e3 (bench/reference/), and the detector bench against a tight reference with a fixed 2.5 ps step at tt, ss_hot, the least mismatch sample and the least crossing, and rewrites doc/detector_reference.md (about an hour on 8 cores). `make views` writes Touchstone files of the extracted circuit at each corner into build/views, and `make plots` redraws the datasheet's plots from those, the noise bench and the pass-window run.
 
 ## Ports and coils
 

@@ -185,7 +185,7 @@ Note that the rule reads a 9 dB part's rise high. At fs_low_rc the low-gain copy
 
 ![saruwb_core as drawn](layout.png)
 
-The drawn core is 406 x 164 um. The pins lg1, s1, d1, s2, cs1, g2 and ld are on the bottom edge in the order of the coils, rfout, test, atest and en on the right edge, and vdd and vss on the left. signoff/core.toml holds it to zero DRC errors in the PDK's KLayout deck and Magic's rules, an LVS match and capacitance extraction.
+The drawn core is 425 x 164 um. The pins lg1, s1, d1, s2, cs1, g2 and ld are on the bottom edge in the order of the coils, rfout, test, atest and en on the right edge, and vdd and vss on the left. signoff/core.toml holds it to zero DRC errors in the PDK's KLayout deck and Magic's rules, an LVS match and capacitance extraction.
 
 `make lef` writes the core's LEF abstract, build/lef/saruwb_core.lef, from the GDS with Magic's LEF writer, with its 13 pins taken from the layout's labels. signoff/core.toml lists it as the cell's LEF, so the sign-off judges it against the layout. Like the GDS, it is built from source and never committed.
 

@@ -40,7 +40,7 @@ The detector was first sized for 6 mV/dB with S21 of 9 dB, with a mirror gain of
 
 ## Detector levels depended on the time step
 
-At the default reltol the detector's gate charge drifted by a few millivolts over the run and gave a false rise at the first level. At reltol 1e-5 the levels agree between 10 ps and 5 ps steps. The bench uses 1e-4, which agrees with 1e-5 within 0.2 mV/dB at tt.
+At the default reltol the detector's gate charge drifted by a few millivolts over the run and gave a false rise at the first level. At reltol 1e-5 the levels agree between 10 ps and 5 ps steps. The bench uses 1e-4, which agrees with 1e-5 within 0.2 mV/dB at tt. That agreement did not hold once the step was held fixed, as the entry on the detector bench on a slower machine shows.
 
 ## Detector bench too slow for 20 mismatch samples
 
@@ -321,3 +321,28 @@ With the change, `signoff sim signoff/saruwb.toml BENCH --corner tt,ss_cold,ss_h
 The same switch-off runs on the changed schematic (seeds 1 to 300, sigma 0.286 mA) give the pfet pair 0.174 mA, xcore_n_diode 0.130 mA, xrep1 0.126 mA, xcore_res 0.086 mA, xrep4 0.064 mA and xcopy_p 0.054 mA. The pair is still the largest part, but a larger one (48/6 a side, 0.250 mA on the schematic) needs a cell about 41 um wide, which the space over the divider does not hold without moving the resistor heads' stubs. M1's replica cannot grow without drawing more current, and the reference nfets and resistor were left as they are. The extracted core still spreads about 12% wider than the schematic, because of its nfet fingers.
 
 The change was made on the constant-gm reference and then joined with the weak-inversion reference of the entry on S11 with slow transistors and low resistors. On the joined design the 30 fixed seeds at tt give 7.99 to 9.36 mA on the extracted core, and the mean plus three sigma is 9.78 mA, so row idd_3sigma is met with 0.22 mA to spare (`signoff sim signoff/saruwb.toml startup --corner tt --samples 30`).
+
+## Detector bench too slow for CI on a slower machine
+
+On a slower machine of this kind one detector run on the extracted core took 1,262 s on average and the bench held 89% of the sign-off's run time, so CI came within 21 minutes of its 120-minute cut. The bench held six levels of 160 ns at a 10 ps step and a relative tolerance of 1e-4, 1 us in all. The attempts below were made with plain ngspice on a copy of the configured deck of `signoff sim signoff/saruwb.toml detector --corner tt` (extracted core), five to nine runs at once on 8 cores. The figures of each attempt are the five slope steps, compared with the tight reference described further down.
+
+| Attempt | Run time | Result |
+|---|---|---|
+| KLU matrix solver | 302 s against 348 s | slopes within 0.02 mV/dB of the present bench, so it stays |
+| Maximum step 20 or 40 ps | 320 and 325 s | no faster: the truncation-error control held the step near 9 ps, and the levels moved up to 1.4 mV |
+| trtol 20, 50 and 100 | 239, 155 and 104 s | the levels moved 1 to 6 mV |
+| Gear integration | 456 s | the levels fell up to 4 mV |
+| Device bypass | 302 s | the top level rose 3 mV |
+| reltol 1e-3 | 214 s | the step stayed at 10 ps with no rejected step, and the levels moved up to 1.7 mV |
+
+Every change of the numerics moved the levels by millivolts, so the present bench could not be its own reference. Two causes were found. A step that the truncation-error control adapts to the tone's phase biases the average of the detector's current: the first slope read 8.17 mV/dB at 1e-4 and 10 ps, 8.07 at 1e-5 and 5 ps, and 7.10 at 1e-5 and 2.5 ps. With the step held fixed (trtol 1000) the levels converge as the step shrinks: the first level's rise was 30.22, 30.70, 30.91 and 30.97 mV at 20, 10, 5 and 2.5 ps, at reltol 1e-6. A loose tolerance at a small fixed step lets the detector's gate, on its 21 kohm bias resistor, drift: at 2.5 ps over 1 us, reltol 1e-5 lifted the gate 1.2 mV and the first level 4 mV, while 1e-6 and 1e-7 gave the same levels to 1 uV. At 10 ps the levels are the same at 1e-3 and 1e-6, and a fixed step costs the same at any tolerance. The sign-off bench therefore runs a fixed 10 ps step at 1e-5, and the reference (bench/reference/detector_tight.sp) the present bench's timing at a fixed 2.5 ps step and 1e-6.
+
+The dwell was set by atest's settling, a time constant near 17 ns: the 1.55 kohm of load, filter and gates with the tester's 10 pF. The detector's mirror gain was raised from 6 to 18 into a third of the load (400 ohm, res_high_po_2p85 at 2.26 um) and the filter resistor shortened to 0.51 um (about 200 ohm), so the product of gain and load, the no-tone level and the slope stay where they were. On the extracted core the time constant is now 8.8 to 10.1 ns at tt and 12.4 ns at ss_hot. Trials on copies of the extracted netlist gave 9.5 ns with a gain of 12 and 8.3 to 9 ns with 18. Lowering the gate's bias resistor to 2, 5 or 10 kohm changed the time constant little and, at 2 kohm, lowered the first rise by 2%, because the tone then reaches the replica, so it stays at 21 kohm. A gain of 12 was drawn too, and the layout script then shorted awake to vdd, so the gain of 18 was kept.
+
+Each level is now held 40 ns, and the post extrapolates it from the means of three 6 ns windows at the end of the dwell, as one exponential (`--extrapolate`). A level whose moves do not shrink by a ratio of 0.7 or less from one window to the next is an error, and one that moves less than 1 uV is taken as it stands. With a 50 ns dwell and a 2.5 ps step the extrapolated slopes agreed with the tight reference within 0.02 mV/dB, and the plain mean of the last 10 ns read the first slope 0.15 mV/dB high.
+
+The top two levels clip the buffer at tt: at -22 and -20 dBm rfout carries 109 and 114 mV at 4 GHz, 32 and 52 mV at 8 GHz and 17 and 31 mV at 12 GHz. A 10 ps step reads the third harmonic about 13% low, so the top slope reads low against the reference by 1.17 mV/dB at 10 ps, 0.64 at 7.5 ps and 0.26 at 5 ps, as the square of the step. Letting the truncation-error control refine the step there (reltol 1e-5, trtol 30 to 300, or reltol 1e-6) cost 90 to 540 s a run. The least slope is the first step at every locked corner, at every crossing of the detector and at every mismatch sample, where the 10 ps bench reads within 0.1 mV/dB of the reference, so the bench keeps 10 ps. doc/detector_reference.md gives every step.
+
+The wider detector moved rfout's pin 19 um to the right, and S22 at tt fell from -12.41 to -12.25 dB (ff_cold from -11.09 to -11.00 dB) through about 4 fF of strap and detector coupling. rfout now runs to the edge on a 3 um strap instead of 10 um, which gives -12.30 and -11.03 dB.
+
+The other transients got the same treatment. main runs with KLU and lets the step grow to 400 ps before the kick, and reads the tone over 100 periods: gain 14.9816 dB against 14.9866 dB at tt in a scratch run, in about 40% of the time (500 ps raised the ring-down ratio from 3e-5 to 0.01, so it was not kept, and trtol 20 moved the gain 0.18 dB). biaskick runs with KLU at a 200 ps maximum step instead of 50 ps, 27 s against 123 s, with every line's lobes as before. iip3 runs with KLU at a 5 ps step instead of 2 ps and reads the tones from 30 to 50 ns instead of 50 to 70 ns: -15.675 dBm against -15.658 dBm at tt. doc/detector_reference.md gives each bench beside the present one at tt and ss_cold.
