@@ -440,8 +440,10 @@ same rows are judged by ``signoff run`` in CI.
        shift is withheld unless that current is at least 0.05 mA.
      - pytest cases test_shift_identical_files_need_proof and
        test_shift_needs_the_detector_current. Row det_s21_shift, bench
-       detload: the detector draws 0.11 to 0.23 mA in the TEST-high run
-       at the five corners, and the shift is at most 0.047 dB (ss_hot).
+       detload: in the CI run of commit 7fd6768 the detector draws 0.28 to
+       0.58 mA in the TEST-high run at the five corners (0.11 to 0.23 mA
+       with the earlier mirror gain of 6), and the shift is at most
+       0.046 dB (ss_hot).
 
 Findings of the review of the power-down, the crossings and the gain's shape
 ----------------------------------------------------------------------------

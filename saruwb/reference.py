@@ -268,13 +268,24 @@ def page(rows, cheap, pairs, settle, circuit, command):
     worst_step = max(abs(a - b) for _, new, tight in rows for a, b in zip(new["steps"], tight["steps"]))
     worst_least = max(abs(new["least"] - tight["least"]) for _, new, tight in rows)
     verdict = "within" if worst_least <= AGREEMENT else "outside"
+    differences = [(abs(a - b), index, name) for name, new, tight in rows
+                   for index, (a, b) in enumerate(zip(new["steps"], tight["steps"]))]
+    _, worst_index, worst_name = max(differences)
+    where = f" (step {worst_index + 1} at {worst_name})"
+    beyond = sorted({index + 1 for difference, index, _ in differences if difference > AGREEMENT})
+    if beyond:
+        where += f". Steps {' and '.join(map(str, beyond))} differ by more than {AGREEMENT:g} mV/dB somewhere"
+        if min(beyond) >= STEPS - 1:
+            where += (", the top ones, where the 10 ps step under-reads the harmonics of a clipping buffer "
+                      "(doc/design_notes.md, Detector bench too slow for CI on a slower machine)")
     detector = next(pair for pair in pairs if pair["bench"] == "detector")
     ratio = detector["present_time"]["wall_s"] / detector["new_time"]["wall_s"]
     lines = [
         "# saruwb detector bench against its reference",
         "",
-        "The sign-off's detector bench (bench/detector.sp) holds each of the six tone levels for 50 ns on a fixed "
-        "10 ps step. Its reference is the bench as it stood at commit "
+        "The sign-off's detector bench (bench/detector.sp) holds each of the six tone levels for 40 ns on a fixed "
+        "10 ps step, and its post extrapolates each level from its settling. Its reference is the bench as it stood "
+        "at commit "
         f"{PRESENT_COMMIT}, with each level held for 160 ns, run on a fixed 2.5 ps step at a relative tolerance of "
         "1e-6 (bench/reference/detector_tight.sp). Both run on the same extracted core.",
         "",
@@ -302,7 +313,7 @@ def page(rows, cheap, pairs, settle, circuit, command):
     lines += [
         "",
         f"The least slopes differ by at most {worst_least:.3f} mV/dB, {verdict} the {AGREEMENT:g} mV/dB that the "
-        f"cheaper bench must hold, and any one step by at most {worst_step:.3f} mV/dB.",
+        f"cheaper bench must hold, and any one step by at most {worst_step:.3f} mV/dB{where}.",
         "",
         f"The cheaper bench's least slope over the {SAMPLES} samples at tt is "
         f"{min(run['least'] for run in cheap['samples'].values()):.3f} mV/dB and over the six crossings "

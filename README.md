@@ -37,58 +37,58 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), is the user guide: ports, o
 
 ## Results
 
-Every figure below comes from the extracted core (the layout drawn by layout/saruwb_core.py, extracted with capacitance by the sign-off) with the coils and pin leads of ip/saruwb.spice, from `signoff sim signoff/saruwb.toml BENCH --corner C` (and `signoff/core.toml` for the headroom bench), the same runs that `signoff run` judges in CI. The figures are those of the `.ci/run` of commit f27304a on a fresh clone, whose `signoff run signoff/saruwb.toml` and `signoff run signoff/core.toml` ended SIGNOFF PASS. The mismatch rows use 30 fixed seeds at tt (20 for the detector slope).
+Every figure below comes from the extracted core (the layout drawn by layout/saruwb_core.py, extracted with capacitance by the sign-off) with the coils and pin leads of ip/saruwb.spice, from `signoff sim signoff/saruwb.toml BENCH --corner C` (and `signoff/core.toml` for the headroom bench), the same runs that `signoff run` judges in CI. The figures are those of the `.ci/run` of commit 7fd6768 on a fresh clone, whose `signoff run signoff/saruwb.toml` and `signoff run signoff/core.toml` ended SIGNOFF PASS. The mismatch rows use 30 fixed seeds at tt (20 for the detector slope).
 
 | Quantity | Bench | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| S21, least from 3.0 to 5.0 GHz (dB) | sparam | at least 9 | 14.79 | 13.80 | 13.49 | 16.78 | 13.54 |
+| S21, least from 3.0 to 5.0 GHz (dB) | sparam | at least 9 | 14.78 | 13.80 | 13.49 | 16.77 | 13.53 |
 | Noise figure, greatest in band (dB) | noise | at most 5.5 | 3.92 | 3.61 | 4.89 | 2.89 | 4.55 |
 | S11, greatest in band (dB) | sparam | at most -7 | -8.55 | -8.52 | -9.72 | -8.66 | -9.69 |
-| S22, greatest in band (dB) | sparam | at most -10 | -12.41 | -12.39 | -12.30 | -11.09 | -12.29 |
-| Rollett K, least from 0.1 to 20 GHz | sparam | above 1 | 8.74 | 10.14 | 14.13 | 10.03 | 18.72 |
-| abs(delta), greatest from 0.1 to 20 GHz | sparam | below 1 | 0.832 | 0.795 | 0.789 | 0.881 | 0.863 |
-| Bias settling, from the end of a 10 us ramp (us) | startup | at most 2 | -0.94 | -0.46 | -0.76 | -0.75 | -0.88 |
+| S22, greatest in band (dB) | sparam | at most -10 | -12.30 | -12.27 | -12.18 | -11.03 | -12.19 |
+| Rollett K, least from 0.1 to 20 GHz | sparam | above 1 | 8.74 | 10.14 | 14.13 | 10.03 | 18.71 |
+| abs(delta), greatest from 0.1 to 20 GHz | sparam | below 1 | 0.832 | 0.795 | 0.790 | 0.881 | 0.863 |
+| Bias settling, from the end of a 10 us ramp (us) | startup | at most 2 | -0.94 | -0.47 | -0.77 | -0.75 | -0.89 |
 | Supply current, test low (mA) | startup | at most 10 at tt | 8.81 | 6.50 | 8.79 | 8.60 | 11.32 |
-| Transducer gain at 4 GHz, -30 dBm, after power-up (dB) | main | at least 9 | 14.99 | 13.89 | 13.49 | 16.77 | 13.87 |
-| Detector slope, least step, -30 to -20 dBm (mV/dB) | detector | at least 0.05 | 8.17 | 7.01 | 5.43 | 12.97 | 5.56 |
-| S21 shift with test raised (dB) | detload | below 0.5 | 0.038 | 0.040 | 0.047 | 0.024 | 0.036 |
+| Transducer gain at 4 GHz, -30 dBm, after power-up (dB) | main | at least 9 | 14.98 | 13.88 | 13.49 | 16.77 | 13.86 |
+| Detector slope, least step, -30 to -20 dBm (mV/dB) | detector | at least 0.05 | 8.00 | 6.83 | 5.26 | 12.86 | 5.45 |
+| S21 shift with test raised (dB) | detload | below 0.5 | 0.037 | 0.039 | 0.046 | 0.023 | 0.035 |
 | Bias-line ring ratio after a supply kick (0.1 is the bound of a line that settles without three lobes) | biaskick | at most 0.23 at tt, ss_cold, ff_cold | 0.1 | 0.1 | | 0.1 |  |
 | Stack headroom, Vds less Vdsat of M1 and M1c (V) | headroom | at least 0.05 | 0.144 | 0.113 | 0.064 | 0.169 | 0.157 |
 | vdd less M2's gate bias (V) | sparam | at least 0.1 | 0.138 | 0.131 | 0.130 | 0.145 | 0.144 |
-| Gain flatness in band, stretch (dB) | sparam | at most 2 | 5.38 | 5.89 | 4.38 | 4.38 | 4.37 |
+| Gain flatness in band, stretch (dB) | sparam | at most 2 | 5.38 | 5.90 | 4.39 | 4.38 | 4.37 |
 | IIP3 at 4 GHz, stretch (dBm) | iip3 | at least -10 at tt | -15.7 | | | |  |
 | Model S21 at 4 GHz less the transistors' (dB) | model | at most 1 | 0.35 | 0.36 | 0.36 | 0.42 | 0.37 |
 
 | Mismatch row at tt | Bench | Limit | Least | Greatest |
 |---|---|---|---|---|
-| Supply current (mA), 30 samples | startup | at most 10 | 7.99 | 9.36 |
-| Supply current, mean plus three sigma (mA), 30 samples | startup | at most 10 | | 9.78 |
-| S21 (dB), 30 samples | sparam | at least 9 | 14.06 | 15.21 |
-| S11 (dB), 30 samples | sparam | at most -7 | -8.65 | -8.45 |
-| Noise figure (dB), 30 samples | noise | at most 5.5 | 3.81 | 4.09 |
-| Detector slope (mV/dB), 20 samples | detector | at least 3 | 6.88 | 9.67 |
+| Supply current (mA), 30 samples | startup | at most 10 | 8.18 | 9.36 |
+| Supply current, mean plus three sigma (mA), 30 samples | startup | at most 10 | | 9.71 |
+| S21 (dB), 30 samples | sparam | at least 9 | 14.21 | 15.22 |
+| S11 (dB), 30 samples | sparam | at most -7 | -8.66 | -8.45 |
+| Noise figure (dB), 30 samples | noise | at most 5.5 | 3.80 | 4.06 |
+| Detector slope (mV/dB), 20 samples | detector | at least 3 | 6.71 | 9.15 |
 
 | Power-down at each corner | Bench | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| Supply current with en low (uA) | powerdown | at most 1 at tt, 10 at every corner | 0.31 | 0.25 | 0.35 | 0.33 | 0.56 |
+| Supply current with en low (uA) | powerdown | at most 1 at tt, 10 at every corner | 0.30 | 0.25 | 0.35 | 0.32 | 0.54 |
 | Wake, en rising to current within 5% (us) | powerdown | at most 1 | 0.54 | 0.62 | 0.64 | 0.42 | 0.44 |
 | Current after the second wake over the first | powerdown | 0.99 to 1.01 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
 | en pull-up into 0 V (uA) | pullup | at most 0.2 | 0.13 | 0.10 | 0.10 | 0.19 | 0.18 |
 
-The crossings (signoff/crossings.toml, doc/crossings.md) hold the specification's rows at every process with each resistor and MIM corner, at both supply ends and both temperature ends, and at the coils off their values. In the CI run of commit f27304a every row holds at every crossing, SIGNOFF PASS, with these least margins:
+The crossings (signoff/crossings.toml, doc/crossings.md) hold the specification's rows at every process with each resistor and MIM corner, at both supply ends and both temperature ends, and at the coils off their values. In the CI run of commit 7fd6768 every row holds at every crossing, SIGNOFF PASS, with these least margins:
 
 | Row at the crossings | Limit | Least margin | Where |
 |---|---|---|---|
 | S21 | at least 9 dB | 2.21 dB | ff, high resistors and MIM, 85 C, 1.71 V |
 | Noise figure | at most 5.5 dB | 0.09 dB | ff, high resistors and MIM, 85 C, 1.71 V |
 | S11 | at most -7 dB | 0.63 dB | ss, low resistors and MIM, -40 C, 1.89 V |
-| S22 | at most -10 dB | 1.09 dB | ff, low resistors and MIM, -40 C, 1.89 V |
+| S22 | at most -10 dB | 1.03 dB | ff, low resistors and MIM, -40 C, 1.89 V |
 | Rollett K | at least 1 | 0.61 | ss, low resistors and MIM, -40 C, 1.89 V |
 | abs(delta) | at most 1 | 0.12 | ff, low resistors and MIM, -40 C, 1.89 V |
 
 The design aims for 0.3 dB of noise figure margin and 0.5 dB of S11 margin at every crossing. The S11 aim is met, and the noise aim is missed at ff with high resistors and MIM at 85 C (5.41 dB at 1.71 V, 5.21 dB at 1.89 V), with the attempts in doc/design_notes.md.
 
-The mismatch figures come from the extracted core too (`signoff sim signoff/saruwb.toml BENCH --corner tt --samples 30`). The supply current's mean plus three sigma over those 30 samples is held by row idd_3sigma. The extracted core spreads a little wider than the schematic, because the kit scales an nfet's mismatch with the width of each instance and Magic extracts one instance a finger; `make mirror-mismatch` runs the replica mirrors as drawn and as one instance each (doc/design_notes.md, Supply current spread on the extracted core). The flatness and IIP3 stretch rows are missed, and signoff/pending lists them, which CI prints. The model row compares the scikit-rf model (saruwb/model.py) with an S-parameter run of the extracted circuit at each corner. The production test's pass window comes from `make pass-window` and is given in the datasheet. It was derived on the circuit of commit ba30c45, before the power-down pin, the replica gate pmirror and the weak-inversion reference were added, and it has not been derived again on the present circuit. doc/design_notes.md keeps the failures met on the way and the attempts at each hard row, and doc/design_review.rst the review findings with the runs that cover them.
+The mismatch figures come from the extracted core too (`signoff sim signoff/saruwb.toml BENCH --corner tt --samples 30`). The supply current's mean plus three sigma over those 30 samples is held by row idd_3sigma. The extracted core spreads a little wider than the schematic, because the kit scales an nfet's mismatch with the width of each instance and Magic extracts one instance a finger; `make mirror-mismatch` runs the replica mirrors as drawn and as one instance each (doc/design_notes.md, Supply current spread on the extracted core). The flatness and IIP3 stretch rows are missed, and signoff/pending lists them, which CI prints. The model row compares the scikit-rf model (saruwb/model.py) with an S-parameter run of the extracted circuit at each corner. The production test's pass window comes from `make pass-window` and is given in the datasheet. It was derived on the circuit of commit ba30c45, before the power-down pin, the replica gate pmirror, the weak-inversion reference and the detector's mirror gain of 18 were added, and it has not been derived again on the present circuit. doc/design_notes.md keeps the failures met on the way and the attempts at each hard row, and doc/design_review.rst the review findings with the runs that cover them.
 
 ## Getting started
 
@@ -129,23 +129,23 @@ signoff/core.toml judges the drawn core: zero DRC errors in the kit's KLayout de
 
 Every bench is a plain ngspice deck in bench/ that includes ip/saruwb.spice, drives rfin from 50 ohm and loads rfout with 50 ohm and atest with the tester's 10 pF and 1 Mohm. The measurement code (saruwb/measure.py) runs after each deck and prints its figures. Each bench withholds its figures when the supply current is outside half to twice the value expected at its corner. Benches read only node voltages of nets at the core's top level, because the extracted netlist renumbers devices.
 
-| Bench | Analysis | Figures | Time at tt |
-|---|---|---|---|
-| sparam | .sp from 0.1 to 20 GHz, test low | s21_min_db, s11_max_db, s22_max_db, k_min, delta_max, flatness_db, vb2_headroom_v | 6 s |
-| noise | .noise from 3 to 5 GHz | nf_max_db | 6 s |
-| startup | transient, 10 us supply ramp | settle_us, idd_ma, kick_v | 9 s |
-| biaskick | transient from the operating point, 50 mV supply step with a 0.5 ns edge | ring_ratio_max | 41 s |
-| main | transient, 1 us ramp, input kick, then a -30 dBm tone at 4 GHz | gain_db (withheld unless g2, s2 and rfout ring down) | 110 s |
-| detector | transient from the operating point, test high, six tone levels | slope_min_mv_per_db | 331 s |
-| detload | .sp with test low and high | s21_shift_db | 6 s |
-| iip3 | two-tone transient from the operating point, 3.95 and 4.05 GHz, -35 dBm each | iip3_dbm | 58 s |
-| powerdown | transient with the supply settled: en low, high, low with TEST raised, high | pd_ua, pd_test_ua, atest_off_mv, wake_us, settled_ratio | not timed |
-| pullup | operating point with en held at 0 V | en_pullup_ua | not timed |
-| headroom | operating point of the core alone, coils as their DC loss, with probe transistors | stack_headroom_v | 6 s |
-| model | command: operating point and drain noise of the schematic core, scikit-rf model, .sp of the extracted circuit | s21_error_db, model_s21_db, model_s11_db, model_s22_db, model_nf_db | 5 s |
-| production | transient from the operating point, test high, no tone then -40 to -20 dBm (bench/passwindow.toml, `make pass-window` only) | rise_mv_N, gain_db_N, floor_rise_mv | 351 s |
-| enable | transient, TEST rising, no tone (bench/passwindow.toml, `make pass-window` only) | enable_settle_us, no_tone_mv | 5 s |
+| Bench | Analysis | Figures | Runs in `make test` | Time a run, mean (greatest) |
+|---|---|---|---|---|
+| sparam | .sp from 0.1 to 20 GHz, test low | s21_min_db, s11_max_db, s22_max_db, k_min, delta_max, flatness_db, vb2_headroom_v | 103 | 1.7 s (2.8 s) |
+| noise | .noise from 3 to 5 GHz | nf_max_db | 103 | 1.5 s (2.0 s) |
+| startup | transient, 10 us supply ramp | settle_us, idd_ma, kick_v | 71 | 4.9 s (7.4 s) |
+| biaskick | transient from the operating point, 50 mV supply step with a 0.5 ns edge | ring_ratio_max | 3 | 31 s (32 s) |
+| main | transient, 1 us ramp, input kick, then a -30 dBm tone at 4 GHz | gain_db (withheld unless g2, s2 and rfout ring down) | 5 | 38 s (41 s) |
+| detector | transient from the operating point, test high, six tone levels of 40 ns, each extrapolated from its settling | slope_min_mv_per_db | 31 | 71 s (87 s) |
+| detload | .sp with test low and high | s21_shift_db | 41 | 2.1 s (3.2 s) |
+| iip3 | two-tone transient from the operating point, 3.95 and 4.05 GHz, -35 dBm each | iip3_dbm | 1 | 24 s |
+| powerdown | transient with the supply settled: en low, high, low with TEST raised, high | pd_ua, pd_test_ua, atest_off_mv, wake_us, settled_ratio | 5 | 12 s (13 s) |
+| pullup | operating point with en held at 0 V | en_pullup_ua | 5 | 1.1 s (1.3 s) |
+| headroom | operating point of the core alone, coils as their DC loss, with probe transistors | stack_headroom_v | 5 | 1.6 s (1.9 s) |
+| model | command: operating point and drain noise of the schematic core, scikit-rf model, .sp of the extracted circuit | s21_error_db, model_s21_db, model_s11_db, model_s22_db, model_nf_db | 5 | 2.4 s (2.7 s) |
+| production | transient from the operating point, test high, no tone then -40 to -20 dBm (bench/passwindow.toml, `make pass-window` only) | rise_mv_N, gain_db_N, floor_rise_mv | | not run on this circuit |
+| enable | transient, TEST rising, no tone (bench/passwindow.toml, `make pass-window` only) | enable_settle_us, no_tone_mv | | not run on this circuit |
 
-Times are the wall time of `signoff sim` for one run on the extracted core, measured with eight runs at once on an 8-core machine. The extracted core holds about 280 transistors, one a drawn finger, against about 100 instances in the schematic, so the transient benches run several times slower than on the schematic.
+The times are those of each simulation with its post in the closing `.ci/run` below, taken from the file times of its run folders, with eight runs at once on an 8-core machine, on the extracted core. Runs of the planted faults are not counted. The detector bench serves as the machine's speed reference: 71 s a run on that machine, where its earlier form took 1,262 s a run on a machine about 3.8 times slower. doc/detector_reference.md gives each cheaper transient bench beside its earlier form, run side by side, and the detector bench against a tight reference.
 
-`.ci/run` on a fresh clone of commit f27304a with an empty HOME took 1672 s (28 minutes) on 8 cores, with the package installs, the Python environment, 238 pytest cases, `make gds`, `make lef` and the three sign-off runs. signoff/saruwb.toml ended SIGNOFF PASS (its rows took 20 minutes, its four faults 20 s), signoff/core.toml SIGNOFF PASS, and signoff/crossings.toml SIGNOFF PASS (6 minutes). Most of the time is the detector bench, which runs 31 times (five corners, 20 mismatch samples and six crossings) at about 3 to 5 minutes each on the extracted core, so on a 2-core machine CI would take well over an hour.
+`.ci/run` on a fresh clone of commit 7fd6768 with an empty HOME took 548 s (9.1 minutes) of wall time on 8 cores and 53.1 core-minutes of user and system time (51.0 and 2.1), with the package installs, the Python environment, 249 pytest cases, `make gds`, `make lef` and the three sign-off runs. Its `make test` is all of that but the package installs, so it stays within 20 minutes and 90 core-minutes. signoff/saruwb.toml ended SIGNOFF PASS (its rows took 317 s, its four faults 26 s), signoff/core.toml SIGNOFF PASS (42 s in all) and signoff/crossings.toml SIGNOFF PASS (129 s). No run took more than 87 s (the detector bench at ff_hot). At that load, a machine four times slower a core would need about 37 minutes on 8 cores, and one as fast as this on 2 cores about 27 minutes. A tight reference run of `make detector-reference` shared the machine during the first half of that CI run, so its times err long.

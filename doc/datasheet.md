@@ -77,28 +77,28 @@ Each coil may be 5% below or above its value with its port capacitance 20% below
 
 ## Performance
 
-Every figure in this table comes from the extracted core with its coils and leads, from `signoff sim signoff/saruwb.toml BENCH --corner C`, which are the runs that `signoff run` judges in CI. The headroom row comes from `signoff sim signoff/core.toml headroom --corner C`. The figures are those of the `.ci/run` of commit f27304a on a fresh clone. The plots below were drawn by `make views` and the noise bench on the same circuit.
+Every figure in this table comes from the extracted core with its coils and leads, from `signoff sim signoff/saruwb.toml BENCH --corner C`, which are the runs that `signoff run` judges in CI. The headroom row comes from `signoff sim signoff/core.toml headroom --corner C`. The figures are those of the `.ci/run` of commit 7fd6768 on a fresh clone. The S-parameter plot below was drawn from `make views` on the same circuit. The noise figure plot was drawn on the circuit before the detector's mirror gain of 18, whose noise figures the CI run above repeats to 0.01 dB.
 
 | Quantity | Bench | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | Corner: process, supply, temperature | | | tt, 1.80 V, 27 C | ss, 1.71 V, -40 C | ss, 1.71 V, 85 C | ff, 1.89 V, -40 C | ff, 1.89 V, 85 C |
 | Resistors and MIM | | | typical | high | high | low | low |
-| S21, least from 3.0 to 5.0 GHz (dB) | sparam | at least 9 | 14.79 | 13.80 | 13.49 | 16.78 | 13.54 |
+| S21, least from 3.0 to 5.0 GHz (dB) | sparam | at least 9 | 14.78 | 13.80 | 13.49 | 16.77 | 13.53 |
 | Noise figure, greatest in band (dB) | noise | at most 5.5 | 3.92 | 3.61 | 4.89 | 2.89 | 4.55 |
 | S11, greatest in band (dB) | sparam | at most -7 | -8.55 | -8.52 | -9.72 | -8.66 | -9.69 |
-| S22, greatest in band (dB) | sparam | at most -10 | -12.41 | -12.39 | -12.30 | -11.09 | -12.29 |
-| Rollett K, least from 0.1 to 20 GHz | sparam | above 1 | 8.74 | 10.14 | 14.13 | 10.03 | 18.72 |
-| abs(delta), greatest from 0.1 to 20 GHz | sparam | below 1 | 0.832 | 0.795 | 0.789 | 0.881 | 0.863 |
-| Bias settling after the end of a 10 us ramp (us) | startup | at most 2 | -0.94 | -0.46 | -0.76 | -0.75 | -0.88 |
+| S22, greatest in band (dB) | sparam | at most -10 | -12.30 | -12.27 | -12.18 | -11.03 | -12.19 |
+| Rollett K, least from 0.1 to 20 GHz | sparam | above 1 | 8.74 | 10.14 | 14.13 | 10.03 | 18.71 |
+| abs(delta), greatest from 0.1 to 20 GHz | sparam | below 1 | 0.832 | 0.795 | 0.790 | 0.881 | 0.863 |
+| Bias settling after the end of a 10 us ramp (us) | startup | at most 2 | -0.94 | -0.47 | -0.77 | -0.75 | -0.89 |
 | Supply current, test low (mA) | startup | at most 10 at tt | 8.81 | 6.50 | 8.79 | 8.60 | 11.32 |
-| Transducer gain at 4 GHz, -30 dBm, after power-up (dB) | main | at least 9 | 14.99 | 13.89 | 13.49 | 16.77 | 13.87 |
-| Detector slope, least step, -30 to -20 dBm (mV/dB) | detector | at least 0.05 | 8.17 | 7.01 | 5.43 | 12.97 | 5.56 |
-| S21 shift with test raised (dB) | detload | below 0.5 | 0.038 | 0.040 | 0.047 | 0.024 | 0.036 |
+| Transducer gain at 4 GHz, -30 dBm, after power-up (dB) | main | at least 9 | 14.98 | 13.88 | 13.49 | 16.77 | 13.86 |
+| Detector slope, least step, -30 to -20 dBm (mV/dB) | detector | at least 0.05 | 8.00 | 6.83 | 5.26 | 12.86 | 5.45 |
+| S21 shift with test raised (dB) | detload | below 0.5 | 0.037 | 0.039 | 0.046 | 0.023 | 0.035 |
 | Stack headroom, Vds less Vdsat of M1 and M1c (V) | headroom | at least 0.05 | 0.144 | 0.113 | 0.064 | 0.169 | 0.157 |
-| Gain flatness in band, stretch (dB) | sparam | at most 2 | 5.38 | 5.89 | 4.38 | 4.38 | 4.37 |
+| Gain flatness in band, stretch (dB) | sparam | at most 2 | 5.38 | 5.90 | 4.39 | 4.38 | 4.37 |
 | IIP3 at 4 GHz, stretch (dBm) | iip3 | at least -10 at tt | -15.7 | | | |  |
 
-Under mismatch (fixed seeds at tt, extracted core, `--samples 30`, 20 for the detector) the supply current with test low is 7.99 to 9.36 mA, with a mean plus three sigma of 9.78 mA, S21 14.06 to 15.21 dB, S11 -8.65 to -8.45 dB, the noise figure 3.81 to 4.09 dB and the detector slope 6.88 to 9.67 mV/dB.
+Under mismatch (fixed seeds at tt, extracted core, `--samples 30`, 20 for the detector) the supply current with test low is 8.18 to 9.36 mA, with a mean plus three sigma of 9.71 mA, S21 14.21 to 15.22 dB, S11 -8.66 to -8.45 dB, the noise figure 3.80 to 4.06 dB and the detector slope 6.71 to 9.15 mV/dB. The samples differ from those of the release before, although the detector is off with test low. The extracted netlist gained 24 devices in the detector's mirror, and each seed's draws are made over that netlist, which is the likely cause; it was not checked device by device.
 
 ![S21, S11 and S22 at the five corners](sparameters.png)
 
@@ -108,17 +108,17 @@ Under mismatch (fixed seeds at tt, extracted core, `--samples 30`, 20 for the de
 
 ## Crossings
 
-The rows also hold where the specification's ranges cross: every process (tt, ss, ff) with each resistor and MIM corner (typical, high, low), at 1.71 and 1.89 V and at -40 and 85 C, and the coils 5% off their value with 20% more or less port capacitance. signoff/crossings.toml holds them and doc/crossings.md gives every figure. The least margins in the CI run of commit f27304a, on the extracted core:
+The rows also hold where the specification's ranges cross: every process (tt, ss, ff) with each resistor and MIM corner (typical, high, low), at 1.71 and 1.89 V and at -40 and 85 C, and the coils 5% off their value with 20% more or less port capacitance. signoff/crossings.toml holds them and doc/crossings.md gives every figure. The least margins in the CI run of commit 7fd6768, on the extracted core:
 
 | Row | Limit | Least margin | Where |
 |---|---|---|---|
 | S21 | at least 9 dB | 2.21 dB | ff, high resistors and MIM, 85 C, 1.71 V |
 | Noise figure | at most 5.5 dB | 0.09 dB | ff, high resistors and MIM, 85 C, 1.71 V |
 | S11 | at most -7 dB | 0.63 dB | ss, low resistors and MIM, -40 C, 1.89 V |
-| S22 | at most -10 dB | 1.09 dB | ff, low resistors and MIM, -40 C, 1.89 V |
+| S22 | at most -10 dB | 1.03 dB | ff, low resistors and MIM, -40 C, 1.89 V |
 | Rollett K | at least 1 | 0.61 | ss, low resistors and MIM, -40 C, 1.89 V |
 | abs(delta) | at most 1 | 0.12 | ff, low resistors and MIM, -40 C, 1.89 V |
-| Bias settling | at most 2 us | 2.46 us | ss, high resistors and MIM, -40 C, 1.71 V |
+| Bias settling | at most 2 us | 2.47 us | ss, high resistors and MIM, -40 C, 1.71 V |
 | S21 shift with test raised | at most 0.5 dB | 0.45 dB | ss, high resistors and MIM, 85 C, 1.71 V |
 
 ## Power-down
@@ -127,10 +127,10 @@ Drive en low to put the amplifier in power-down between exchanges, and high, or 
 
 | Quantity | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Supply current with en low, test low or high (uA) | at most 1 at tt, 10 at every corner | 0.31 | 0.25 | 0.35 | 0.33 | 0.56 |
+| Supply current with en low, test low or high (uA) | at most 1 at tt, 10 at every corner | 0.30 | 0.25 | 0.35 | 0.32 | 0.54 |
 | Wake, from en rising until the supply current holds within 5% (us) | at most 1 | 0.54 | 0.62 | 0.64 | 0.42 | 0.44 |
 | Settled current after a second wake over that after the first | 0.99 to 1.01 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
-| atest with en low and test high (mV) | at most 10 | 1.3 | 1.3 | 1.3 | 1.4 | 1.4 |
+| atest with en low and test high (mV) | at most 10 | 1.6 | 1.5 | 1.5 | 1.6 | 1.6 |
 | Current from en's pull-up into a pin held at 0 V (uA) | at most 0.2 | 0.13 | 0.10 | 0.10 | 0.19 | 0.18 |
 
 The figures come from the extracted core, `signoff sim signoff/saruwb.toml powerdown pullup --corner C`. The powerdown bench holds the supply, drops en, raises it, and then drops and raises it again with test raised during one power-down. The power-down current is the pull-up on en plus leakage.
@@ -162,11 +162,11 @@ The test screens the gain at 4 GHz. Run it at 27 C and 1.80 V, with rfin driven 
 3. Apply a 4 GHz tone of -30 dBm available power. Wait at least 1 us, then read atest again.
 4. The part passes when atest has risen by at least 11.72 mV from the no-tone level.
 
-In simulation atest settles within 0.1 mV no later than 1.50 us after TEST rises, and within 0.1 mV or 1% of the step no later than 98 ns after a tone is applied, so the waits above leave a wide margin. The no-tone level itself is 131 to 183 mV, depending mostly on the resistor corner, which is why the test reads the rise rather than the level. At -30 dBm every corner is still linear, with its gain within 0.38 dB of its gain at -40 dBm, while at -20 dBm the gain has fallen by 2.5 to 4.7 dB.
+In simulation atest settles within 0.1 mV of each level in 59, 53, 54, 53, 52 and 52 ns after the tone steps from -30 to -20 dBm at tt, and in at most 84 ns at ss_hot (the top level) and 54 ns with fast transistors and low resistors at 85 C and 1.71 V, from the tight detector runs of doc/detector_reference.md on the extracted core. The settling after TEST rises, no later than 1.50 us to within 0.1 mV, was measured by the enable bench on the circuit of commit ba30c45 with the earlier mirror gain of 6 and has not been run again. The waits above leave a wide margin either way. The no-tone level itself is 131 to 183 mV, depending mostly on the resistor corner, which is why the test reads the rise rather than the level. At -30 dBm every corner is still linear, with its gain within 0.38 dB of its gain at -40 dBm, while at -20 dBm the gain has fallen by 2.5 to 4.7 dB.
 
 ### Pass window
 
-The window is derived from the extracted core at 27 C and 1.80 V by `make pass-window`, which writes doc/pass_window.md with every figure. The figures here come from its runs, made in its three stages (`python -m saruwb.passwindow build/passwindow --run corners`, then `--run mismatch` and `--run low-gain`). It covers the five process corners (tt, ss, ff, sf, fs), each with typical, high and low resistors and MIM. Note that the window was derived on the circuit of commit ba30c45, before the power-down pin, the replica gate pmirror and the weak-inversion bias reference were added. It has not been derived again on the present circuit, so treat its limit as that of the earlier circuit until `make pass-window` is run again.
+The window is derived from the extracted core at 27 C and 1.80 V by `make pass-window`, which writes doc/pass_window.md with every figure. The figures here come from its runs, made in its three stages (`python -m saruwb.passwindow build/passwindow --run corners`, then `--run mismatch` and `--run low-gain`). It covers the five process corners (tt, ss, ff, sf, fs), each with typical, high and low resistors and MIM. Note that the window was derived on the circuit of commit ba30c45, before the power-down pin, the replica gate pmirror, the weak-inversion bias reference and the detector's mirror gain of 18 were added. It has not been derived again on the present circuit, so treat its limit as that of the earlier circuit until `make pass-window` is run again.
 
 The detector on rfout sees the output power, so a part whose gain at 4 GHz is exactly 9 dB gives, at the -30 dBm tone, the rise that the same corner gives at -21 dBm out. That rise is read off each corner's rise at five tone levels (-40 to -20 dBm). It is 7.50 mV (ff_high_rc) to 10.36 mV (fs_low_rc). Detector mismatch spreads it by a sigma of 4.11% (20 fixed-seed samples at tt), and the window allows 3 sigma of that, a factor of 1.131. The lower limit is the greatest rise of a 9 dB part times that factor, 10.36 x 1.131 = 11.72 mV. There is no upper limit, because a higher gain is no fault.
 
@@ -195,7 +195,7 @@ signoff/pending lists every open item, and CI prints it.
 
 | Item | Figure | Limit |
 |---|---|---|
-| Gain flatness, stretch | 3.81 to 6.06 dB | at most 2 dB |
-| IIP3 at tt, stretch | -15.6 dBm | at least -10 dBm |
+| Gain flatness, stretch | 4.37 to 5.90 dB | at most 2 dB |
+| IIP3 at tt, stretch | -15.7 dBm | at least -10 dBm |
 
-Every row of the specification holds at the 36 crossings of process, resistors and MIM, supply and temperature (doc/crossings.md). The design aims for 0.3 dB of noise figure margin at every crossing, and misses that aim with fast transistors, high resistors and MIM at 85 C, where the noise figure is 5.41 dB at 1.71 V and 5.21 dB at 1.89 V against its limit of 5.5 dB (CI run of commit f27304a).
+Every row of the specification holds at the 36 crossings of process, resistors and MIM, supply and temperature (doc/crossings.md). The design aims for 0.3 dB of noise figure margin at every crossing, and misses that aim with fast transistors, high resistors and MIM at 85 C, where the noise figure is 5.41 dB at 1.71 V and 5.21 dB at 1.89 V against its limit of 5.5 dB (CI run of commit 7fd6768).

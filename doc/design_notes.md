@@ -341,8 +341,8 @@ The dwell was set by atest's settling, a time constant near 17 ns: the 1.55 kohm
 
 Each level is now held 40 ns, and the post extrapolates it from the means of three 6 ns windows at the end of the dwell, as one exponential (`--extrapolate`). A level whose moves do not shrink by a ratio of 0.7 or less from one window to the next is an error, and one that moves less than 1 uV is taken as it stands. With a 50 ns dwell and a 2.5 ps step the extrapolated slopes agreed with the tight reference within 0.02 mV/dB, and the plain mean of the last 10 ns read the first slope 0.15 mV/dB high.
 
-The top two levels clip the buffer at tt: at -22 and -20 dBm rfout carries 109 and 114 mV at 4 GHz, 32 and 52 mV at 8 GHz and 17 and 31 mV at 12 GHz. A 10 ps step reads the third harmonic about 13% low, so the top slope reads low against the reference by 1.17 mV/dB at 10 ps, 0.64 at 7.5 ps and 0.26 at 5 ps, as the square of the step. Letting the truncation-error control refine the step there (reltol 1e-5, trtol 30 to 300, or reltol 1e-6) cost 90 to 540 s a run. The least slope is the first step at every locked corner, at every crossing of the detector and at every mismatch sample, where the 10 ps bench reads within 0.1 mV/dB of the reference, so the bench keeps 10 ps. doc/detector_reference.md gives every step.
+The top two levels clip the buffer at tt: at -22 and -20 dBm rfout carries 109 and 114 mV at 4 GHz, 32 and 52 mV at 8 GHz and 17 and 31 mV at 12 GHz. A 10 ps step reads the third harmonic about 13% low, so the top slope reads low against the reference by 1.17 mV/dB at 10 ps, 0.64 at 7.5 ps and 0.26 at 5 ps, as the square of the step, and the slope below it by about 0.23 mV/dB at 10 ps. Letting the truncation-error control refine the step there (reltol 1e-5, trtol 30 to 300, or reltol 1e-6) cost 90 to 540 s a run. The least slope is the first step at every locked corner, at every crossing of the detector and at every mismatch sample, where the 10 ps bench reads within 0.1 mV/dB of the reference, so the bench keeps 10 ps. doc/detector_reference.md gives every step. In its runs the least slopes agree with the tight reference within 0.082 mV/dB at tt, ss_hot, mismatch sample 17 and fast transistors with low resistors at 85 C and 1.71 V, the top two steps at tt and sample 17 differ by 0.23 and 1.1 to 1.2 mV/dB, and the bench ran 5.4 times faster than the bench of commit 4d0e0e3 beside it (73 s against 397 s at tt). Those runs were made in stages: the side-by-side pairs again on commit 9cfa5d8 after the main and two-tone decks changed, and the tight run at tt without samples, which a run with samples leaves out, on its own before the reader was mended to run it.
 
-The wider detector moved rfout's pin 19 um to the right, and S22 at tt fell from -12.41 to -12.25 dB (ff_cold from -11.09 to -11.00 dB) through about 4 fF of strap and detector coupling. rfout now runs to the edge on a 3 um strap instead of 10 um, which gives -12.30 and -11.03 dB.
+The wider detector moved rfout's pin 19 um to the right, and S22 at tt fell from -12.41 to -12.25 dB (ff_cold from -11.09 to -11.00 dB) through about 4 fF of strap and detector coupling. rfout now runs to the edge on a 3 um strap instead of 10 um, which gives -12.30 and -11.03 dB. The least S22 margin at the crossings went from 1.09 to 1.03 dB (ff, low resistors and MIM, -40 C, 1.89 V, CI run of commit 7fd6768).
 
-The other transients got the same treatment. main runs with KLU and lets the step grow to 400 ps before the kick, and reads the tone over 100 periods: gain 14.9816 dB against 14.9866 dB at tt in a scratch run, in about 40% of the time (500 ps raised the ring-down ratio from 3e-5 to 0.01, so it was not kept, and trtol 20 moved the gain 0.18 dB). biaskick runs with KLU at a 200 ps maximum step instead of 50 ps, 27 s against 123 s, with every line's lobes as before. iip3 runs with KLU at a 5 ps step instead of 2 ps and reads the tones from 30 to 50 ns instead of 50 to 70 ns: -15.675 dBm against -15.658 dBm at tt. doc/detector_reference.md gives each bench beside the present one at tt and ss_cold.
+The other transients got the same treatment. main runs with KLU and lets the step grow to 400 ps before the kick, and reads the tone over 100 periods: gain 14.9816 dB against 14.9866 dB at tt in a scratch run, in about 40% of the time (500 ps raised the ring-down ratio from 3e-5 to 0.01, so it was not kept, and trtol 20 moved the gain 0.18 dB). biaskick runs with KLU at a 200 ps maximum step instead of 50 ps, 27 s against 123 s, with every line's lobes as before. iip3 runs with KLU at a 5 ps step instead of 2 ps and reads the tones from 30 to 50 ns instead of 50 to 70 ns: -15.675 dBm against -15.658 dBm at tt. Beside the benches of commit 4d0e0e3 at tt and ss_cold (doc/detector_reference.md) main runs 2.9 to 3.1 times faster, biaskick 3.8 to 4.0 and iip3 2.5 to 2.7, with gain_db within 0.001 dB, ring_ratio_max at its bound of 0.1 in both, and iip3_dbm within 0.02 dB.
