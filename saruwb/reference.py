@@ -3,9 +3,7 @@
 import argparse
 import datetime
 import json
-import math
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -16,6 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
+from saruwb import passwindow
 from saruwb.measure import MeasureError, read_table, settle_time_in, window_mean
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -50,9 +49,6 @@ PAIRS = [
     ("iip3", "iip3_present", "tt", "iip3_dbm"),
     ("iip3", "iip3_present", "ss_cold", "iip3_dbm"),
 ]
-
-FIGURE = re.compile(r"([a-z0-9_]+) = ([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)")
-
 
 class ReferenceError(Exception):
     """Raised when a run fails or its figures cannot be read."""
@@ -129,21 +125,9 @@ def run_tight(folder, jobs):
 
 def read_figures(path, needed):
     try:
-        lines = Path(path).read_text(encoding="ascii").splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise ReferenceError(f"cannot read {path}: {error}") from None
-    figures = {}
-    for line in lines:
-        match = FIGURE.fullmatch(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    missing = [name for name in needed if name not in figures]
-    if missing:
-        raise ReferenceError(f"{path} lacks {', '.join(missing)}")
-    for name in needed:
-        if not math.isfinite(figures[name]):
-            raise ReferenceError(f"{path}: {name} is {figures[name]}")
-    return figures
+        return passwindow.read_figures(path, needed)
+    except passwindow.WindowError as error:
+        raise ReferenceError(str(error)) from None
 
 
 def slopes(path):
