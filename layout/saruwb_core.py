@@ -1007,8 +1007,8 @@ def core(layout):
     d2, gate = reuse["d2"], buf["d2"]
     top.box("met4", d2[0], d2[1], gate[2], d2[3])
     top.box("met4", gate[0], min(d2[1], gate[1]), gate[2], max(d2[3], gate[3]))
-    # Run rfout to the edge on a 3 um strap, because a wide strap over the
-    # length that the detector sets loaded the output with fringe capacitance.
+    # Run rfout to the edge on a 3 um strap, because a 10 um strap over the
+    # length that the detector sets added capacitance at rfout and cost S22.
     top.box("met3", rfout[2] - 1.0, rfout[1] + 3.5, right, rfout[1] + 6.5)
     top.box("met3", right - 2.0, rfout[1], right, rfout[1] + 10.0)
     top.label("met3", "rfout", right - 0.5, rfout[1] + 5.0)

@@ -25,8 +25,9 @@ ratest atest 0 1meg
 x1 rfin rfout test atest en vdd 0 saruwb
 
 * Hold the step fixed at 2.5 ps, a quarter of the sign-off bench's, with the
-* truncation-error control off and a tight tolerance. The first level's rise
-* moved 0.48, 0.22 and 0.06 mV from 20 to 10, 5 and 2.5 ps at tt.
+* truncation-error control off and a tight tolerance. With the earlier mirror
+* gain of 6 the first level's rise moved 0.48, 0.22 and 0.06 mV from 20 to
+* 10, 5 and 2.5 ps at tt.
 .option reltol=1e-6 trtol=1000 klu
 
 .control
