@@ -4,15 +4,22 @@
 .include wires.spice
 .include saruwb_core.spice
 
+* coil values, shared with the coils' own bench
+.param l_lg1=2.63n
+.param l_ls1=0.70n
+.param l_l1=6.33n
+.param l_lg2=4.84n
+.param l_ld=1.27n
+
 .subckt saruwb rfin rfout test atest en vdd vss
 xcore lg1 s1 d1 s2 cs1 g2 ld rfout test atest en vdd vss saruwb_core
 
 * coils, values set with the core's tuning
-xlg1 rfin lg1 vss coil l=2.63n
-xls1 s1 vss vss coil l=0.70n
-xl1 d1 s2 vss coil l=6.33n
-xlg2 cs1 g2 vss coil l=4.84n
-xld ld vdd vss coil l=1.27n
+xlg1 rfin lg1 vss coil l={l_lg1}
+xls1 s1 vss vss coil l={l_ls1}
+xl1 d1 s2 vss coil l={l_l1}
+xlg2 cs1 g2 vss coil l={l_lg2}
+xld ld vdd vss coil l={l_ld}
 
 xwires lg1 s1 d1 s2 cs1 g2 ld rfout vss wires
 .ends saruwb
