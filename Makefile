@@ -66,7 +66,7 @@ main-%:
 # measurement tests, then the whole sign-off
 test: pytest signoff
 
-pytest: setup
+pytest: setup lef
 	$(BIN)/python -m pytest -q tests
 
 # Run every configuration, so one failure does not hide the others

@@ -32,6 +32,19 @@ if {[catch {
         port $name use $use
     }
 
+    # Make en and test inputs and every other pin inout, as on the kit's analog
+    # pads. verilog/saruwb_core.v gives the same directions.
+    foreach name $names {
+        if {$name in {en test}} {
+            port $name class input
+        } else {
+            port $name class inout
+        }
+        if {$name ni {vdd vss}} {
+            port $name use signal
+        }
+    }
+
     lef write $lef
     puts "lef: wrote $lef"
 } message]} {
