@@ -121,6 +121,17 @@ def read_traces(path, count):
     return time, [table[:, 2 * index + 1] for index in range(count)]
 
 
+def read_spectra(path, count):
+    """Read wrdata output of complex vectors, the frequency before the real and imaginary part of each."""
+    table = read_table(path, 3 * count)
+    frequency = table[:, 0]
+    for index in range(1, count):
+        if not np.array_equal(table[:, 3 * index], frequency):
+            raise MeasureError(f"{path}: frequency column {index + 1} differs from the first")
+    check_rising(frequency, path, "frequency", strict=True)
+    return frequency, [table[:, 3 * index + 1] + 1j * table[:, 3 * index + 2] for index in range(count)]
+
+
 def read_touchstone(path):
     text = read_text(path)
     option = None
@@ -848,6 +859,109 @@ def measure_biaskick(options):
     return [("ring_ratio_max", max(ratios))]
 
 
+def late_swing_ratio(time, values, kick, late_from, late_to, piece, node):
+    """Return a trace's late swing over its first swing after the kick, with both swings."""
+    baseline = window_mean(time, values, time[0], kick)
+    first = np.abs(window_samples(time, values, kick, kick + late_from)[1] - baseline).max()
+    if first == 0:
+        raise MeasureError(f"{node} does not move after the kick")
+
+    # Take the late swing about a straight line through each piece of the late
+    # window. The kick also moves the bias and the slow nodes, which settle
+    # back without turning and would otherwise read as a late swing many
+    # times the ring's. A ring slower than two periods a piece would be partly
+    # taken for the line, which is why a piece is 1 ns against a ring of 3 to
+    # 7 GHz.
+    count = max(1, round((late_to - late_from) / piece))
+    edges = kick + np.linspace(late_from, late_to, count + 1)
+    late = 0.0
+    for start, stop in zip(edges, edges[1:]):
+        piece_time, piece_values = window_samples(time, values, start, stop)
+        scaled = (piece_time - (start + stop) / 2) / (stop - start)
+
+        # Weigh each sample by the time it stands for, so uneven steps do not tilt the line
+        spans = np.diff(scaled)
+        weights = np.concatenate(([spans[0]], spans[:-1] + spans[1:], [spans[-1]])) / 2
+        line = np.polyval(np.polyfit(scaled, piece_values, 1, w=np.sqrt(weights)), scaled)
+        late = max(late, np.abs(piece_values - line).max())
+    return late / first, first, late
+
+
+def measure_kick(options):
+    path = options.file
+    nodes = ["g2", "s2", "d1"]
+    time, traces = read_traces(path, len(nodes))
+    report(f"kick: read {len(time)} samples of {', '.join(nodes)} from {time[0]:g} to {time[-1]:g} s in {path}")
+    if not 0 < options.late_from < options.late_to:
+        raise MeasureError(f"late window {options.late_from:g} to {options.late_to:g} s after the kick "
+                           "must be positive and not empty")
+    if options.piece <= 0:
+        raise MeasureError(f"piece {options.piece:g} s must be positive")
+    if not time[0] < options.kick:
+        raise MeasureError(f"kick at {options.kick:g} s leaves no operating point before it")
+    check_covered(time, options.kick, options.kick + options.late_to, path, "kick")
+
+    # Compare each node's late swing with its first
+    figures = []
+    for node, trace in zip(nodes, traces):
+        ratio, first, late = late_swing_ratio(time, trace, options.kick, options.late_from, options.late_to,
+                                              options.piece, node)
+        report(f"kick: {node} first swing {first * 1e3:.4g} mV, late swing {late * 1e3:.4g} mV, ratio {ratio:.4g}")
+        figures.append((f"late_ratio_{node}", ratio))
+    return figures + [("late_ratio_max", max(value for _, value in figures))]
+
+
+def measure_gateloop(options):
+    path = options.file
+    frequency, (impedance,) = read_spectra(path, 1)
+    report(f"gateloop: read {len(frequency)} points from {frequency[0]:g} to {frequency[-1]:g} Hz in {path}")
+    if not 0 < options.start < options.stop:
+        raise MeasureError(f"band {options.start:g} to {options.stop:g} Hz is empty")
+
+    # Take the least series resistance over the band
+    inside = band_mask(frequency, (options.start, options.stop), path)
+    resistance = impedance.real[inside]
+    least = int(resistance.argmin())
+    where = frequency[inside][least]
+    report(f"gateloop: Re(Z) {resistance[least]:.4g} ohm at {where / 1e9:.4g} GHz, "
+           f"{resistance.max():.4g} ohm at most")
+    return [("re_z_min_ohm", resistance[least]), ("re_z_min_ghz", where / 1e9)]
+
+
+def phase_crossing(frequency, impedance, name):
+    """Return the first frequency where an impedance turns from inductive to capacitive."""
+    reactance = impedance.imag
+    if reactance[0] <= 0:
+        raise MeasureError(f"coil {name} is not inductive at {frequency[0]:g} Hz")
+    turns = np.flatnonzero(reactance <= 0)
+    if turns.size == 0:
+        raise MeasureError(f"coil {name} stays inductive up to {frequency[-1]:g} Hz, the top of the sweep")
+    after = turns[0]
+    before = after - 1
+    fraction = reactance[before] / (reactance[before] - reactance[after])
+    return frequency[before] + fraction * (frequency[after] - frequency[before])
+
+
+def measure_coils(options):
+    path = options.file
+    names = options.names
+    if len(set(names)) != len(names):
+        raise MeasureError(f"coil names {' '.join(names)} repeat")
+    frequency, spectra = read_spectra(path, len(names))
+    report(f"coils: read {len(frequency)} points of {', '.join(names)} from {frequency[0]:g} to "
+           f"{frequency[-1]:g} Hz in {path}")
+
+    # Find each coil's self-resonance, with its impedance peak beside it
+    resonances = {}
+    for name, impedance in zip(names, spectra):
+        resonances[name] = phase_crossing(frequency, impedance, name) / 1e9
+        peak = frequency[np.abs(impedance).argmax()] / 1e9
+        report(f"coils: {name} turns capacitive at {resonances[name]:.4g} GHz, impedance peak at {peak:.4g} GHz")
+    least = min(resonances, key=resonances.get)
+    report(f"coils: least self-resonance {resonances[least]:.4g} GHz, coil {least}")
+    return [(f"srf_{name}_ghz", value) for name, value in resonances.items()] + [("srf_min_ghz", resonances[least])]
+
+
 # Command line
 
 def build_parser():
@@ -940,6 +1054,20 @@ def build_parser():
     biaskick.add_argument("--from", dest="start", type=float, required=True)
     biaskick.add_argument("--to", dest="stop", type=float, required=True)
     biaskick.add_argument("--floor", type=float, required=True, help="least excursion in V that is judged")
+
+    kick = command("kick", measure_kick, "late ringing of the interstage after a kick at rfin")
+    kick.add_argument("--kick", type=float, required=True, help="time the kick starts, in s")
+    kick.add_argument("--late-from", type=float, required=True, help="start of the late window after the kick, in s")
+    kick.add_argument("--late-to", type=float, required=True, help="end of the late window after the kick, in s")
+    kick.add_argument("--piece", type=float, default=1e-9,
+                      help="length of each piece of the late window that a straight line is fitted to, in s")
+
+    gateloop = command("gateloop", measure_gateloop, "least series resistance of M2's gate loop")
+    gateloop.add_argument("--from", dest="start", type=float, required=True)
+    gateloop.add_argument("--to", dest="stop", type=float, required=True)
+
+    coils = command("coils", measure_coils, "least self-resonance of the coils", supply=False)
+    coils.add_argument("--names", nargs="+", required=True, help="coil of each impedance in the file, in order")
     return parser
 
 

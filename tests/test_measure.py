@@ -1036,6 +1036,231 @@ def test_stack_supply_check(tmp_path, capsys):
     assert "stack_headroom_v" in messages
 
 
+# Interstage ringing after a kick
+
+KICK_AT = 1e-9
+LATE_FROM, LATE_TO = 15e-9, 30e-9
+RING_HZ = 4e9
+
+
+def kick_ring(time, ratio, amplitude):
+    """Return a 4 GHz ring from the kick whose swing 15 ns later is ratio times its first."""
+    elapsed = time - KICK_AT
+    decay = 0.0 if ratio == 1 else -math.log(ratio) / LATE_FROM
+    return np.where(elapsed >= 0, amplitude * np.exp(-decay * elapsed) * np.cos(2 * np.pi * RING_HZ * elapsed), 0.0)
+
+
+def kick_settle(time, amplitude, constant):
+    elapsed = time - KICK_AT
+    return np.where(elapsed >= 0, amplitude * np.exp(-elapsed / constant), 0.0)
+
+
+def write_kick(path, ratios, settles=((0.0, 1e-9),) * 3, stop=31e-9):
+    time = uneven_time(stop, 3e-12, 5e-12, seed=7, marks=[KICK_AT])
+    levels, amplitudes = [1.75, 0.81, 0.70], [0.32, 0.078, 0.28]
+    traces = [level + kick_ring(time, ratio, amplitude) + kick_settle(time, *settle)
+              for level, ratio, amplitude, settle in zip(levels, ratios, amplitudes, settles)]
+    return write_traces(path, time, *traces)
+
+
+def kick_arguments(path):
+    return ["kick", path, "--kick", KICK_AT, "--late-from", LATE_FROM, "--late-to", LATE_TO]
+
+
+@pytest.mark.parametrize("ratios", [[1e-2, 1e-4, 1e-3], [1e-4, 1e-3, 1e-2]], ids=["worst_first", "worst_last"])
+def test_kick_late_swing_of_a_decaying_ring(ratios, tmp_path, capsys):
+    path = write_kick(tmp_path / "kick.txt", ratios)
+    status, figures, messages = run(capsys, *kick_arguments(path))
+    assert status == 0
+    for node, ratio in zip(["g2", "s2", "d1"], ratios):
+        assert figures[f"late_ratio_{node}"] == pytest.approx(ratio, rel=0.03)
+    assert figures["late_ratio_max"] == pytest.approx(1e-2, rel=0.03)
+    assert "first swing 320 mV" in messages
+
+
+def test_kick_sustained_ring(tmp_path, capsys):
+    path = write_kick(tmp_path / "kick.txt", [1, 1e-4, 1e-4])
+    status, figures, _ = run(capsys, *kick_arguments(path))
+    assert status == 0
+    assert figures["late_ratio_max"] == pytest.approx(1.0, rel=0.01)
+
+
+def test_kick_ignores_a_slow_settle(tmp_path, capsys):
+    # The settles add to the first swing. The one at g2 is 15 times the ring
+    # 15 ns after the kick but bends too little within a piece to read as a
+    # swing, and the drift at d1 is a straight line.
+    settles = [(0.1, 5e-9), (0.0, 1e-9), (0.2, 1e-6)]
+    path = write_kick(tmp_path / "kick.txt", [1e-3, 1e-4, 1e-4], settles)
+    status, figures, _ = run(capsys, *kick_arguments(path))
+    assert status == 0
+    assert figures["late_ratio_g2"] == pytest.approx(1e-3 * 0.32 / 0.42, rel=0.1)
+    assert figures["late_ratio_s2"] == pytest.approx(1e-4, rel=0.03)
+    assert figures["late_ratio_d1"] == pytest.approx(1e-4 * 0.28 / 0.48, rel=0.03)
+
+    # a single line through the whole late window reads the settle instead
+    status, figures, _ = run(capsys, *kick_arguments(path), "--piece", LATE_TO - LATE_FROM)
+    assert status == 0
+    assert figures["late_ratio_g2"] > 3e-3
+
+
+def test_kick_node_that_does_not_move(tmp_path, capsys):
+    path = write_kick(tmp_path / "kick.txt", [1e-3, 1e-3, 1e-3])
+    lines = []
+    for line in path.read_text().splitlines():
+        tokens = line.split()
+        tokens[3] = "8.1e-01"
+        lines.append(" " + "  ".join(tokens) + " \n")
+    path.write_text("".join(lines))
+    assert "s2 does not move" in expect_error(capsys, *kick_arguments(path))
+
+
+def test_kick_run_too_short(tmp_path, capsys):
+    path = write_kick(tmp_path / "kick.txt", [1e-3, 1e-3, 1e-3], stop=25e-9)
+    assert "does not cover" in expect_error(capsys, *kick_arguments(path))
+
+
+@pytest.mark.parametrize("change, words", [
+    (["--kick", 0.0], "no operating point"),
+    (["--late-to", 10e-9], "late window"),
+    (["--late-from", -0.5], "late window"),
+    (["--piece", 0.0], "piece"),
+], ids=["kick_at_start", "empty_window", "negative_window", "zero_piece"])
+def test_kick_arguments_checked(change, words, tmp_path, capsys):
+    path = write_kick(tmp_path / "kick.txt", [1e-3, 1e-3, 1e-3])
+    assert words in expect_error(capsys, *kick_arguments(path), *change)
+
+
+def test_kick_supply_check(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_EXPECTED_SUPPLY_MA", "10.2")
+    path = write_kick(tmp_path / "kick.txt", [1e-3, 1e-3, 1e-3])
+    arguments = [*kick_arguments(path), "--corner", "ss_low_rc", "--supply"]
+    status, figures, _ = run(capsys, *arguments, write_supply(tmp_path, 9.2e-3))
+    assert status == 0
+    assert "late_ratio_max" in figures
+    status, figures, messages = run(capsys, *arguments, write_supply(tmp_path, 4e-3))
+    assert status == 0
+    assert set(figures) == {"idd_ma"} and "withheld" in messages
+
+
+# Series resistance of M2's gate loop
+
+def write_spectra(path, frequency, *spectra):
+    """Write complex columns the way wrdata does, with the frequency before every vector."""
+    with open(path, "w") as stream:
+        for index, point in enumerate(frequency):
+            stream.write("".join(f" {point:.8e}  {value[index].real:.8e}  {value[index].imag:.8e} "
+                                 for value in spectra) + "\n")
+    return path
+
+
+def loop_impedance(frequency, least, where):
+    return least + 10 * ((frequency - where) / 1e9) ** 2 + 1j * 400 * (frequency - 6.5e9) / 1e9
+
+
+def gateloop_arguments(path):
+    return ["gateloop", path, "--from", 3e9, "--to", 7e9]
+
+
+@pytest.mark.parametrize("least, where", [(12.5, 5.4e9), (-3.0, 5.47e9), (0.6, 3.0e9)],
+                         ids=["positive", "negative", "band_edge"])
+def test_gateloop_least_resistance(least, where, tmp_path, capsys):
+    frequency = np.linspace(3e9, 7e9, 401)
+    path = write_spectra(tmp_path / "gateloop.txt", frequency, loop_impedance(frequency, least, where))
+    status, figures, _ = run(capsys, *gateloop_arguments(path))
+    assert status == 0
+    assert figures == {"re_z_min_ohm": pytest.approx(least, abs=1e-6), "re_z_min_ghz": pytest.approx(where / 1e9)}
+
+
+def test_gateloop_ignores_points_outside_the_band(tmp_path, capsys):
+    frequency = np.linspace(2e9, 8e9, 601)
+    impedance = loop_impedance(frequency, 8.0, 5.0e9) - 50 * ((frequency < 3e9) | (frequency > 7e9))
+    path = write_spectra(tmp_path / "gateloop.txt", frequency, impedance)
+    status, figures, _ = run(capsys, *gateloop_arguments(path))
+    assert status == 0
+    assert figures["re_z_min_ohm"] == pytest.approx(8.0)
+
+
+def test_gateloop_band_not_covered(tmp_path, capsys):
+    frequency = np.linspace(3.5e9, 7e9, 351)
+    path = write_spectra(tmp_path / "gateloop.txt", frequency, loop_impedance(frequency, 8.0, 5e9))
+    assert "no point at 3 GHz" in expect_error(capsys, *gateloop_arguments(path))
+
+
+def test_gateloop_supply_check(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_EXPECTED_SUPPLY_MA", "10.2")
+    frequency = np.linspace(3e9, 7e9, 401)
+    path = write_spectra(tmp_path / "gateloop.txt", frequency, loop_impedance(frequency, 8.0, 5e9))
+    arguments = [*gateloop_arguments(path), "--corner", "ss_low_rc", "--supply"]
+    status, figures, _ = run(capsys, *arguments, write_supply(tmp_path, 12.1e-3))
+    assert status == 0
+    assert set(figures) == {"idd_ma", "re_z_min_ohm", "re_z_min_ghz"}
+    status, figures, _ = run(capsys, *arguments, write_supply(tmp_path, 25e-3))
+    assert status == 0
+    assert set(figures) == {"idd_ma"}
+
+
+# Self-resonance of the coils
+
+COIL_NAMES = ["lg1", "ls1", "l1", "lg2", "ld"]
+COIL_VALUES = [2.63e-9, 0.70e-9, 6.33e-9, 4.84e-9, 1.27e-9]
+
+
+def coil_impedance(frequency, inductance):
+    """Impedance of the coil model at one end with the other grounded, Q 8 at 4 GHz and 12.5 fF/nH ports."""
+    omega = 2 * np.pi * frequency
+    series = 2 * np.pi * 4e9 * inductance / 8 + 1j * omega * inductance
+    port = 25 + 1 / (1j * omega * 12.5e-6 * inductance)
+    return series * port / (series + port)
+
+
+def coil_resonance(inductance):
+    """Find where the model's reactance turns negative, by bisection."""
+    low, high = 1e9, 200e9
+    for _ in range(100):
+        middle = (low + high) / 2
+        low, high = (middle, high) if coil_impedance(middle, inductance).imag > 0 else (low, middle)
+    return low
+
+
+def write_coils(path, values=COIL_VALUES, top=100e9):
+    frequency = np.linspace(1e9, top, int(round((top - 1e9) / 20e6)) + 1)
+    return write_spectra(path, frequency, *[coil_impedance(frequency, value) for value in values])
+
+
+def coils_arguments(path, names=COIL_NAMES):
+    return ["coils", path, "--names", *names]
+
+
+def test_coils_least_self_resonance(tmp_path, capsys):
+    path = write_coils(tmp_path / "coils.txt")
+    status, figures, messages = run(capsys, *coils_arguments(path))
+    assert status == 0
+    for name, value in zip(COIL_NAMES, COIL_VALUES):
+        assert figures[f"srf_{name}_ghz"] == pytest.approx(coil_resonance(value) / 1e9, rel=1e-3)
+    assert figures["srf_min_ghz"] == figures["srf_l1_ghz"]
+    assert 6.5 < figures["srf_l1_ghz"] < 7.5
+    assert "coil l1" in messages
+
+
+def test_coils_above_the_sweep(tmp_path, capsys):
+    path = write_coils(tmp_path / "coils.txt", top=40e9)
+    assert "ls1 stays inductive" in expect_error(capsys, *coils_arguments(path))
+
+
+def test_coils_capacitive_at_the_start(tmp_path, capsys):
+    path = write_coils(tmp_path / "coils.txt", values=[*COIL_VALUES[:4], 200e-9])
+    assert "ld is not inductive" in expect_error(capsys, *coils_arguments(path))
+
+
+@pytest.mark.parametrize("names, words", [
+    (COIL_NAMES[:4], "columns"),
+    (["lg1", "ls1", "l1", "lg2", "lg1"], "repeat"),
+], ids=["too_few_names", "repeated_name"])
+def test_coils_names_checked(names, words, tmp_path, capsys):
+    path = write_coils(tmp_path / "coils.txt")
+    assert words in expect_error(capsys, *coils_arguments(path, names))
+
+
 # Truncated and garbled files
 
 def detector_case(tmp_path):
@@ -1065,6 +1290,22 @@ def biaskick_case(tmp_path):
     return path, biaskick_arguments(path)
 
 
+def kick_case(tmp_path):
+    path = write_kick(tmp_path / "kick.txt", [1e-3, 1e-4, 1e-4])
+    return path, kick_arguments(path)
+
+
+def gateloop_case(tmp_path):
+    frequency = np.linspace(3e9, 7e9, 401)
+    path = write_spectra(tmp_path / "gateloop.txt", frequency, loop_impedance(frequency, 8.0, 5e9))
+    return path, gateloop_arguments(path)
+
+
+def coils_case(tmp_path):
+    path = write_coils(tmp_path / "coils.txt")
+    return path, coils_arguments(path)
+
+
 def stack_case(tmp_path):
     path = tmp_path / "stack.txt"
     path.write_text(" 0.30  0.12  0.35  0.15 \n")
@@ -1090,6 +1331,9 @@ READERS = {
     "startup": (startup_case, 0.2),
     "biaskick": (biaskick_case, 0.9),
     "stack": (stack_case, 0.5),
+    "kick": (kick_case, 0.9),
+    "gateloop": (gateloop_case, 0.9),
+    "coils": (coils_case, 0.3),
 }
 
 
@@ -1126,7 +1370,8 @@ def test_damaged_file_fails(reader, how, tmp_path, capsys):
     expect_error(capsys, *arguments)
 
 
-@pytest.mark.parametrize("build", [main_case, startup_case, biaskick_case], ids=["main", "startup", "biaskick"])
+@pytest.mark.parametrize("build", [main_case, startup_case, biaskick_case, kick_case],
+                         ids=["main", "startup", "biaskick", "kick"])
 def test_time_columns_must_agree(build, tmp_path, capsys):
     path, arguments = build(tmp_path)
     lines = path.read_text().splitlines(keepends=True)
