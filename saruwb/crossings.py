@@ -26,6 +26,9 @@ TITLES = {
     "bias_settle": "Settle (us)",
     "det_monotonic": "Det. slope (mV/dB)",
     "det_s21_shift": "S21 shift (dB)",
+    "kick_ringing": "Kick late swing",
+    "gate_loop_resistance": "Gate loop Re(Z) (ohm)",
+    "coil_srf": "Coil SRF (GHz)",
 }
 
 
@@ -130,18 +133,29 @@ def limit_text(row):
 
 # Page
 
+def levels(corner, rows, key):
+    """List every level of a key that the rows held at a corner run at."""
+    found = {corner[key]}
+    held_rows = [row for row in rows if held(row, corner)]
+    if held_rows:
+        found = set()
+    for row in held_rows:
+        value = row.get("at", {}).get(key, corner[key])
+        found.update(value if isinstance(value, list) else [value])
+    return ", ".join(f"{level:g}" for level in sorted(found))
+
+
 def corner_table(corners, rows):
-    lines = ["| Corner | Process | Resistors and MIM | Coil value | Coil port capacitance | Supply (V) | Temperature (C) | Rows held |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| Corner | Process | Resistors and MIM | Coil value | Coil port capacitance | Coil Q | Supply (V) | Temperature (C) | Rows held |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for corner in corners:
         params = corner.get("params", {})
         names = [row["name"] for row in rows if held(row, corner)]
-        swept = {key: value for row in rows if held(row, corner) for key, value in row.get("at", {}).items()}
-        supply = ", ".join(f"{level:g}" for level in swept["vdd"]) if "vdd" in swept else f"{corner['vdd']:g}"
-        temperature = ", ".join(f"{level:g}" for level in swept["temp"]) if "temp" in swept else f"{corner['temp']:g}"
+        supply = levels(corner, rows, "vdd")
+        temperature = levels(corner, rows, "temp")
         lines.append(f"| {corner['name']} | {corner['process']} | {corner.get('res', 'typical')} | "
                      f"{params.get('coil_inductance_scale', 1):g} x | {params.get('coil_capacitance_scale', 1):g} x | "
-                     f"{supply} | {temperature} | {', '.join(names)} |")
+                     f"{params.get('coil_q', 8):g} | {supply} | {temperature} | {', '.join(names)} |")
     return lines
 
 
@@ -204,7 +218,10 @@ def write_page(configuration, folder, result, spec, values):
         "(1.71 and 1.89 V) and both temperature ends (-40 and 85 C), and at the coils' value and port capacitance "
         "off by 5% and 20% at tt and at the ss_hot resistor corner. The start-up and the detector's load are held "
         "at the 36 crossings of process, resistors, supply and temperature, and the detector's slope at six of "
-        "them. signoff/crossings.toml holds these rows, so CI judges them too.",
+        "them. The project's own rows on the interstage's damping (the ringing after a kick at rfin and the "
+        "series resistance of M2's gate loop) are held where K is least and where the gate loop is least damped, "
+        "with the coils' Q at 8 and at 16, and the coils' self-resonance where their value and port capacitance "
+        "are both high. signoff/crossings.toml holds these rows, so CI judges them too.",
         "",
         f"This page was written on {datetime.date.today().isoformat()} by `make crossings`, which runs "
         "`signoff run signoff/crossings.toml` and then `python -m saruwb.crossings` on its results in "
@@ -222,7 +239,7 @@ def write_page(configuration, folder, result, spec, values):
         "",
         *corner_table(corners, rows),
         "",
-        "A coil's series loss follows its scaled value, so its Q at 4 GHz stays 8.",
+        "A coil's series loss follows its scaled value, so its Q at 4 GHz stays that of the Coil Q column.",
         "",
         "## Results",
         "",
