@@ -10,7 +10,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup main test pytest signoff crossings gds lef layout-png views plots pass-window detector-reference mirror-mismatch clean
+.PHONY: setup main test pytest signoff crossings gds lef layout-png views plots pass-window detector-reference receiver mirror-mismatch clean
 
 # Run a bench at every corner at once, each in its own folder, then copy out
 # one file of each run. Arguments: bench, file it writes, run folder, copy.
@@ -108,6 +108,11 @@ pass-window: setup gds
 # doc/detector_reference.md
 detector-reference: setup gds
 	$(BIN)/python -m saruwb.reference build/reference --run
+
+# Take the receiver figures that no sign-off row holds, two runs at a time,
+# and write doc/receiver.md
+receiver: setup gds
+	$(BIN)/python -m saruwb.receiver build/receiver --run
 
 # Touchstone files of the extracted core at every corner
 views: setup gds
