@@ -980,7 +980,8 @@ def page(figures, circuit, command):
         "load noiseless and the 290 K source added after.",
         "",
     ]
-    rows = [["none", f"{nominal * 1e9:g}", "as in the sign-off"]
+    bare = max(pads[corner][0]["s11_max_db"] for corner in SIGNOFF_CORNERS)
+    rows = [["none", f"{nominal * 1e9:g}", f"{bare:.2f} ({'holds' if bare <= s11_limit else 'fails'})"]
             + [f"{noise['pad_0'][corner]:.2f}" for corner in SIGNOFF_CORNERS]]
     over = []
     for pad in RETUNE_PAD_FF:
