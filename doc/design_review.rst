@@ -416,7 +416,8 @@ same rows are judged by ``signoff run`` in CI.
      - The headroom bench takes the core and the coils from ip/saruwb.spice,
        with the coils' series losses in one place.
      - ``signoff sim signoff/core.toml headroom`` at tt and ss_hot gave
-       0.1459 and 0.0761 V both before and after the change, and row
+       0.1459 and 0.0761 V on the circuit of commit a786ca5, before the
+       change, and the same on commit 34664eb, which made it. Row
        stack_headroom in signoff/core.toml holds it at every corner.
    * - R38
      - The bias-ring row never judged a lobe: a fast recovery at the

@@ -5,11 +5,11 @@
 .include saruwb_core.spice
 
 * coil values, shared with the coils' own bench
-.param l_lg1=2.63n
-.param l_ls1=0.70n
-.param l_l1=6.33n
-.param l_lg2=4.84n
-.param l_ld=1.27n
+.param l_lg1=3.175n
+.param l_ls1=0.725n
+.param l_l1=5.25n
+.param l_lg2=5.24n
+.param l_ld=1.75n
 
 .subckt saruwb rfin rfout test atest en vdd vss
 xcore lg1 s1 d1 s2 cs1 g2 ld rfout test atest en vdd vss saruwb_core

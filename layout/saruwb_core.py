@@ -5,10 +5,10 @@ import sys
 
 import klayout.db as db
 
-# size every device: MOS as (w, l, fingers), poly resistors as (w, l), MIM by side, arrays by unit count
+# size every device: MOS as (w, l, fingers), poly resistors as (w, l), MIM by side, arrays by unit count, Cin's units as (w, l, count)
 SIZES = dict(
-    m1=(375, 0.15, 75), m1c=(105, 0.15, 21), cex=7.15, cin=(27, 2), cbc=(22.2, 2), rb1=(0.35, 10),
-    m2=(130, 0.15, 26), cs1=24.6, cbyp=(23.4, 9), rb2=(0.35, 10), rd=(5.73, 0.51, 5),
+    m1=(375, 0.15, 75), m1c=(105, 0.15, 21), s1_pad=7.15, cin=(27, 27, 2), cbc=(22.2, 2), rb1=(0.35, 10),
+    m2=(130, 0.15, 26), cs1=24.6, cbyp=(23.4, 9), rb2=(0.35, 10), rd=(5.73, 0.51, 5), rdamp=(2.85, 2.87),
     m3=(45, 0.15, 9), m4=(60, 0.25, 12), cout=(25, 8),
     mirror_unit=(16, 2, 1), mirror_units=dict(ibd=2, vb1c=39, vb3=20, pmirror=2), core_p=(32, 4, 2),
     core_unit=(16, 1, 2), core_wide=8, core_res=(0.69, 16.27), divider=(0.69, 26, 13),
@@ -670,31 +670,29 @@ def lna_input(layout):
     cuts(sheet, "via1", right + 0.515, low + 0.085, xc - 0.515, high - 0.085)
     rightc = xc + m1c["width"]
 
-    # take s1 down to Cex
-    side = SIZES["cex"]
+    # Take s1 down to a pad where Cex stood. The pad keeps the pin and the
+    # ring where they were, because Cex added input capacitance and cost
+    # noise at the top of the band.
+    side = SIZES["s1_pad"]
     stack(sheet, 0, -2.6, right, -0.8, "met1", "met3")
     sheet.box("met1", 0, -2.6, right, -0.15)
     cx = snap((right - side) / 2)
-    cex = mim(sheet, cx, -3.0 - side, side, side)
-    sheet.box("met3", cx - 0.2, -3.0, cx + side + 0.2, -2.5)
+    pad = (cx - 0.2, -3.2 - side, cx + side + 0.2, -2.5)
+    sheet.box("met3", *pad)
 
     # gather g1 left of M1
     hub = (-3.2, top - 2.0, -0.8, top + 1.2)
     sheet.box("met1", hub[0], top + 0.275, m1["width"] - 0.29, top + 1.2)
     stack(sheet, *hub, "met1", "met4")
-    middle = -3.0 - side / 2
-    sheet.box("met4", hub[0], middle - 1.0, cx + 0.2, middle + 1.0)
-    sheet.box("met4", hub[0], middle - 1.0, hub[2], hub[3])
-    count = SIZES["cin"][1]
-    side = SIZES["cin"][0]
+    width, side, count = SIZES["cin"]
     edge = hub[0] - 4.0
     for k in range(count):
-        x = edge - (k + 1) * side - k * 1.5
-        mim(sheet, x, top + 1.2 - side, side, side)
+        x = edge - (k + 1) * width - k * 1.5
+        mim(sheet, x, top + 1.2 - side, width, side)
     sheet.box("met3", x - 0.2, top + 1.0 - side, edge + 0.2, top + 1.4)
     sheet.box("met3", edge, hub[1], hub[0], hub[3])
     sheet.box("met4", x + 0.2, top + 1.0 - side, edge - 0.2, top + 1.0 - side + 3.0)
-    pins = dict(lg1=(x + 0.2, top + 1.0 - side), s1=(cex["bottom"][0], cex["bottom"][1]))
+    pins = dict(lg1=(x + 0.2, top + 1.0 - side), s1=(pad[0], pad[1]))
 
     # lift d1 over the cascode
     bar = m1c["bar"]
@@ -719,7 +717,7 @@ def lna_input(layout):
     pins.update(vb1=tracks["vb1"], vb1c=tracks["vb1c"])
 
     # ring M1, Cex, M1c and the replicas
-    outer = (hub[0] - 0.8, -3.6 - SIZES["cex"], rightc + 1.2, y + 3 * 0.8 + 0.8)
+    outer = (hub[0] - 0.8, -3.6 - SIZES["s1_pad"], rightc + 1.2, y + 3 * 0.8 + 0.8)
     ring(sheet, *outer, "p")
 
     # Tap the substrate on li under both devices, below the s1 metal,
@@ -1000,6 +998,15 @@ def core(layout):
     pins["d1"] = ("met4", d1[0] + 2.0)
     for net, layer in (("s2", "met5"), ("cs1", "met3"), ("g2", "met4"), ("ld", "met4")):
         pins[net] = (layer, center(reuse[net]))
+
+    # damp L1 from the d1 bar to the s2 strap
+    w, l = SIZES["rdamp"]
+    x = snap(d1[0] + 18.8)
+    low, high = resistor(top, x, reuse["d1"][3] + 1.0, w, l)
+    stack(top, *low, "met1", "met4")
+    top.box("met4", low[0], reuse["d1"][3] - 0.5, low[2], low[3])
+    stack(top, *high, "met1", "met5")
+    top.box("met5", high[0], high[1], reuse["s2"][2], high[3])
     for net, (layer, x) in pins.items():
         top.label(layer, net, x, 1.0)
 

@@ -15,6 +15,11 @@ REFERENCE_TEMPERATURE = 290.0
 
 PASSBAND = (3.0e9, 5.0e9)
 STABILITY_BAND = (0.1e9, 20.0e9)
+
+# Out of band, below the band (WLAN at 2.4 GHz) and above it (WLAN at 5.8 GHz
+# and the 6 GHz band)
+BELOW_BAND = (0.1e9, 2.5e9)
+ABOVE_BAND = (5.8e9, 20.0e9)
 BAND_TOLERANCE = 1e-3
 
 # Settling band of a detector step, as a fraction of the step
@@ -304,6 +309,11 @@ def measure_sparam(options):
         ("s22_max_db", s22.max()),
         ("flatness_db", s21.max() - s21.min()),
     ]
+
+    # Hold the gain outside the band to the band's greatest
+    for name, band in (("s21_below_band_db", BELOW_BAND), ("s21_above_band_db", ABOVE_BAND)):
+        outside = decibels(network.s[band_mask(frequency, band, path), 1, 0])
+        figures.append((name, outside.max() - s21.max()))
 
     # Take stability over the wide band
     wide = band_mask(frequency, STABILITY_BAND, path)

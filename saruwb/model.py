@@ -51,7 +51,6 @@ GEOMETRY_VALUES = {"w": 1e6, "l": 1e6, "nf": 1, "ad": 1e12, "as": 1e12, "pd": 1e
 # MIM capacitors, summed over the units of each
 CAPACITORS = {
     "cin": ["x1.xcore.xinput.xcin1", "x1.xcore.xinput.xcin2"],
-    "cex": ["x1.xcore.xinput.xcex"],
     "cvb1c": ["x1.xcore.xinput.xcbc1", "x1.xcore.xinput.xcbc2"]
     + [f"x1.xcore.xbias.xdecouple_vb1c{index}" for index in range(4)],
     "cs1": ["x1.xcore.xreuse.xcs1"],
@@ -60,10 +59,11 @@ CAPACITORS = {
     "cdet": ["x1.xcore.xdetector.xcdet"],
 }
 
-# Gate feeds and the detector's gate bias, res_high_po
+# Gate feeds, the damping across L1 and the detector's gate bias, res_high_po
 RESISTORS = {
     "rb1": "x1.xcore.xinput.xrb1",
     "rb2": "x1.xcore.xreuse.xrb2",
+    "rdamp": "x1.xcore.xreuse.xrdamp",
     "rbias": "x1.xcore.xdetector.xrbias",
 }
 
@@ -400,7 +400,6 @@ def elements(frequency, values, wiring, temperature):
     add_capacitor("cin", values["cin"], "lg1", "g1")
     add_passive("rb1", 1 / values["rb1"], "g1")
     add_transistor("m1", "g1", "n1", "s1")
-    add_capacitor("cex", values["cex"], "g1", "s1")
     add_coil("ls1", "s1", "gnd")
 
     # cascode
@@ -409,6 +408,7 @@ def elements(frequency, values, wiring, temperature):
 
     # interstage and M2
     add_coil("l1", "d1", "s2")
+    add_passive("rdamp", 1 / values["rdamp"], "d1", "s2")
     add_capacitor("cs1", values["cs1"], "d1", "cs1")
     add_coil("lg2", "cs1", "g2")
     add_passive("rb2", 1 / values["rb2"], "g2")

@@ -147,6 +147,14 @@ def test_exactly_unilateral_withholds_k(capsys):
     assert figures["s21_min_db"] == pytest.approx(20 * math.log10(4), abs=1e-4)
 
 
+def test_sparam_out_of_band(capsys):
+    # Peaks just outside the two out-of-band windows must not count.
+    status, figures, _ = run(capsys, "sparam", CASES / "out_of_band.s2p")
+    assert status == 0
+    assert figures["s21_below_band_db"] == pytest.approx(20 * math.log10(5 / 4), abs=1e-4)
+    assert figures["s21_above_band_db"] == pytest.approx(20 * math.log10(3 / 4), abs=1e-4)
+
+
 @pytest.mark.parametrize("name", ["worst_first.s2p", "worst_last.s2p"])
 def test_sparam_worst_in_band(name, capsys):
     # Each file holds worse rows just outside both bands, which must not count.
