@@ -473,3 +473,65 @@ Findings of the review of the power-down, the crossings and the gain's shape
        least slope against a fixed 2.5 ps reference at tt, ss_hot, the
        least mismatch sample and the least crossing. The closing
        ``.ci/run``'s wall and processor time in the README.
+   * - R43
+     - The gain peaked outside the band, above the band's own gain: 27.6 dB
+       at 6.5 GHz and 20.2 dB at 2.45 GHz at tt against 14.8 to 20.2 dB in
+       the band (CI run of commit 4d0e0e3).
+     - serious
+     - Both interstage poles were held up by M2's bypassed source. A
+       470 ohm resistor across L1 in the core damps them, Cex is off M1's
+       gate and the coils are retuned (doc/design_notes.md, "Gain peaked
+       outside the band, and the noise figure at the hot fast crossing").
+     - Rows s21_below_band and s21_above_band, sparam bench, at the five
+       corners in signoff/saruwb.toml and at the 68 crossings in
+       signoff/crossings.toml. At the crossings the least margins are
+       1.06 and 0.09 dB. ``make receiver`` gives the blocker's loss of gain
+       in doc/receiver.md.
+   * - R45
+     - Lowering the gain to buy linearity breaks binding rows: the least
+       S21 at the crossings was 11.21 dB, with 0.09 dB of noise figure
+       margin at the same crossing.
+     - serious
+     - The floor was kept. The gain at 4 GHz rose instead, because the
+       input without Cex passes more voltage to M1's gate, and shedding it
+       with Ld cost 0.26 dB of noise figure there. The detector's mirror
+       ratio is unchanged.
+     - Rows s21 and nf at the crossings: least S21 13.90 dB and noise
+       figure 5.18 dB (margin 0.32 dB), both at ff_high_rc, 85 C, 1.71 V.
+       Row det_slope with 20 samples at tt: least slope 14.1 mV/dB.
+   * - R47
+     - A row holding 5.8 GHz at the band's least S21 conflicts with
+       flatness and the noise figure.
+     - serious
+     - The out-of-band rows hold S21 outside the band to the band's
+       greatest, and rank after the noise figure and flatness.
+     - Rows s21_below_band and s21_above_band as in R43, with rows nf and
+       s11 at the crossings (margins 0.32 and 0.63 dB). The stretch row
+       flatness stays open at 2.7 to 4.3 dB, listed in signoff/pending.
+   * - R48
+     - A series resonance moved into the band doubles M2's negative gate
+       resistance, and the ring-down check ran only at the five corners.
+     - serious
+     - The resistor across L1 puts the gate loop's net series resistance
+       well above zero. L1 and Lg2 are 5.25 and 5.24 nH, so every coil
+       self-resonates at 1.5 times the band's top or more.
+     - Rows gate_loop_resistance (bench gateloop, least 72.8 ohm at the
+       low resistor and MIM crossings, coils at a Q of 8 and 16),
+       kick_ringing (bench kick, at most 2.8e-6 of the first swing 15 to
+       30 ns after the kick, at ss_low_rc and ff_low_rc at -40 C and
+       1.89 V) and coil_srf (bench coils, least 7.66 GHz at
+       tt_coil_high_cap_high), all in signoff/crossings.toml.
+   * - R50
+     - The 6.5 GHz peak was held down only by the coils' loss: with every
+       coil at a Q of 16 a kick at rfin still rang at an eighth of its first
+       swing 17 ns later.
+     - serious
+     - The peak's cause, M2's bypassed source against a lightly damped
+       interstage, is damped by the resistor across L1 rather than by the
+       coils' loss.
+     - Corners tt_low_rc_coil_q16, ss_low_rc_coil_q16 and
+       ff_low_rc_coil_q16 in signoff/crossings.toml, with every coil at a
+       Q of 16 (parameter coil_q): rows rollett_k_coil_q16 (least K 20.1),
+       kick_ringing, gate_loop_resistance, s21_below_band_coil_q16 and
+       s21_above_band_coil_q16. The last is open at 0.50 dB and listed in
+       signoff/pending.

@@ -12,14 +12,16 @@ xrb2 vb2 g2 vss sky130_fd_pr__res_high_po_0p35 l=10 $ 11 kohm gate feed
 * out of saturation at ss_hot.
 xm2 d2 g2 s2 s2 sky130_fd_pr__nfet_01v8 w=130 l=0.15 nf=26 ad=18.85 as=20.3 pd=137.5 ps=148.1 $ 44 mS at the stack current, Miller capacitance sets the interstage
 
-* damp L1's tank
-* The shunt resistance flattens the low lobe near 3 GHz and, with Cex gone
-* from the input, costs less noise than the lobe's excess gain does.
+* damp the interstage
+* M2's bypassed source gives its gate a negative resistance that held up both
+* interstage poles, near 2.7 and 6.5 GHz. The resistor across L1 damps them.
+* Less resistance flattens the band further but costs S11 at 3 GHz and noise
+* at 5 GHz.
 xrdamp d1 s2 vss sky130_fd_pr__res_high_po_2p85 l=2.87 $ 470 ohm across L1
 
 * bypass the source
 * M2's source current flows into Cbyp, and a smaller one gives the gate a
-* negative resistance -gm2/(w^2 Cgs2 Cbyp) that peaks S21 near 6 GHz.
+* larger negative resistance, -gm2/(w^2 Cgs2 Cbyp).
 xcbyp1 s2 vss sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4 $ 1.1 pF unit, nine for 10 pF
 xcbyp2 s2 vss sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4 $ bypass unit
 xcbyp3 s2 vss sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4 $ bypass unit

@@ -716,7 +716,7 @@ def lna_input(layout):
     tracks = channel(sheet, y, stubs, ["replica_mid", "vb1", "vb1c"], dict(vb1c=(rightc + 2.0,)))
     pins.update(vb1=tracks["vb1"], vb1c=tracks["vb1c"])
 
-    # ring M1, Cex, M1c and the replicas
+    # ring M1, the s1 pad, M1c and the replicas
     outer = (hub[0] - 0.8, -3.6 - SIZES["s1_pad"], rightc + 1.2, y + 3 * 0.8 + 0.8)
     ring(sheet, *outer, "p")
 

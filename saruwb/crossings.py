@@ -28,6 +28,8 @@ TITLES = {
     "det_s21_shift": "S21 shift (dB)",
     "s21_below_band": "S21 below band (dB)",
     "s21_above_band": "S21 above band (dB)",
+    "s21_below_band_coil_q16": "S21 below band, coils at Q 16 (dB)",
+    "s21_above_band_coil_q16": "S21 above band, coils at Q 16 (dB)",
     "rollett_k_coil_q16": "K, coils at Q 16",
     "kick_ringing": "Kick late swing",
     "gate_loop_resistance": "Gate loop Re(Z) (ohm)",
@@ -221,7 +223,10 @@ def write_page(configuration, folder, result, spec, values):
         "(1.71 and 1.89 V) and both temperature ends (-40 and 85 C), and at the coils' value and port capacitance "
         "off by 5% and 20% at tt and at the ss_hot resistor corner. The start-up and the detector's load are held "
         "at the 36 crossings of process, resistors, supply and temperature, and the detector's slope at six of "
-        "them. The project's own rows on the interstage's damping (the ringing after a kick at rfin and the "
+        "them. The project's own rows on the gain outside the band (the greatest S21 from 0.1 to 2.5 GHz and "
+        "from 5.8 to 20 GHz, each less the band's greatest) run at the RF rows' crossings, and again with every "
+        "coil at a Q of 16 at the low resistor and MIM crossings. "
+        "The project's own rows on the interstage's damping (the ringing after a kick at rfin and the "
         "series resistance of M2's gate loop) are held where K is least and where the gate loop is least damped, "
         "with the coils' Q at 8 and at 16, and the coils' self-resonance where their value and port capacitance "
         "are both high. signoff/crossings.toml holds these rows, so CI judges them too.",

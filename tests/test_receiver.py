@@ -334,7 +334,8 @@ def test_page_from_written_runs(tmp_path, capsys):
     assert f"| {values[3]:g} (best) | -8.80 | ss_cold |" in text
     assert "made 16 runs" in text and "The longest took 64 s (compression at tt)." in text
     assert "stays within the specification's limit of 5.5 dB" in text
-    assert "| none | 2.63 | -8.50 (holds) | 4.00 |" in text
+    nominal, _ = receiver.lg1_values()
+    assert f"| none | {nominal * 1e9:g} | -8.50 (holds) | 4.00 |" in text
 
 
 def test_missing_run_fails(tmp_path, capsys):

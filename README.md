@@ -9,25 +9,25 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), is the user guide: ports, o
 ```
                                      vdd
                                       |
-                                      Ld 1.27 nH
+                                      Ld 1.75 nH
                                       |
                                       Rd 20 ohm
                                       |
                                       d2 ----------- M3 ---+--- Cout 10 pF --- rfout
                                       |                    |
-       Lg2 4.84 nH --- g2 ---------- M2 (body on s2)       M4 2.9 mA
+       Lg2 5.24 nH --- g2 ---------- M2 (body on s2)       M4 3.0 mA
         |                             |
        Cs1 1.2 pF                     s2 --- Cbyp 10 pF --- vss
         |                             |
-        |                             L1 6.33 nH
+        |                             L1 5.25 nH, Rdamp 470 ohm across it
         |                             |
         +---------------------------- d1
                                       |
                                      M1c (gate at vb1c, bypassed)
                                       |
- rfin --- Lg1 2.63 nH --- Cin 3 pF --- g1 --- M1 375 um (Cex 105 fF from g1 to s1)
+ rfin --- Lg1 3.175 nH --- Cin 3 pF --- g1 --- M1 375 um
                                       |
-                                      s1 --- Ls1 0.70 nH --- vss
+                                      s1 --- Ls1 0.725 nH --- vss
 
  rfout --- Cdet --- detector nfet --- pfet mirror x18 --- load and RC filter --- transmission gate --- atest
  test (weak pull-down) --- two inverters --- detector enable and gate drives
@@ -37,58 +37,62 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), is the user guide: ports, o
 
 ## Results
 
-Every figure below comes from the extracted core (the layout drawn by layout/saruwb_core.py, extracted with capacitance by the sign-off) with the coils and pin leads of ip/saruwb.spice, from `signoff sim signoff/saruwb.toml BENCH --corner C` (and `signoff/core.toml` for the headroom bench), the same runs that `signoff run` judges in CI. The figures are those of the `.ci/run` of commit 7fd6768 on a fresh clone, whose `signoff run signoff/saruwb.toml` and `signoff run signoff/core.toml` ended SIGNOFF PASS. The mismatch rows use 30 fixed seeds at tt (20 for the detector slope).
+Every figure below comes from the extracted core (the layout drawn by layout/saruwb_core.py, extracted with capacitance by the sign-off) with the coils and pin leads of ip/saruwb.spice, from `signoff sim signoff/saruwb.toml BENCH --corner C` (and `signoff/core.toml` for the headroom bench), the same runs that `signoff run` judges in CI. The figures are those of `signoff run signoff/saruwb.toml` and `signoff run signoff/core.toml` on the circuit of commit 359e612, where every row passed, and the closing `.ci/run` below ran the same circuit. The mismatch rows use 30 fixed seeds at tt (20 for the detector slope).
 
 | Quantity | Bench | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| S21, least from 3.0 to 5.0 GHz (dB) | sparam | at least 9 | 14.78 | 13.80 | 13.49 | 16.77 | 13.53 |
-| Noise figure, greatest in band (dB) | noise | at most 5.5 | 3.92 | 3.61 | 4.89 | 2.89 | 4.55 |
-| S11, greatest in band (dB) | sparam | at most -7 | -8.55 | -8.52 | -9.72 | -8.66 | -9.69 |
-| S22, greatest in band (dB) | sparam | at most -10 | -12.30 | -12.27 | -12.18 | -11.03 | -12.19 |
-| Rollett K, least from 0.1 to 20 GHz | sparam | above 1 | 8.74 | 10.14 | 14.13 | 10.03 | 18.71 |
+| S21, least from 3.0 to 5.0 GHz (dB) | sparam | at least 9 | 17.92 | 17.03 | 16.93 | 19.26 | 16.10 |
+| Noise figure, greatest in band (dB) | noise | at most 5.5 | 3.90 | 3.46 | 4.67 | 3.07 | 4.68 |
+| S11, greatest in band (dB) | sparam | at most -7 | -8.45 | -8.34 | -9.30 | -8.27 | -8.34 |
+| S22, greatest in band (dB) | sparam | at most -10 | -12.79 | -12.76 | -12.67 | -11.40 | -12.59 |
+| Rollett K, least from 0.1 to 20 GHz | sparam | above 1 | 89.6 | 93.4 | 58.0 | 100.9 | 105.3 |
 | abs(delta), greatest from 0.1 to 20 GHz | sparam | below 1 | 0.832 | 0.795 | 0.790 | 0.881 | 0.863 |
-| Bias settling, from the end of a 10 us ramp (us) | startup | at most 2 | -0.94 | -0.47 | -0.77 | -0.75 | -0.89 |
-| Supply current, test low (mA) | startup | at most 10 at tt | 8.81 | 6.50 | 8.79 | 8.60 | 11.32 |
-| Transducer gain at 4 GHz, -30 dBm, after power-up (dB) | main | at least 9 | 14.98 | 13.88 | 13.49 | 16.77 | 13.86 |
-| Detector slope, least step, -30 to -20 dBm (mV/dB) | detector | at least 0.05 | 8.00 | 6.83 | 5.26 | 12.86 | 5.45 |
-| S21 shift with test raised (dB) | detload | below 0.5 | 0.037 | 0.039 | 0.046 | 0.023 | 0.035 |
+| Greatest S21 from 0.1 to 2.5 GHz less the band's greatest (dB) | sparam | at most 0 | -3.22 | -2.80 | -2.23 | -4.13 | -3.87 |
+| Greatest S21 from 5.8 to 20 GHz less the band's greatest (dB) | sparam | at most 0 | -2.17 | -1.64 | -1.13 | -3.51 | -3.30 |
+| Bias settling, from the end of a 10 us ramp (us) | startup | at most 2 | -0.95 | -0.48 | -0.78 | -0.75 | -0.89 |
+| Supply current, test low (mA) | startup | at most 10 at tt | 8.79 | 6.48 | 8.77 | 8.59 | 11.31 |
+| Transducer gain at 4 GHz, -30 dBm, after power-up (dB) | main | at least 9 | 18.14 | 16.98 | 16.85 | 19.86 | 17.00 |
+| Detector slope, least step, -30 to -20 dBm (mV/dB) | detector | at least 0.05 | 17.24 | 15.18 | 11.64 | 27.61 | 11.43 |
+| S21 shift with test raised (dB) | detload | below 0.5 | 0.035 | 0.036 | 0.043 | 0.021 | 0.033 |
 | Bias-line ring ratio after a supply kick (0.1 is the bound of a line that settles without three lobes) | biaskick | at most 0.23 at tt, ss_cold, ff_cold | 0.1 | 0.1 | | 0.1 |  |
-| Stack headroom, Vds less Vdsat of M1 and M1c (V) | headroom | at least 0.05 | 0.144 | 0.113 | 0.064 | 0.169 | 0.157 |
+| Stack headroom, Vds less Vdsat of M1 and M1c (V) | headroom | at least 0.05 | 0.145 | 0.114 | 0.083 | 0.171 | 0.161 |
 | vdd less M2's gate bias (V) | sparam | at least 0.1 | 0.138 | 0.131 | 0.130 | 0.145 | 0.144 |
-| Gain flatness in band, stretch (dB) | sparam | at most 2 | 5.38 | 5.90 | 4.39 | 4.38 | 4.37 |
-| IIP3 at 4 GHz, stretch (dBm) | iip3 | at least -10 at tt | -15.7 | | | |  |
-| Model S21 at 4 GHz less the transistors' (dB) | model | at most 1 | 0.35 | 0.36 | 0.36 | 0.42 | 0.37 |
+| Gain flatness in band, stretch (dB) | sparam | at most 2 | 3.46 | 4.31 | 3.08 | 2.78 | 2.67 |
+| IIP3 at 4 GHz, stretch (dBm) | iip3 | at least -10 at tt | -17.0 | | | |  |
+| Model S21 at 4 GHz less the transistors' (dB) | model | at most 1 | 0.35 | 0.36 | 0.35 | 0.43 | 0.37 |
 
 | Mismatch row at tt | Bench | Limit | Least | Greatest |
 |---|---|---|---|---|
-| Supply current (mA), 30 samples | startup | at most 10 | 8.18 | 9.36 |
-| Supply current, mean plus three sigma (mA), 30 samples | startup | at most 10 | | 9.71 |
-| S21 (dB), 30 samples | sparam | at least 9 | 14.21 | 15.22 |
-| S11 (dB), 30 samples | sparam | at most -7 | -8.66 | -8.45 |
-| Noise figure (dB), 30 samples | noise | at most 5.5 | 3.80 | 4.06 |
-| Detector slope (mV/dB), 20 samples | detector | at least 3 | 6.71 | 9.15 |
+| Supply current (mA), 30 samples | startup | at most 10 | 8.12 | 9.39 |
+| Supply current, mean plus three sigma (mA), 30 samples | startup | at most 10 | | 9.76 |
+| S21 (dB), 30 samples | sparam | at least 9 | 17.29 | 18.38 |
+| S11 (dB), 30 samples | sparam | at most -7 | -8.52 | -8.39 |
+| Noise figure (dB), 30 samples | noise | at most 5.5 | 3.79 | 4.05 |
+| Detector slope (mV/dB), 20 samples | detector | at least 3 | 14.10 | 20.64 |
 
 | Power-down at each corner | Bench | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| Supply current with en low (uA) | powerdown | at most 1 at tt, 10 at every corner | 0.30 | 0.25 | 0.35 | 0.32 | 0.54 |
-| Wake, en rising to current within 5% (us) | powerdown | at most 1 | 0.54 | 0.62 | 0.64 | 0.42 | 0.44 |
+| Supply current with en low (uA) | powerdown | at most 1 at tt, 10 at every corner | 0.33 | 0.26 | 0.37 | 0.33 | 0.56 |
+| Wake, en rising to current within 5% (us) | powerdown | at most 1 | 0.54 | 0.62 | 0.63 | 0.42 | 0.43 |
 | Current after the second wake over the first | powerdown | 0.99 to 1.01 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
 | en pull-up into 0 V (uA) | pullup | at most 0.2 | 0.13 | 0.10 | 0.10 | 0.19 | 0.18 |
 
-The crossings (signoff/crossings.toml, doc/crossings.md) hold the specification's rows at every process with each resistor and MIM corner, at both supply ends and both temperature ends, and at the coils off their values. In the CI run of commit 7fd6768 every row holds at every crossing, SIGNOFF PASS, with these least margins:
+The crossings (signoff/crossings.toml, doc/crossings.md) hold the specification's rows at every process with each resistor and MIM corner, at both supply ends and both temperature ends, and at the coils off their values, with rows of the project's own on the gain outside the band and on the interstage's damping, also with every coil at a Q of 16. In the sign-off run of the circuit of commit 359e612 every row of the specification holds at every crossing, with these least margins:
 
 | Row at the crossings | Limit | Least margin | Where |
 |---|---|---|---|
-| S21 | at least 9 dB | 2.21 dB | ff, high resistors and MIM, 85 C, 1.71 V |
-| Noise figure | at most 5.5 dB | 0.09 dB | ff, high resistors and MIM, 85 C, 1.71 V |
+| S21 | at least 9 dB | 4.90 dB | ff, high resistors and MIM, 85 C, 1.71 V |
+| Noise figure | at most 5.5 dB | 0.32 dB | ff, high resistors and MIM, 85 C, 1.71 V |
 | S11 | at most -7 dB | 0.63 dB | ss, low resistors and MIM, -40 C, 1.89 V |
-| S22 | at most -10 dB | 1.03 dB | ff, low resistors and MIM, -40 C, 1.89 V |
-| Rollett K | at least 1 | 0.61 | ss, low resistors and MIM, -40 C, 1.89 V |
+| S22 | at most -10 dB | 1.40 dB | ff, low resistors and MIM, -40 C, 1.89 V |
+| Rollett K | at least 1 | 32.7 | ss, low resistors and MIM, 85 C, 1.71 V |
 | abs(delta) | at most 1 | 0.12 | ff, low resistors and MIM, -40 C, 1.89 V |
+| S21 from 0.1 to 2.5 GHz less the band's greatest | at most 0 dB | 1.06 dB | ss_hot with the coils 5% high and port capacitance 20% high, 85 C, 1.71 V |
+| S21 from 5.8 to 20 GHz less the band's greatest | at most 0 dB | 0.09 dB | ss, low resistors and MIM, 85 C, 1.89 V |
 
-The design aims for 0.3 dB of noise figure margin and 0.5 dB of S11 margin at every crossing. The S11 aim is met, and the noise aim is missed at ff with high resistors and MIM at 85 C (5.41 dB at 1.71 V, 5.21 dB at 1.89 V), with the attempts in doc/design_notes.md.
+The design aims for 0.3 dB of noise figure margin and 0.5 dB of S11 margin at every crossing, and meets both. With every coil at a Q of 16, S21 from 5.8 to 20 GHz stands 0.50 dB above the band's greatest at ss, low resistors and MIM, 85 C and 1.71 V, and that row is open in signoff/pending. The interstage's damping rows hold: the gate loop's least series resistance is 72.8 ohm, a kick at rfin has fallen to 3e-6 of its first swing 15 ns later, and every coil self-resonates at 7.66 GHz or above with its value 5% high and its port capacitance 20% high.
 
-The mismatch figures come from the extracted core too (`signoff sim signoff/saruwb.toml BENCH --corner tt --samples 30`). The supply current's mean plus three sigma over those 30 samples is held by row idd_3sigma. The extracted core spreads a little wider than the schematic, because the kit scales an nfet's mismatch with the width of each instance and Magic extracts one instance a finger; `make mirror-mismatch` runs the replica mirrors as drawn and as one instance each (doc/design_notes.md, Supply current spread on the extracted core). The flatness and IIP3 stretch rows are missed, and signoff/pending lists them, which CI prints. The model row compares the scikit-rf model (saruwb/model.py) with an S-parameter run of the extracted circuit at each corner. The production test's pass window comes from `make pass-window` and is given in the datasheet. It was derived on the circuit of commit ba30c45, before the power-down pin, the replica gate pmirror, the weak-inversion reference and the detector's mirror gain of 18 were added, and it has not been derived again on the present circuit. doc/design_notes.md keeps the failures met on the way and the attempts at each hard row, and doc/design_review.rst the review findings with the runs that cover them.
+The mismatch figures come from the extracted core too (`signoff sim signoff/saruwb.toml BENCH --corner tt --samples 30`). The supply current's mean plus three sigma over those 30 samples is held by row idd_3sigma. The extracted core spreads a little wider than the schematic, because the kit scales an nfet's mismatch with the width of each instance and Magic extracts one instance a finger; `make mirror-mismatch` runs the replica mirrors as drawn and as one instance each (doc/design_notes.md, Supply current spread on the extracted core). The flatness and IIP3 stretch rows are missed, and signoff/pending lists them, which CI prints, with the row of the gain above the band at a coil Q of 16. The model row compares the scikit-rf model (saruwb/model.py) with an S-parameter run of the extracted circuit at each corner. The production test's pass window comes from `make pass-window` and is given in the datasheet, and `make receiver` gives the figures that a radio team checks and no row holds (doc/receiver.md): input P1dB, the loss of gain beside a 5.8 GHz blocker with the buffer's clipping level, the group delay and its drift over temperature, and the pad capacitance that S11 tolerates. doc/design_notes.md keeps the failures met on the way and the attempts at each hard row, and doc/design_review.rst the review findings with the runs that cover them.
 
 ## Getting started
 
@@ -111,7 +115,7 @@ To run one bench at one corner, set up the environment and put it first on PATH,
     make setup
     PATH=$PWD/.venv/bin:$PATH signoff sim signoff/saruwb.toml sparam --corner ss_hot --out build/sim/sparam
 
-`make gds` draws the core into build/gds/saruwb_core.gds, `make lef` writes its LEF abstract into build/lef/saruwb_core.lef, `make layout-png` renders doc/layout.png, and `make crossings` runs the crossings and rewrites doc/crossings.md. `make pass-window` runs the production test on the extracted core at 27 C and 1.80 V at fifteen process, resistor and MIM corners, with mismatch and on a low-gain copy, and rewrites doc/pass_window.md (about 30 minutes on 8 cores). `make mirror-mismatch` runs bench/mirror_mismatch.sp over 300 seeds (SEEDS sets the count), the replica mirrors and M1's replica as drawn and as one instance each, and prints each figure's spread. `make detector-reference` runs the sign-off's detector, main, biaskick and iip3 benches beside their copies as they stood at commit 4d0e0e3 (bench/reference/), and the detector bench against a tight reference with a fixed 2.5 ps step at tt, ss_hot, the least mismatch sample and the least crossing, and rewrites doc/detector_reference.md (about an hour on 8 cores). `make views` writes Touchstone files of the extracted circuit at each corner into build/views, and `make plots` redraws the datasheet's plots from those, the noise bench and the pass-window run.
+`make gds` draws the core into build/gds/saruwb_core.gds, `make lef` writes its LEF abstract into build/lef/saruwb_core.lef, `make layout-png` renders doc/layout.png, and `make crossings` runs the crossings and rewrites doc/crossings.md. `make pass-window` runs the production test on the extracted core at 27 C and 1.80 V at fifteen process, resistor and MIM corners, with mismatch and on a low-gain copy, and rewrites doc/pass_window.md (about 30 minutes on 8 cores). `make mirror-mismatch` runs bench/mirror_mismatch.sp over 300 seeds (SEEDS sets the count), the replica mirrors and M1's replica as drawn and as one instance each, and prints each figure's spread. `make detector-reference` runs the sign-off's detector, main, biaskick and iip3 benches beside their copies as they stood at commit 4d0e0e3 (bench/reference/), and the detector bench against a tight reference with a fixed 2.5 ps step at tt, ss_hot, the least mismatch sample and the least crossing, and rewrites doc/detector_reference.md (about an hour on 8 cores). `make receiver` runs the compression, clipping, blocking, group delay and pad benches of bench/receiver.toml on the extracted core at the five corners and at tt at -40 and 85 C, and rewrites doc/receiver.md. `make views` writes Touchstone files of the extracted circuit at each corner into build/views, and `make plots` redraws the datasheet's plots from those, the noise bench and the pass-window run.
 
 ## Ports and coils
 
@@ -119,11 +123,11 @@ The ports, the operating conditions and the five coils that you supply (value, Q
 
 ## Layout
 
-layout/saruwb_core.py draws the core with klayout.db from the kit's layers: both stacked stages, the buffer, the bias and the detector with its gates and inverters. The RF path runs along the bottom edge from Cin to rfout, with M1, Cex, M1c and M1's replica in one guard ring, and M2 in its own p-well over deep n-well. The bias and the detector sit above, each in its own ring, with the matching that the architecture's Layout table asks for. The pins lg1, s1, d1, s2, cs1, g2 and ld are on the bottom edge in the order of the coils, rfout, test, atest and en on the right edge, and vdd and vss on the left. The GDS is built from source and never committed, and so is the LEF abstract that `make lef` writes from it with Magic (build/lef/saruwb_core.lef, pins from the layout's labels), which signoff/core.toml judges.
+layout/saruwb_core.py draws the core with klayout.db from the kit's layers: both stacked stages, the buffer, the bias and the detector with its gates and inverters. The RF path runs along the bottom edge from Cin to rfout, with M1, M1c and M1's replica in one guard ring, and M2 in its own p-well over deep n-well. The damping resistor across L1 lies beside the bottom edge between the d1 bar and the s2 strap. The bias and the detector sit above, each in its own ring, with the matching that the architecture's Layout table asks for. The pins lg1, s1, d1, s2, cs1, g2 and ld are on the bottom edge in the order of the coils, rfout, test, atest and en on the right edge, and vdd and vss on the left. The GDS is built from source and never committed, and so is the LEF abstract that `make lef` writes from it with Magic (build/lef/saruwb_core.lef, pins from the layout's labels), which signoff/core.toml judges. verilog/saruwb_core.v is the core's Verilog black box for a digital flow. en and test are inputs, every other pin is inout as on the kit's analog pads, and vdd and vss are ports only under USE_POWER_PINS. tests/test_verilog.py holds it against the .subckt line and against the LEF's pins and directions, so `make pytest` builds the LEF first.
 
 ![saruwb_core as drawn](doc/layout.png)
 
-signoff/core.toml judges the drawn core: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, capacitance extraction, and the stack-headroom row at all five corners. The planted missing via (tests/faults/missing_via.patch) must fail LVS, and the planted start-up fault (tests/faults/startup_gate.patch, schematic and layout) must fail bias_settle. The planted interstage slip (tests/faults/interstage_slip.patch, Lg2 typed as 48.4n in ip/saruwb.spice) must fail row s21, and in a second entry must bring the model's S21 at 4 GHz below 9 dB (`python -m saruwb.model check --s21-min 9`, which passes on a clean copy).
+signoff/core.toml judges the drawn core: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, capacitance extraction, and the stack-headroom row at all five corners. The planted missing via (tests/faults/missing_via.patch) must fail LVS, and the planted start-up fault (tests/faults/startup_gate.patch, schematic and layout) must fail bias_settle. The planted interstage slip (tests/faults/interstage_slip.patch, Lg2 typed as 52.4n in ip/saruwb.spice) must fail row s21, and in a second entry must bring the model's S21 at 4 GHz below 9 dB (`python -m saruwb.model check --s21-min 9`, which passes on a clean copy).
 
 ## Benches
 

@@ -9,25 +9,25 @@ The core (`saruwb_core`) is drawn by layout/saruwb_core.py and contains only tra
 ```
                                      vdd
                                       |
-                                      Ld 1.27 nH
+                                      Ld 1.75 nH
                                       |
                                       Rd 20 ohm
                                       |
                                       d2 ----------- M3 ---+--- Cout 10 pF --- rfout
                                       |                    |
-       Lg2 4.84 nH --- g2 ---------- M2 (body on s2)       M4 2.9 mA
+       Lg2 5.24 nH --- g2 ---------- M2 (body on s2)       M4 3.0 mA
         |                             |
        Cs1 1.2 pF                     s2 --- Cbyp 10 pF --- vss
         |                             |
-        |                             L1 6.33 nH
+        |                             L1 5.25 nH, Rdamp 470 ohm across it
         |                             |
         +---------------------------- d1
                                       |
                                      M1c (gate at vb1c, bypassed)
                                       |
- rfin --- Lg1 2.63 nH --- Cin 3 pF --- g1 --- M1 375 um (Cex 105 fF from g1 to s1)
+ rfin --- Lg1 3.175 nH --- Cin 3 pF --- g1 --- M1 375 um
                                       |
-                                      s1 --- Ls1 0.70 nH --- vss
+                                      s1 --- Ls1 0.725 nH --- vss
 
  rfout --- Cdet --- detector nfet --- pfet mirror x18 --- load and RC filter --- transmission gate --- atest
  test (weak pull-down) --- two inverters --- detector enable and gate drives
@@ -57,23 +57,23 @@ The core's own pins are lg1, s1, d1, s2, cs1, g2, ld, rfout, test, atest, en, vd
 | Temperature | -40 to 85 C |
 | Source and load at rfin and rfout | 50 ohm |
 | Load on atest | up to 10 pF, at least 1 Mohm (the benches use a tester pin of 10 pF and 1 Mohm) |
-| Supply current, test low, tt | 8.81 mA (limit 10 mA) |
+| Supply current, test low, tt | 8.79 mA (limit 10 mA) |
 
 The figures hold at the five sign-off corners of the table below, which cover these ranges at the process, resistor and MIM corners.
 
 ## Coils
 
-You supply the five coils. The design was simulated with lumped models (ip/coil.spice): a series inductance with a series loss for a Q of 8 at 4 GHz, and a capacitance of 12.5 fF per nH at each end to vss through 25 ohm. Q and self-resonance below are from an AC run of that model with one end grounded.
+You supply the five coils. The design was simulated with lumped models (ip/coil.spice): a series inductance with a series loss for a Q of 8 at 4 GHz, and a capacitance of 12.5 fF per nH at each end to vss through 25 ohm. The values are the parameters l_lg1 to l_ld of ip/saruwb.spice. Q below is from an AC run of that model with one end grounded, and the self-resonance from the coils bench (bench/coils.sp) at the nominal values, `signoff sim signoff/crossings.toml coils --corner tt_typical_rc`.
 
 | Coil | Connects | Value | Q at 4 GHz | Port capacitance, each end | Self-resonance |
 |---|---|---|---|---|---|
-| Lg1 | rfin to lg1 | 2.63 nH | 7.5 | 33 fF | 17.2 GHz |
-| Ls1 | s1 to vss | 0.70 nH | 8.0 | 9 fF | above 60 GHz |
-| L1 | d1 to s2 | 6.33 nH | 4.8 | 79 fF | 7.1 GHz |
-| Lg2 | cs1 to g2 | 4.84 nH | 6.1 | 61 fF | 9.3 GHz |
-| Ld | ld to vdd | 1.27 nH | 7.9 | 16 fF | 35.6 GHz |
+| Lg1 | rfin to lg1 | 3.175 nH | 7.2 | 40 fF | 14.2 GHz |
+| Ls1 | s1 to vss | 0.725 nH | 8.0 | 9 fF | above 60 GHz |
+| L1 | d1 to s2 | 5.25 nH | 5.8 | 66 fF | 8.6 GHz |
+| Lg2 | cs1 to g2 | 5.24 nH | 5.8 | 66 fF | 8.6 GHz |
+| Ld | ld to vdd | 1.75 nH | 7.8 | 22 fF | 25.8 GHz |
 
-Each coil may be 5% below or above its value with its port capacitance 20% below or above. Every binding row holds with those tolerances at tt and at the ss_hot conditions on the extracted core (doc/crossings.md, from `make crossings`). L1 works close to its self-resonance as part of the interstage tuning, so a drawn spiral must reproduce its port capacitance within that tolerance. Each lead from a core pin to its coil is estimated at 18 fF (ip/wires.spice), and longer leads must be added to that estimate.
+Each coil may be 5% below or above its value with its port capacitance 20% below or above. Every binding row holds with those tolerances at tt and at the ss_hot conditions on the extracted core (doc/crossings.md, from `make crossings`). Every coil self-resonates at 7.5 GHz, 1.5 times the band's top, or above with its value 5% high and its port capacitance 20% high (row coil_srf, 7.66 GHz for L1 and Lg2). The coils' loss is not what damps the interstage: with every coil at a Q of 16 the amplifier stays stable and a kick at rfin rings down, at the crossings where K is least. A drawn spiral with a better Q is therefore allowed, and it lifts S21 above the band as doc/crossings.md gives. Each lead from a core pin to its coil is estimated at 18 fF (ip/wires.spice), and longer leads must be added to that estimate.
 
 ## Performance
 
@@ -83,43 +83,49 @@ Every figure in this table comes from the extracted core with its coils and lead
 |---|---|---|---|---|---|---|---|
 | Corner: process, supply, temperature | | | tt, 1.80 V, 27 C | ss, 1.71 V, -40 C | ss, 1.71 V, 85 C | ff, 1.89 V, -40 C | ff, 1.89 V, 85 C |
 | Resistors and MIM | | | typical | high | high | low | low |
-| S21, least from 3.0 to 5.0 GHz (dB) | sparam | at least 9 | 14.78 | 13.80 | 13.49 | 16.77 | 13.53 |
-| Noise figure, greatest in band (dB) | noise | at most 5.5 | 3.92 | 3.61 | 4.89 | 2.89 | 4.55 |
-| S11, greatest in band (dB) | sparam | at most -7 | -8.55 | -8.52 | -9.72 | -8.66 | -9.69 |
-| S22, greatest in band (dB) | sparam | at most -10 | -12.30 | -12.27 | -12.18 | -11.03 | -12.19 |
-| Rollett K, least from 0.1 to 20 GHz | sparam | above 1 | 8.74 | 10.14 | 14.13 | 10.03 | 18.71 |
+| S21, least from 3.0 to 5.0 GHz (dB) | sparam | at least 9 | 17.92 | 17.03 | 16.93 | 19.26 | 16.10 |
+| Noise figure, greatest in band (dB) | noise | at most 5.5 | 3.90 | 3.46 | 4.67 | 3.07 | 4.68 |
+| S11, greatest in band (dB) | sparam | at most -7 | -8.45 | -8.34 | -9.30 | -8.27 | -8.34 |
+| S22, greatest in band (dB) | sparam | at most -10 | -12.79 | -12.76 | -12.67 | -11.40 | -12.59 |
+| Rollett K, least from 0.1 to 20 GHz | sparam | above 1 | 89.6 | 93.4 | 58.0 | 100.9 | 105.3 |
 | abs(delta), greatest from 0.1 to 20 GHz | sparam | below 1 | 0.832 | 0.795 | 0.790 | 0.881 | 0.863 |
-| Bias settling after the end of a 10 us ramp (us) | startup | at most 2 | -0.94 | -0.47 | -0.77 | -0.75 | -0.89 |
-| Supply current, test low (mA) | startup | at most 10 at tt | 8.81 | 6.50 | 8.79 | 8.60 | 11.32 |
-| Transducer gain at 4 GHz, -30 dBm, after power-up (dB) | main | at least 9 | 14.98 | 13.88 | 13.49 | 16.77 | 13.86 |
-| Detector slope, least step, -30 to -20 dBm (mV/dB) | detector | at least 0.05 | 8.00 | 6.83 | 5.26 | 12.86 | 5.45 |
-| S21 shift with test raised (dB) | detload | below 0.5 | 0.037 | 0.039 | 0.046 | 0.023 | 0.035 |
-| Stack headroom, Vds less Vdsat of M1 and M1c (V) | headroom | at least 0.05 | 0.144 | 0.113 | 0.064 | 0.169 | 0.157 |
-| Gain flatness in band, stretch (dB) | sparam | at most 2 | 5.38 | 5.90 | 4.39 | 4.38 | 4.37 |
-| IIP3 at 4 GHz, stretch (dBm) | iip3 | at least -10 at tt | -15.7 | | | |  |
+| Greatest S21 from 0.1 to 2.5 GHz less the band's greatest (dB) | sparam | at most 0 | -3.22 | -2.80 | -2.23 | -4.13 | -3.87 |
+| Greatest S21 from 5.8 to 20 GHz less the band's greatest (dB) | sparam | at most 0 | -2.17 | -1.64 | -1.13 | -3.51 | -3.30 |
+| Bias settling after the end of a 10 us ramp (us) | startup | at most 2 | -0.95 | -0.48 | -0.78 | -0.75 | -0.89 |
+| Supply current, test low (mA) | startup | at most 10 at tt | 8.79 | 6.48 | 8.77 | 8.59 | 11.31 |
+| Transducer gain at 4 GHz, -30 dBm, after power-up (dB) | main | at least 9 | 18.14 | 16.98 | 16.85 | 19.86 | 17.00 |
+| Detector slope, least step, -30 to -20 dBm (mV/dB) | detector | at least 0.05 | 17.24 | 15.18 | 11.64 | 27.61 | 11.43 |
+| S21 shift with test raised (dB) | detload | below 0.5 | 0.035 | 0.036 | 0.043 | 0.021 | 0.033 |
+| Stack headroom, Vds less Vdsat of M1 and M1c (V) | headroom | at least 0.05 | 0.145 | 0.114 | 0.083 | 0.171 | 0.161 |
+| Gain flatness in band, stretch (dB) | sparam | at most 2 | 3.46 | 4.31 | 3.08 | 2.78 | 2.67 |
+| IIP3 at 4 GHz, stretch (dBm) | iip3 | at least -10 at tt | -17.0 | | | |  |
 
-Under mismatch (fixed seeds at tt, extracted core, `--samples 30`, 20 for the detector) the supply current with test low is 8.18 to 9.36 mA, with a mean plus three sigma of 9.71 mA, S21 14.21 to 15.22 dB, S11 -8.66 to -8.45 dB, the noise figure 3.80 to 4.06 dB and the detector slope 6.71 to 9.15 mV/dB. The samples differ from those of the release before, although the detector is off with test low. The extracted netlist gained 24 devices in the detector's mirror, and each seed's draws are made over that netlist, which is the likely cause; it was not checked device by device.
+Under mismatch (fixed seeds at tt, extracted core, `--samples 30`, 20 for the detector) the supply current with test low is 8.12 to 9.39 mA, with a mean plus three sigma of 9.76 mA, S21 17.29 to 18.38 dB, S11 -8.52 to -8.39 dB, the noise figure 3.79 to 4.05 dB and the detector slope 14.10 to 20.64 mV/dB.
 
 ![S21, S11 and S22 at the five corners](sparameters.png)
 
 ![Noise figure at the five corners](noise_figure.png)
 
-`make views` writes the S-parameters of the extracted circuit at each corner as Touchstone files, build/views/saruwb_tt.s2p, saruwb_ss_cold.s2p, saruwb_ss_hot.s2p, saruwb_ff_cold.s2p and saruwb_ff_hot.s2p, from 0.1 to 20 GHz with test low. They are the outputs of the sparam bench and are not committed. The views of the core are thus the schematic (ip/saruwb_core.spice), the GDS (`make gds`), the LEF abstract (`make lef`) and these Touchstone files. `make plots` draws the plots in this datasheet from those files, from the noise bench at each corner and from the pass-window run.
+`make views` writes the S-parameters of the extracted circuit at each corner as Touchstone files, build/views/saruwb_tt.s2p, saruwb_ss_cold.s2p, saruwb_ss_hot.s2p, saruwb_ff_cold.s2p and saruwb_ff_hot.s2p, from 0.1 to 20 GHz with test low. They are the outputs of the sparam bench and are not committed. The views of the core are thus the schematic (ip/saruwb_core.spice), the GDS (`make gds`), the LEF abstract (`make lef`), the Verilog black box (verilog/saruwb_core.v) and these Touchstone files. In the LEF and the Verilog en and test are inputs and every other pin is inout, as on the kit's analog pads, and the Verilog gives vdd and vss as ports only under USE_POWER_PINS. tests/test_verilog.py holds the module's ports against the .subckt line of ip/saruwb_core.spice and against the LEF's pins and directions. `make plots` draws the plots in this datasheet from those files, from the noise bench at each corner and from the pass-window run.
 
 ## Crossings
 
-The rows also hold where the specification's ranges cross: every process (tt, ss, ff) with each resistor and MIM corner (typical, high, low), at 1.71 and 1.89 V and at -40 and 85 C, and the coils 5% off their value with 20% more or less port capacitance. signoff/crossings.toml holds them and doc/crossings.md gives every figure. The least margins in the CI run of commit 7fd6768, on the extracted core:
+The rows also hold where the specification's ranges cross: every process (tt, ss, ff) with each resistor and MIM corner (typical, high, low), at 1.71 and 1.89 V and at -40 and 85 C, and the coils 5% off their value with 20% more or less port capacitance. signoff/crossings.toml holds them and doc/crossings.md gives every figure. The least margins in the sign-off run of the circuit of commit 359e612, on the extracted core:
 
 | Row | Limit | Least margin | Where |
 |---|---|---|---|
-| S21 | at least 9 dB | 2.21 dB | ff, high resistors and MIM, 85 C, 1.71 V |
-| Noise figure | at most 5.5 dB | 0.09 dB | ff, high resistors and MIM, 85 C, 1.71 V |
+| S21 | at least 9 dB | 4.90 dB | ff, high resistors and MIM, 85 C, 1.71 V |
+| Noise figure | at most 5.5 dB | 0.32 dB | ff, high resistors and MIM, 85 C, 1.71 V |
 | S11 | at most -7 dB | 0.63 dB | ss, low resistors and MIM, -40 C, 1.89 V |
-| S22 | at most -10 dB | 1.03 dB | ff, low resistors and MIM, -40 C, 1.89 V |
-| Rollett K | at least 1 | 0.61 | ss, low resistors and MIM, -40 C, 1.89 V |
+| S22 | at most -10 dB | 1.40 dB | ff, low resistors and MIM, -40 C, 1.89 V |
+| Rollett K | at least 1 | 32.7 | ss, low resistors and MIM, 85 C, 1.71 V |
 | abs(delta) | at most 1 | 0.12 | ff, low resistors and MIM, -40 C, 1.89 V |
-| Bias settling | at most 2 us | 2.47 us | ss, high resistors and MIM, -40 C, 1.71 V |
-| S21 shift with test raised | at most 0.5 dB | 0.45 dB | ss, high resistors and MIM, 85 C, 1.71 V |
+| Bias settling | at most 2 us | 2.48 us | ss, high resistors and MIM, -40 C, 1.71 V |
+| S21 shift with test raised | at most 0.5 dB | 0.46 dB | ss, high resistors and MIM, 85 C, 1.71 V |
+| S21 from 0.1 to 2.5 GHz less the band's greatest | at most 0 dB | 1.06 dB | ss_hot, coils 5% high and port capacitance 20% high, 85 C, 1.71 V |
+| S21 from 5.8 to 20 GHz less the band's greatest | at most 0 dB | 0.09 dB | ss, low resistors and MIM, 85 C, 1.89 V |
+
+The interstage's damping is held at the crossings too, with the coils at their stated Q of 8 and again with every coil at a Q of 16, because drawn spirals can beat the stated Q. At the low resistor and MIM crossings, where the current is greatest and the bypass and M2's gate capacitance least, the gate loop of M2 (Cs1, Lg2, M2's gate to its bypassed source) keeps at least 72.8 ohm of series resistance from 3 to 7 GHz (row gate_loop_resistance, at least 5 ohm), K stays at 20.1 or above with the coils at a Q of 16, and a 0.2 V, 20 ps kick at rfin has fallen to 3e-6 of its first swing at g2, s2 and d1 from 15 to 30 ns later (row kick_ringing, at most 1e-3, at ss and ff with low resistors and MIM, -40 C, 1.89 V). With the coils at a Q of 16 the skirt above the band rises, and S21 from 5.8 to 20 GHz stands 0.50 dB above the band's greatest at ss, low resistors and MIM, 85 C and 1.71 V, which is open.
 
 ## Power-down
 
@@ -141,17 +147,17 @@ saruwb/model.py is a small-signal model of the amplifier in scikit-rf. Each RF t
 
 | Figure at 4 GHz | | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| S21 (dB) | model | 15.81 | 14.90 | 14.23 | 17.81 | 14.52 |
-| | transistors | 15.46 | 14.55 | 13.88 | 17.39 | 14.15 |
-| S21 difference, row model_s21 (dB) | | 0.35 | 0.36 | 0.36 | 0.42 | 0.37 |
-| S11 (dB) | model | -16.13 | -17.29 | -18.18 | -13.79 | -15.80 |
-| | transistors | -15.85 | -16.77 | -17.65 | -13.69 | -15.51 |
-| S22 (dB) | model | -13.02 | -13.15 | -13.09 | -11.06 | -12.74 |
-| | transistors | -13.43 | -13.52 | -13.42 | -11.58 | -13.17 |
-| Noise figure (dB) | model | 2.87 | 2.57 | 3.63 | 2.12 | 3.42 |
-| | transistors | 2.92 | 2.62 | 3.69 | 2.17 | 3.49 |
+| S21 (dB) | model | 19.06 | 18.13 | 17.69 | 21.00 | 17.68 |
+| | transistors | 18.71 | 17.78 | 17.34 | 20.57 | 17.31 |
+| S21 difference, row model_s21 (dB) | | 0.35 | 0.36 | 0.35 | 0.43 | 0.37 |
+| S11 (dB) | model | -18.03 | -19.31 | -19.39 | -15.11 | -17.70 |
+| | transistors | -17.81 | -18.85 | -19.02 | -15.07 | -17.43 |
+| S22 (dB) | model | -13.18 | -13.30 | -13.25 | -11.16 | -12.88 |
+| | transistors | -13.58 | -13.67 | -13.58 | -11.69 | -13.31 |
+| Noise figure (dB) | model | 2.78 | 2.41 | 3.38 | 2.17 | 3.39 |
+| | transistors | 2.82 | 2.45 | 3.43 | 2.21 | 3.45 |
 
-The model's figures are from `signoff sim signoff/saruwb.toml model --corner C`, the transistors' S-parameters from its own run of bench/sparam.sp on the extracted circuit (the same values as build/views), and the transistors' noise figure from the noise bench on the extracted core. The model reads S21 0.35 to 0.42 dB high at every corner. You can run it on the schematic at tt, with no wiring of the drawn core, by `python -m saruwb.model check --s21-min 9`, which prints its S21 at 4 GHz and fails below the floor given.
+The model's figures are from `signoff sim signoff/saruwb.toml model --corner C`, the transistors' S-parameters from its own run of bench/sparam.sp on the extracted circuit (the same values as build/views), and the transistors' noise figure from the noise bench on the extracted core. The model reads S21 0.35 to 0.43 dB high at every corner. It carries the damping resistor across L1 and no Cex, as the core does. You can run it on the schematic at tt, with no wiring of the drawn core, by `python -m saruwb.model check --s21-min 9`, which prints its S21 at 4 GHz and fails below the floor given.
 
 ## Production test
 
@@ -195,7 +201,8 @@ signoff/pending lists every open item, and CI prints it.
 
 | Item | Figure | Limit |
 |---|---|---|
-| Gain flatness, stretch | 4.37 to 5.90 dB | at most 2 dB |
-| IIP3 at tt, stretch | -15.7 dBm | at least -10 dBm |
+| Gain flatness, stretch | 2.67 to 4.31 dB | at most 2 dB |
+| IIP3 at tt, stretch | -17.0 dBm | at least -10 dBm |
+| S21 from 5.8 to 20 GHz less the band's greatest, every coil at a Q of 16 (row of the project's own at the crossings) | 0.50 dB | at most 0 dB |
 
-Every row of the specification holds at the 36 crossings of process, resistors and MIM, supply and temperature (doc/crossings.md). The design aims for 0.3 dB of noise figure margin at every crossing, and misses that aim with fast transistors, high resistors and MIM at 85 C, where the noise figure is 5.41 dB at 1.71 V and 5.21 dB at 1.89 V against its limit of 5.5 dB (CI run of commit 7fd6768).
+Flatness was taken to a decision in three recorded attempts and a search (doc/design_notes.md, "Gain peaked outside the band, and the noise figure at the hot fast crossing"). The damping across L1 that flattens the band costs S11 at 3 GHz and noise at 5 GHz, and the noise figure and S11 hold their margins at the crossings first. Every row of the specification holds at the 36 crossings of process, resistors and MIM, supply and temperature and at the coils' tolerances (doc/crossings.md), with the noise figure's 0.3 dB and S11's 0.5 dB aims met.

@@ -346,3 +346,35 @@ The top two levels clip the buffer at tt: at -22 and -20 dBm rfout carries 109 a
 The wider detector moved rfout's pin 19 um to the right, and S22 at tt fell from -12.41 to -12.25 dB (ff_cold from -11.09 to -11.00 dB) through about 4 fF of strap and detector coupling. rfout now runs to the edge on a 3 um strap instead of 10 um, which gives -12.30 and -11.03 dB. The least S22 margin at the crossings went from 1.09 to 1.03 dB (ff, low resistors and MIM, -40 C, 1.89 V, CI run of commit 7fd6768).
 
 The other transients got the same treatment. main runs with KLU and lets the step grow to 400 ps before the kick, and reads the tone over 100 periods: gain 14.9816 dB against 14.9866 dB at tt in a scratch run, in about 40% of the time (500 ps raised the ring-down ratio from 3e-5 to 0.01, so it was not kept, and trtol 20 moved the gain 0.18 dB). biaskick runs with KLU at a 200 ps maximum step instead of 50 ps, 27 s against 123 s, with every line's lobes as before. iip3 runs with KLU at a 5 ps step instead of 2 ps and reads the tones from 30 to 50 ns instead of 50 to 70 ns: -15.675 dBm against -15.658 dBm at tt. Beside the benches of commit 4d0e0e3 at tt and ss_cold (doc/detector_reference.md) main runs 2.9 to 3.1 times faster, biaskick 3.8 to 4.0 and iip3 2.5 to 2.7, with gain_db within 0.001 dB, ring_ratio_max at its bound of 0.1 in both, and iip3_dbm within 0.02 dB.
+
+## Gain peaked outside the band, and the noise figure at the hot fast crossing
+
+The signed-off circuit peaked S21 at 27.6 dB at 6.5 GHz and 20.2 dB at 2.45 GHz at tt, with the band in a valley at 14.8 dB, and with every coil at a Q of 16 K fell to -2.0 at 6.4 GHz at tt. Read stage by stage with an AC run of the configured sparam deck at tt, the input's gate voltage fell 3.8 dB from 3 to 5 GHz, M2 into Rd and Ld rose 4.2 dB, and M1 with the interstage held a 5.8 dB valley between a pole near 2.7 GHz (L1 with the capacitance at d1) and one near 6.5 GHz (the branch of Cs1 and Lg2 above its series resonance, which sat at 4.5 GHz). Both poles were held up by M2's bypassed source. Its gate resistance, -gm2/(w^2 Cgs2 Cbyp), is about -100 ohm at 2.7 GHz in series with a branch reactance near 210 ohm, about -550 ohm across d1 against the 860 ohm of L1's own loss. The noise figure had 0.09 dB of margin at ff with high resistors and MIM, 85 C and 1.71 V, where M1 gave 53% of the output noise at 5 GHz, M1c 16%, M2 and the buffer 16% and Lg1's loss 8%.
+
+Every attempt below was a scratch run of the configured sparam and noise decks of `signoff sim` on the extracted core, with the coils, capacitors and resistors changed in the copies, at seven cases (the five sign-off corners, ff_high_rc at 85 C and 1.71 V, and ss_low_rc at -40 C and 1.89 V) and then at all 68 crossings.
+
+Noise figure, in the order tried:
+
+| Attempt | Noise figure at ff_high_rc, 85 C, 1.71 V | Other figures |
+|---|---|---|
+| Lg1 at 2.3 nH instead of 2.63 nH | 4.99 dB | S11 -6.64 dB at ss_low_rc, -40 C, 1.89 V |
+| Cex halved | 4.96 dB | S11 -7.05 dB there |
+| Cex taken off, Lg1 3.0 nH, Ls1 0.6 nH, the other coils as they were | 4.93 dB | S11 -7.97 dB there, and S21 1.1 dB higher at ff_high_rc |
+| Cin doubled to 6 pF, without Cex and with 250 ohm across L1 | 4.99 dB | S11 -7.86 dB at the seven cases, but about 40 fF more bottom plate on g1 gives -7.52 dB, and both ways of drawing it (square and wide units) moved the bias taps into a short |
+
+Cex (105 fF across M1's gate and source) had been kept for a broad match, but it cost 0.9 dB of noise figure at 5 GHz at the hot crossings, so it was taken off and Lg1 and Ls1 retuned. Cin stays at 3 pF.
+
+Flatness and the gain outside the band, in the order tried:
+
+| Attempt | Flatness, worst of the seven cases | Why it was not kept |
+|---|---|---|
+| Cbyp raised by 10 to 100 pF, a 10 to 45 ohm resistor in series with Lg2, 50 to 200 fF across M2's gate, L1 and Lg2 from 4.0 to 5.3 nH | 5.6 to 12 dB | The low pole stays; Cbyp raised by 30 pF alone brings K at Q 16 to 1.71 with no noise, and the series resistor and Cbyp together meet both out-of-band rows |
+| 300 ohm across L1, Cex kept | 1.78 dB at tt, 2.5 dB at the seven cases | The noise figure at ff_high_rc, 85 C, 1.71 V rose to 5.82 dB, and S11 to -7.23 dB |
+| 250 ohm across L1, Cex off, Ld 1.6 nH | 3.1 dB | S11 -7.52 dB after Lg1 and Ls1 were tuned for the least worst S11, below the margin of 0.63 dB the circuit had |
+| Searches by differential evolution over the coils, Cs1, Cbyp, the damping resistor, Ld and a reduced Cex, then Lg1 and Ls1 tuned for the least worst S11 | 2.7 to 7 dB | S11 and flatness trade through the damping resistor: 250 ohm gives 3.1 dB and S11 -7.52 dB, 485 ohm gives 4.5 dB and -7.67 dB |
+
+The circuit kept takes Cex off, puts 470 ohm (res_high_po_2p85, 2.87 um) across L1 in the core, and retunes the coils: Lg1 3.175 nH, Ls1 0.725 nH, L1 5.25 nH, Lg2 5.24 nH and Ld 1.75 nH. L1 and Lg2 stay at or under 5.25 nH, so each self-resonates at 7.66 GHz or more with its value 5% high and its port capacitance 20% high (L1 of 6.33 nH self-resonated at 6.34 GHz there). The resistor makes the interstage resistive: the gate loop's least series resistance at the low resistor and MIM crossings is 72.8 ohm with the coils at a Q of 16, where it was -15.8 ohm. S11 and the noise figure are held first, so flatness stays a stretch row, missed at 2.7 to 4.3 dB, and its attempts are those above. A smaller resistor flattens the band further but costs S11 at 3 GHz through the cascode and noise at 5 GHz.
+
+The gain at 4 GHz rose, because the input without Cex passes more voltage to M1's gate and Ld of 1.75 nH holds the top of the band: main_gain at tt went from 14.98 to 18.14 dB and the band's least S21 at the crossings from 11.21 to 13.90 dB. A smaller Ld sheds it, but Ld of 1.27 nH gave 5.42 dB of noise figure at ff_high_rc, 85 C, 1.71 V and 11.0 dB of least S21 there, so the gain was kept. IIP3 at tt fell from -15.7 to -17.0 dBm, and the detector's least slope rose.
+
+With the coils at a Q of 16, S21 at 5.8 GHz stands 0.50 dB above the band's greatest at ss_low_rc, 85 C and 1.71 V, so row s21_above_band_coil_q16 is open in signoff/pending. At the stated Q of 8 the least margin of row s21_above_band is 0.09 dB (ss_low_rc, 85 C, 1.89 V).
