@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from saruwb.measure import MeasureError, rise_at_output
+from saruwb.runs import CircuitError, git
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIGURATION = ROOT / "bench/passwindow.toml"
@@ -216,12 +217,6 @@ def derive(runs, samples, low_gain, test):
 
 def record_circuit(folder):
     """Write down which commit's circuit the runs simulated, and whether it had changes of its own."""
-    def git(*arguments):
-        result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-        if result.returncode != 0:
-            raise WindowError(f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
-        return result.stdout.strip()
-
     commit = git("rev-parse", "--short", "HEAD")
     changed = git("status", "--porcelain", "--", "ip", "layout")
     words = f"the circuit of commit {commit}"
@@ -350,7 +345,7 @@ def main(arguments=None):
         corner = copies[0].name
         low_gain = (corner, production_figures(copies[0] / "spec" / BENCH / corner / "post.log"))
         window = derive(runs, samples, low_gain, test)
-    except WindowError as error:
+    except (WindowError, CircuitError) as error:
         print(f"passwindow: error: {error}", file=sys.stderr)
         return 2
 

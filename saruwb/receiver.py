@@ -18,6 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from saruwb import passwindow
+from saruwb.runs import CircuitError, read_circuit, record_circuit
 from saruwb.measure import (PASSBAND, MeasureError, band_mask, check_covered, dbm, decibels, read_number,
                             read_touchstone, read_traces, resolve_corner, supply_fault, tone_amplitudes)
 from saruwb.model import top_level
@@ -54,6 +55,9 @@ LINEAR_DB = 0.1
 DRIFT_DB = 0.05
 
 STAGES = ("compression", "buffer", "blocking", "delay", "pad", "retune", "noise")
+
+# Paths whose uncommitted changes a page names
+SOURCES = ("ip", "layout", "bench", "saruwb")
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*")
@@ -734,38 +738,6 @@ def read_timing(folder):
 
 # Circuit of the runs
 
-def git(*arguments):
-    result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise ReceiverError(f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
-    return result.stdout.strip()
-
-
-def record_circuit(folder, stages):
-    """Write down which commit each stage's runs simulated, and whether it had changes of its own."""
-    commit = git("rev-parse", "--short", "HEAD")
-    changed = git("status", "--porcelain", "--", "ip", "layout", "bench", "saruwb")
-    words = f"commit {commit}"
-    if changed:
-        words += ", with uncommitted changes in the circuit, the benches or the measurement code"
-    path = folder / "circuit.json"
-    record = json.loads(path.read_text()) if path.exists() else {}
-    record.update({stage: words for stage in stages})
-    path.write_text(json.dumps(record, indent=2) + "\n")
-
-
-def read_circuit(folder):
-    path = folder / "circuit.json"
-    try:
-        record = json.loads(path.read_text())
-    except (OSError, ValueError) as error:
-        raise ReceiverError(f"cannot read {path}, so the commit that the runs simulated is unknown: {error}") from None
-    missing = [stage for stage in STAGES if stage not in record]
-    if missing:
-        raise ReceiverError(f"{path} does not say which commit the {', '.join(missing)} runs simulated")
-    return record
-
-
 def circuit_words(circuit):
     commits = sorted(set(circuit.values()))
     if len(commits) == 1:
@@ -1064,14 +1036,14 @@ def main(arguments=None):
         if options.run is not None:
             stages = options.run or list(STAGES)
             folder.mkdir(parents=True, exist_ok=True)
-            record_circuit(folder, stages)
+            record_circuit(folder, stages, SOURCES)
             run_all(planned_runs(folder, stages), options.jobs)
             if "noise" in stages:
                 _, retune = read_retune(folder)
                 run_all(noise_runs(folder, retune), options.jobs)
-        circuit = read_circuit(folder)
+        circuit = read_circuit(folder, STAGES)
         figures = read_all(folder)
-    except ReceiverError as error:
+    except (ReceiverError, CircuitError) as error:
         print(f"receiver: error: {error}", file=sys.stderr)
         return 2
 

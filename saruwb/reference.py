@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from saruwb import passwindow
+from saruwb.runs import CircuitError, read_circuit, record_circuit
 from saruwb.measure import MeasureError, read_table, settle_time_in, window_mean
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -37,6 +38,9 @@ TIGHT_DWELL = 160e-9
 SETTLE_BAND_MV = 0.1
 
 STAGES = ("pairs", "cheap", "tight")
+
+# Paths whose uncommitted changes a page names
+SOURCES = ("ip", "layout", "bench", "signoff", "saruwb/measure.py")
 
 # Each bench of the sign-off beside its copy as it ran before, at tt and at the
 # extreme corner where the bias is slowest
@@ -212,39 +216,6 @@ def read_pairs(folder):
     return pairs
 
 
-# Circuit of the runs
-
-def record_circuit(folder, stages):
-    """Write down which commit each stage's runs simulated, and whether it had changes of its own."""
-    def git(*arguments):
-        result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-        if result.returncode != 0:
-            raise ReferenceError(f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
-        return result.stdout.strip()
-
-    commit = git("rev-parse", "--short", "HEAD")
-    changed = git("status", "--porcelain", "--", "ip", "layout", "bench", "signoff", "saruwb/measure.py")
-    words = f"commit {commit}"
-    if changed:
-        words += ", with uncommitted changes in the circuit, the benches or the measurement code"
-    path = folder / "circuit.json"
-    record = json.loads(path.read_text()) if path.exists() else {}
-    record.update({stage: words for stage in stages})
-    path.write_text(json.dumps(record, indent=2) + "\n")
-
-
-def read_circuit(folder):
-    path = folder / "circuit.json"
-    try:
-        record = json.loads(path.read_text())
-    except (OSError, ValueError) as error:
-        raise ReferenceError(f"cannot read {path}, so the commit that the runs simulated is unknown: {error}") from None
-    missing = [stage for stage in STAGES if stage not in record]
-    if missing:
-        raise ReferenceError(f"{path} does not say which commit the {', '.join(missing)} runs simulated")
-    return record
-
-
 # Page
 
 def page(rows, cheap, pairs, settle, circuit, command):
@@ -352,18 +323,18 @@ def main(arguments=None):
         if options.run is not None:
             folder.mkdir(parents=True, exist_ok=True)
             stages = options.run or list(STAGES)
-            record_circuit(folder, stages)
+            record_circuit(folder, stages, SOURCES)
             if "pairs" in stages:
                 run_pairs(folder, options.jobs, options.benches)
             if "cheap" in stages:
                 run_cheap(folder, options.jobs)
             if "tight" in stages:
                 run_tight(folder, options.jobs)
-        circuit = read_circuit(folder)
+        circuit = read_circuit(folder, STAGES)
         rows, cheap = read_comparison(folder)
         pairs = read_pairs(folder)
         settle = read_settling(folder, rows)
-    except ReferenceError as error:
+    except (ReferenceError, CircuitError) as error:
         print(f"reference: error: {error}", file=sys.stderr)
         return 2
 

@@ -135,7 +135,7 @@ Every bench is a plain ngspice deck in bench/ that includes ip/saruwb.spice, dri
 
 | Bench | Analysis | Figures | Runs in `make test` | Time a run, mean (greatest) |
 |---|---|---|---|---|
-| sparam | .sp from 0.1 to 20 GHz, test low | s21_min_db, s11_max_db, s22_max_db, k_min, delta_max, flatness_db, vb2_headroom_v | 103 | 1.7 s (2.8 s) |
+| sparam | .sp from 0.1 to 20 GHz, test low | s21_min_db, s11_max_db, s22_max_db, k_min, delta_max, flatness_db, s21_below_band_db, s21_above_band_db, vb2_headroom_v | 103 | 1.7 s (2.8 s) |
 | noise | .noise from 3 to 5 GHz | nf_max_db | 103 | 1.5 s (2.0 s) |
 | startup | transient, 10 us supply ramp | settle_us, idd_ma, kick_v | 71 | 4.9 s (7.4 s) |
 | biaskick | transient from the operating point, 50 mV supply step with a 0.5 ns edge | ring_ratio_max | 3 | 31 s (32 s) |
@@ -147,8 +147,12 @@ Every bench is a plain ngspice deck in bench/ that includes ip/saruwb.spice, dri
 | pullup | operating point with en held at 0 V | en_pullup_ua | 5 | 1.1 s (1.3 s) |
 | headroom | operating point of the core alone, coils as their DC loss, with probe transistors | stack_headroom_v | 5 | 1.6 s (1.9 s) |
 | model | command: operating point and drain noise of the schematic core, scikit-rf model, .sp of the extracted circuit | s21_error_db, model_s21_db, model_s11_db, model_s22_db, model_nf_db | 5 | 2.4 s (2.7 s) |
-| production | transient from the operating point, test high, no tone then -40 to -20 dBm (bench/passwindow.toml, `make pass-window` only) | rise_mv_N, gain_db_N, floor_rise_mv | | not run on this circuit |
-| enable | transient, TEST rising, no tone (bench/passwindow.toml, `make pass-window` only) | enable_settle_us, no_tone_mv | | not run on this circuit |
+| kick | transient from the operating point, a 0.2 V, 20 ps kick at rfin, 30 ns | late_ratio_max, the late swing of g2, s2 and d1 over the first | KICK_RUNS | KICK_TIME |
+| gateloop | .ac with a 0 V source in M2's gate loop, 3 to 7 GHz | re_z_min_ohm, re_z_min_ghz | GATELOOP_RUNS | GATELOOP_TIME |
+| coils | .ac of each coil alone, one end grounded | srf_min_ghz and each coil's self-resonance | COILS_RUNS | COILS_TIME |
+| production | transient from the operating point, test high, no tone then -45 to -20 dBm (bench/passwindow.toml, `make pass-window` only) | rise_mv_N, gain_db_N, floor_rise_mv | | PRODUCTION_TIME |
+| enable | transient, TEST rising, no tone (bench/passwindow.toml, `make pass-window` only) | enable_settle_us, no_tone_mv | | ENABLE_TIME |
+| compression, blocking, sparam, noise, buffer | transients at 4 GHz with and without a 5.8 GHz blocker, .sp on a 10 MHz grid with a pad at rfin, .noise, and M4's operating point (bench/receiver.toml, `make receiver` only) | p1db_dbm, the blocker's loss of gain, group delay, S11 with a pad, sink_ma | | RECEIVER_TIME |
 
 The times are those of each simulation with its post in the closing `.ci/run` below, taken from the file times of its run folders, with eight runs at once on an 8-core machine, on the extracted core. Runs of the planted faults are not counted. The detector bench serves as the machine's speed reference: 71 s a run on that machine, where its earlier form took 1,262 s a run on a machine about 3.8 times slower. doc/detector_reference.md gives each cheaper transient bench beside its earlier form, run side by side, and the detector bench against a tight reference.
 

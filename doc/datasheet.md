@@ -108,6 +108,25 @@ Under mismatch (fixed seeds at tt, extracted core, `--samples 30`, 20 for the de
 
 `make views` writes the S-parameters of the extracted circuit at each corner as Touchstone files, build/views/saruwb_tt.s2p, saruwb_ss_cold.s2p, saruwb_ss_hot.s2p, saruwb_ff_cold.s2p and saruwb_ff_hot.s2p, from 0.1 to 20 GHz with test low. They are the outputs of the sparam bench and are not committed. The views of the core are thus the schematic (ip/saruwb_core.spice), the GDS (`make gds`), the LEF abstract (`make lef`), the Verilog black box (verilog/saruwb_core.v) and these Touchstone files. In the LEF and the Verilog en and test are inputs and every other pin is inout, as on the kit's analog pads, and the Verilog gives vdd and vss as ports only under USE_POWER_PINS. tests/test_verilog.py holds the module's ports against the .subckt line of ip/saruwb_core.spice and against the LEF's pins and directions. `make plots` draws the plots in this datasheet from those files, from the noise bench at each corner and from the pass-window run.
 
+## Receiver figures
+
+These are the figures that a ranging radio's team checks and no row of the specification holds. `make receiver` runs bench/receiver.toml on the extracted core and writes doc/receiver.md, which gives every run and figure. The runs below were made on commit 359e612 (its working tree differed from commit 7f410ac only in comments and docs).
+
+| Figure at 4 GHz | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Input P1dB (dBm) | -26.7 | -28.3 | -25.8 | -27.9 | -23.1 |
+| Output P1dB (dBm) | -9.0 | -11.6 | -9.6 | -8.4 | -6.9 |
+| Buffer clipping level, I(M4) x 50 ohm (mV, dBm) | 149, -6.6 | 110, -9.1 | 144, -6.8 | 151, -6.4 | 195, -4.2 |
+| Group delay (ps) | 184.1 | 171.2 | 178.0 | 214.4 | 212.0 |
+| Group delay spread, 3.0 to 5.0 GHz (ps) | 191.5 | 212.8 | 167.3 | 147.8 | 146.0 |
+| Largest pad capacitance at rfin that holds S11 (fF, of 0 to 300 in 50 fF steps) | 150 | 150 | 250 | 150 | 250 |
+
+A -40 dBm tone at 4 GHz loses 0.53 dB of gain beside a 5.8 GHz blocker at -30 dBm available and 4.89 dB beside one at -20 dBm at tt (0.73 and 5.80 dB on the circuit before the interstage was damped), and 1.01 and 5.77 dB at ss_cold. The blocker reaches the buffer, whose class-A sink clips rfout's low peaks at I(M4) x 50 ohm, with S21 at 5.8 GHz 1.1 to 3.5 dB below the band's greatest.
+
+The group delay at 4 GHz changes from -40 C to 85 C by +0.81 ps at tt, +6.78 ps at ss and -2.43 ps at ff, a ranging error of +0.24, +2.03 and -0.73 mm if you calibrate the delay at one temperature. Across the band the change is largest near 3 GHz, up to -33.8 ps (-10.1 mm) at ss.
+
+A pad and ESD capacitance of 150 fF at rfin holds S11 at every corner (the crossing lies near 161 fF at ff_cold). For a larger pad, retune Lg1: 3.65 nH holds S11 at -8.29 dB or better with 200 fF and 3.81 nH at -7.98 dB with 300 fF, at the cost of up to 0.31 and 0.51 dB of noise figure (5.19 dB at ff_hot with 300 fF).
+
 ## Crossings
 
 The rows also hold where the specification's ranges cross: every process (tt, ss, ff) with each resistor and MIM corner (typical, high, low), at 1.71 and 1.89 V and at -40 and 85 C, and the coils 5% off their value with 20% more or less port capacitance. signoff/crossings.toml holds them and doc/crossings.md gives every figure. The least margins in the sign-off run of the circuit of commit 359e612, on the extracted core:

@@ -377,4 +377,14 @@ The circuit kept takes Cex off, puts 470 ohm (res_high_po_2p85, 2.87 um) across 
 
 The gain at 4 GHz rose, because the input without Cex passes more voltage to M1's gate and Ld of 1.75 nH holds the top of the band: main_gain at tt went from 14.98 to 18.14 dB and the band's least S21 at the crossings from 11.21 to 13.90 dB. A smaller Ld sheds it, but Ld of 1.27 nH gave 5.42 dB of noise figure at ff_high_rc, 85 C, 1.71 V and 11.0 dB of least S21 there, so the gain was kept. IIP3 at tt fell from -15.7 to -17.0 dBm, and the detector's least slope rose.
 
-With the coils at a Q of 16, S21 at 5.8 GHz stands 0.50 dB above the band's greatest at ss_low_rc, 85 C and 1.71 V, so row s21_above_band_coil_q16 is open in signoff/pending. At the stated Q of 8 the least margin of row s21_above_band is 0.09 dB (ss_low_rc, 85 C, 1.89 V).
+With the coils at a Q of 16, S21 at 5.8 GHz stands 0.50 dB above the band's greatest at ss_low_rc, 85 C and 1.71 V, so row s21_above_band_coil_q16 is open in signoff/pending. The searches above read S21 above the band at a Q of 16 at tt only. At this crossing, in scratch runs of the configured deck with the coils at a Q of 16 (worst of ss_low_rc at 85 C and 1.71 V, 85 C and 1.89 V, and -40 C and 1.71 V), with S11 read at the three crossings where it is worst:
+
+| Attempt | S21 above the band less the band's greatest, Q of 16 | Worst S11 at a Q of 8 |
+|---|---|---|
+| As built | +0.51 dB | -7.634 dB |
+| Cs1 1.25 times larger | +0.36 dB | -7.469 dB |
+| Cs1 1.5 times larger | +0.27 dB | -7.356 dB |
+| 410 ohm across L1 | +0.01 dB | -7.588 dB |
+| Lg2 at 5.0 nH | +1.25 dB | -7.688 dB |
+
+Each change that lowers the skirt costs S11 margin, which the circuit holds at 0.634 dB against the 0.633 dB it had, so the row stays open. At the stated Q of 8 the least margin of row s21_above_band is 0.09 dB (ss_low_rc, 85 C, 1.89 V).
