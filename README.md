@@ -150,9 +150,9 @@ Every bench is a plain ngspice deck in bench/ that includes ip/saruwb.spice, dri
 | kick | transient from the operating point, a 0.2 V, 20 ps kick at rfin, 30 ns | late_ratio_max, the late swing of g2, s2 and d1 over the first | KICK_RUNS | KICK_TIME |
 | gateloop | .ac with a 0 V source in M2's gate loop, 3 to 7 GHz | re_z_min_ohm, re_z_min_ghz | GATELOOP_RUNS | GATELOOP_TIME |
 | coils | .ac of each coil alone, one end grounded | srf_min_ghz and each coil's self-resonance | COILS_RUNS | COILS_TIME |
-| production | transient from the operating point, test high, no tone then -45 to -20 dBm (bench/passwindow.toml, `make pass-window` only) | rise_mv_N, gain_db_N, floor_rise_mv | | PRODUCTION_TIME |
-| enable | transient, TEST rising, no tone (bench/passwindow.toml, `make pass-window` only) | enable_settle_us, no_tone_mv | | ENABLE_TIME |
-| compression, blocking, sparam, noise, buffer | transients at 4 GHz with and without a 5.8 GHz blocker, .sp on a 10 MHz grid with a pad at rfin, .noise, and M4's operating point (bench/receiver.toml, `make receiver` only) | p1db_dbm, the blocker's loss of gain, group delay, S11 with a pad, sink_ma | | RECEIVER_TIME |
+| production | transient from the operating point, test high, no tone then -45 to -20 dBm (bench/passwindow.toml, `make pass-window` only) | rise_mv_N, gain_db_N, floor_rise_mv | | 385 s (410 s) in `make pass-window`, five at once |
+| enable | transient, TEST rising, no tone (bench/passwindow.toml, `make pass-window` only) | enable_settle_us, no_tone_mv | | 3.0 s (3.8 s) in `make pass-window` |
+| compression, blocking, sparam, noise, buffer | transients at 4 GHz with and without a 5.8 GHz blocker, .sp on a 10 MHz grid with a pad at rfin, .noise, and M4's operating point (bench/receiver.toml, `make receiver` only) | p1db_dbm, the blocker's loss of gain, group delay, S11 with a pad, sink_ma | | 19 s (76 s) in `make receiver`, 51 runs, three at once |
 
 The times are those of each simulation with its post in the closing `.ci/run` below, taken from the file times of its run folders, with eight runs at once on an 8-core machine, on the extracted core. Runs of the planted faults are not counted. The detector bench serves as the machine's speed reference: 71 s a run on that machine, where its earlier form took 1,262 s a run on a machine about 3.8 times slower. doc/detector_reference.md gives each cheaper transient bench beside its earlier form, run side by side, and the detector bench against a tight reference.
 

@@ -77,7 +77,7 @@ Each coil may be 5% below or above its value with its port capacitance 20% below
 
 ## Performance
 
-Every figure in this table comes from the extracted core with its coils and leads, from `signoff sim signoff/saruwb.toml BENCH --corner C`, which are the runs that `signoff run` judges in CI. The headroom row comes from `signoff sim signoff/core.toml headroom --corner C`. The figures are those of the `.ci/run` of commit 7fd6768 on a fresh clone. The S-parameter plot below was drawn from `make views` on the same circuit. The noise figure plot was drawn on the circuit before the detector's mirror gain of 18, whose noise figures the CI run above repeats to 0.01 dB.
+Every figure in this table comes from the extracted core with its coils and leads, from `signoff sim signoff/saruwb.toml BENCH --corner C`, which are the runs that `signoff run` judges in CI. The headroom row comes from `signoff sim signoff/core.toml headroom --corner C`. The figures are those of `signoff run signoff/saruwb.toml` and `signoff run signoff/core.toml` on the circuit of commit 359e612, and the plots below were drawn from `make plots` on the same circuit.
 
 | Quantity | Bench | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -152,8 +152,8 @@ Drive en low to put the amplifier in power-down between exchanges, and high, or 
 
 | Quantity | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Supply current with en low, test low or high (uA) | at most 1 at tt, 10 at every corner | 0.30 | 0.25 | 0.35 | 0.32 | 0.54 |
-| Wake, from en rising until the supply current holds within 5% (us) | at most 1 | 0.54 | 0.62 | 0.64 | 0.42 | 0.44 |
+| Supply current with en low, test low or high (uA) | at most 1 at tt, 10 at every corner | 0.33 | 0.26 | 0.37 | 0.33 | 0.56 |
+| Wake, from en rising until the supply current holds within 5% (us) | at most 1 | 0.54 | 0.62 | 0.63 | 0.42 | 0.43 |
 | Settled current after a second wake over that after the first | 0.99 to 1.01 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
 | atest with en low and test high (mV) | at most 10 | 1.6 | 1.5 | 1.5 | 1.6 | 1.6 |
 | Current from en's pull-up into a pin held at 0 V (uA) | at most 0.2 | 0.13 | 0.10 | 0.10 | 0.19 | 0.18 |
@@ -185,24 +185,24 @@ The test screens the gain at 4 GHz. Run it at 27 C and 1.80 V, with rfin driven 
 1. Power the part and wait for the bias to settle (it settles no later than 2 us after the end of a 10 us supply ramp, see bias settling above).
 2. Raise TEST. Wait at least 10 us, then read atest with no tone. This is the no-tone level.
 3. Apply a 4 GHz tone of -30 dBm available power. Wait at least 1 us, then read atest again.
-4. The part passes when atest has risen by at least 11.72 mV from the no-tone level.
+4. The part passes when atest has risen by at least 9.28 mV from the no-tone level.
 
-In simulation atest settles within 0.1 mV of each level in 59, 53, 54, 53, 52 and 52 ns after the tone steps from -30 to -20 dBm at tt, and in at most 84 ns at ss_hot (the top level) and 54 ns with fast transistors and low resistors at 85 C and 1.71 V, from the tight detector runs of doc/detector_reference.md on the extracted core. The settling after TEST rises, no later than 1.50 us to within 0.1 mV, was measured by the enable bench on the circuit of commit ba30c45 with the earlier mirror gain of 6 and has not been run again. The waits above leave a wide margin either way. The no-tone level itself is 131 to 183 mV, depending mostly on the resistor corner, which is why the test reads the rise rather than the level. At -30 dBm every corner is still linear, with its gain within 0.38 dB of its gain at -40 dBm, while at -20 dBm the gain has fallen by 2.5 to 4.7 dB.
+In simulation atest settles within 0.1 mV of each level in at most 82 ns after a tone step, and within 0.1 mV in at most 0.26 us after TEST rises, at every corner of the pass-window run. The waits above leave a wide margin either way. The no-tone level itself is 146 to 152 mV, which is why the test reads the rise rather than the level. At -30 dBm every corner is still linear, with its gain within 0.48 dB of its gain at -45 dBm, while at -20 dBm the gain has fallen by 4.1 to 5.2 dB, because the buffer clips.
 
 ### Pass window
 
-The window is derived from the extracted core at 27 C and 1.80 V by `make pass-window`, which writes doc/pass_window.md with every figure. The figures here come from its runs, made in its three stages (`python -m saruwb.passwindow build/passwindow --run corners`, then `--run mismatch` and `--run low-gain`). It covers the five process corners (tt, ss, ff, sf, fs), each with typical, high and low resistors and MIM. Note that the window was derived on the circuit of commit ba30c45, before the power-down pin, the replica gate pmirror, the weak-inversion bias reference and the detector's mirror gain of 18 were added. It has not been derived again on the present circuit, so treat its limit as that of the earlier circuit until `make pass-window` is run again.
+The window is derived from the extracted core at 27 C and 1.80 V by `make pass-window`, which writes doc/pass_window.md with every figure. It covers the five process corners (tt, ss, ff, sf, fs), each with typical, high and low resistors and MIM. The corner and mismatch runs were made on the working tree of commit 359e612 and the low-gain run on commit b4234ce, whose circuit files differ from it only in comments, so the page names b4234ce.
 
-The detector on rfout sees the output power, so a part whose gain at 4 GHz is exactly 9 dB gives, at the -30 dBm tone, the rise that the same corner gives at -21 dBm out. That rise is read off each corner's rise at five tone levels (-40 to -20 dBm). It is 7.50 mV (ff_high_rc) to 10.36 mV (fs_low_rc). Detector mismatch spreads it by a sigma of 4.11% (20 fixed-seed samples at tt), and the window allows 3 sigma of that, a factor of 1.131. The lower limit is the greatest rise of a 9 dB part times that factor, 10.36 x 1.131 = 11.72 mV. There is no upper limit, because a higher gain is no fault.
+The detector on rfout sees the output power, so a part whose gain at 4 GHz is exactly 9 dB gives, at the -30 dBm tone, the rise that the same corner gives at -21 dBm out. That rise is read off each corner's rise at six tone levels (-45 to -20 dBm). It is 7.42 mV (sf_low_rc) to 8.30 mV (ss_high_rc). Detector mismatch spreads it by a sigma of 3.70% (20 fixed-seed samples at tt), and the window allows 3 sigma of that, a factor of 1.117. The lower limit is the greatest rise of a 9 dB part times that factor, 8.30 x 1.117 = 9.28 mV. There is no upper limit, because a higher gain is no fault.
 
 | Check | Figure | Result |
 |---|---|---|
-| Least rise of a good part at -30 dBm, detector 3 sigma weak | 17.26 mV (ff_high_rc, 13.09 dB of gain) | passes 11.72 mV |
-| Least rise of a good part at tt under mismatch (20 samples) | 27.12 mV | passes |
-| Low-gain copy (tests/faults/low_gain.patch, Lg2 at 16.7 nH), gain at -30 dBm at fs_low_rc | 8.06 dB | |
-| Its rise, and with a detector 3 sigma strong | 6.72 mV, 7.60 mV | fails 11.72 mV |
+| Least rise of a good part at -30 dBm, detector 3 sigma weak | 49.18 mV (ff_high_rc, 17.09 dB of gain) | passes 9.28 mV |
+| Least rise of a good part at tt under mismatch (20 samples) | 53.26 mV | passes |
+| Low-gain copy (tests/faults/low_gain.patch, Lg2 at 17.9 nH), gain at -30 dBm at ss_high_rc | 8.02 dB | |
+| Its rise, and with a detector 3 sigma strong | 6.40 mV, 7.15 mV | fails 9.28 mV |
 
-Note that the rule reads a 9 dB part's rise high. At fs_low_rc the low-gain copy rises 6.72 mV at -21.94 dBm out, where the rule would read 9.32 mV from the good part's tones. The limit therefore errs high, so parts near 9 dB fail sooner rather than parts below it passing (doc/design_notes.md, Detector rise not set by the output power alone). The window screens the gain at 4 GHz only, so a part whose gain falls below 9 dB only at a band edge is not caught by this test.
+Note that the rule reads a 9 dB part's rise high. At ss_high_rc the low-gain copy rises 6.40 mV at -21.98 dBm out, where the rule would read 6.67 mV from the good part's tones. The limit therefore errs high, so parts near 9 dB fail sooner rather than parts below it passing (doc/design_notes.md, Detector rise not set by the output power alone). The window screens the gain at 4 GHz only, so a part whose gain falls below 9 dB only at a band edge is not caught by this test.
 
 ![atest rise against tone level with the pass window](detector.png)
 

@@ -388,3 +388,7 @@ With the coils at a Q of 16, S21 at 5.8 GHz stands 0.50 dB above the band's grea
 | Lg2 at 5.0 nH | +1.25 dB | -7.688 dB |
 
 Each change that lowers the skirt costs S11 margin, which the circuit holds at 0.634 dB against the 0.633 dB it had, so the row stays open. At the stated Q of 8 the least margin of row s21_above_band is 0.09 dB (ss_low_rc, 85 C, 1.89 V).
+
+## Pass window on the damped interstage
+
+With 3 dB more gain at 4 GHz the production bench's lowest tone, -40 dBm, already put out -20.5 dBm at tt_low_rc, above the -21 dBm at which the rule reads a 9 dB part's rise, and its post stopped with an error there. The bench now starts at -45 dBm, six tones of 200 ns. The low-gain copy of tests/faults/low_gain.patch, with Lg2 at 16.7 nH, then read 9.52 dB of gain at -30 dBm at ss_high_rc and passed the window, because the damping across L1 makes the gain less sensitive to Lg2. With Lg2 at 17.9 nH it reads 8.02 dB and fails, as it must (`python -m saruwb.passwindow build/passwindow --run low-gain`).
