@@ -37,7 +37,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), is the user guide: ports, o
 
 ## Results
 
-Every figure below comes from the extracted core (the layout drawn by layout/saruwb_core.py, extracted with capacitance by the sign-off) with the coils and pin leads of ip/saruwb.spice, from `signoff sim signoff/saruwb.toml BENCH --corner C` (and `signoff/core.toml` for the headroom bench), the same runs that `signoff run` judges in CI. The figures are those of `signoff run signoff/saruwb.toml` and `signoff run signoff/core.toml` on the circuit of commit 359e612, where every row passed, and the closing `.ci/run` below ran the same circuit. The mismatch rows use 30 fixed seeds at tt (20 for the detector slope).
+Every figure below comes from the extracted core (the layout drawn by layout/saruwb_core.py, extracted with capacitance by the sign-off) with the coils and pin leads of ip/saruwb.spice, from `signoff sim signoff/saruwb.toml BENCH --corner C` (and `signoff/core.toml` for the headroom bench), the same runs that `signoff run` judges in CI. The figures are those of `signoff run signoff/saruwb.toml` and `signoff run signoff/core.toml` on the circuit of commit 359e612, where every row passed, and the closing `.ci/run` below ran the same circuit and repeated them. The mismatch rows use 30 fixed seeds at tt (20 for the detector slope).
 
 | Quantity | Bench | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -135,25 +135,25 @@ Every bench is a plain ngspice deck in bench/ that includes ip/saruwb.spice, dri
 
 | Bench | Analysis | Figures | Runs in `make test` | Time a run, mean (greatest) |
 |---|---|---|---|---|
-| sparam | .sp from 0.1 to 20 GHz, test low | s21_min_db, s11_max_db, s22_max_db, k_min, delta_max, flatness_db, s21_below_band_db, s21_above_band_db, vb2_headroom_v | 103 | 1.7 s (2.8 s) |
-| noise | .noise from 3 to 5 GHz | nf_max_db | 103 | 1.5 s (2.0 s) |
-| startup | transient, 10 us supply ramp | settle_us, idd_ma, kick_v | 71 | 4.9 s (7.4 s) |
-| biaskick | transient from the operating point, 50 mV supply step with a 0.5 ns edge | ring_ratio_max | 3 | 31 s (32 s) |
-| main | transient, 1 us ramp, input kick, then a -30 dBm tone at 4 GHz | gain_db (withheld unless g2, s2 and rfout ring down) | 5 | 38 s (41 s) |
-| detector | transient from the operating point, test high, six tone levels of 40 ns, each extrapolated from its settling | slope_min_mv_per_db | 31 | 71 s (87 s) |
-| detload | .sp with test low and high | s21_shift_db | 41 | 2.1 s (3.2 s) |
-| iip3 | two-tone transient from the operating point, 3.95 and 4.05 GHz, -35 dBm each | iip3_dbm | 1 | 24 s |
-| powerdown | transient with the supply settled: en low, high, low with TEST raised, high | pd_ua, pd_test_ua, atest_off_mv, wake_us, settled_ratio | 5 | 12 s (13 s) |
-| pullup | operating point with en held at 0 V | en_pullup_ua | 5 | 1.1 s (1.3 s) |
-| headroom | operating point of the core alone, coils as their DC loss, with probe transistors | stack_headroom_v | 5 | 1.6 s (1.9 s) |
-| model | command: operating point and drain noise of the schematic core, scikit-rf model, .sp of the extracted circuit | s21_error_db, model_s21_db, model_s11_db, model_s22_db, model_nf_db | 5 | 2.4 s (2.7 s) |
-| kick | transient from the operating point, a 0.2 V, 20 ps kick at rfin, 30 ns | late_ratio_max, the late swing of g2, s2 and d1 over the first | KICK_RUNS | KICK_TIME |
-| gateloop | .ac with a 0 V source in M2's gate loop, 3 to 7 GHz | re_z_min_ohm, re_z_min_ghz | GATELOOP_RUNS | GATELOOP_TIME |
-| coils | .ac of each coil alone, one end grounded | srf_min_ghz and each coil's self-resonance | COILS_RUNS | COILS_TIME |
+| sparam | .sp from 0.1 to 20 GHz, test low | s21_min_db, s11_max_db, s22_max_db, k_min, delta_max, flatness_db, s21_below_band_db, s21_above_band_db, vb2_headroom_v | 115 | 1.4 s (1.9 s) |
+| noise | .noise from 3 to 5 GHz | nf_max_db | 103 | 1.2 s (1.6 s) |
+| startup | transient, 10 us supply ramp | settle_us, idd_ma, kick_v | 71 | 3.8 s (4.7 s) |
+| biaskick | transient from the operating point, 50 mV supply step with a 0.5 ns edge | ring_ratio_max | 3 | 22 s (23 s) |
+| main | transient, 1 us ramp, input kick, then a -30 dBm tone at 4 GHz | gain_db (withheld unless g2, s2 and rfout ring down) | 5 | 28 s (30 s) |
+| detector | transient from the operating point, test high, six tone levels of 40 ns, each extrapolated from its settling | slope_min_mv_per_db | 31 | 54 s (63 s) |
+| detload | .sp with test low and high | s21_shift_db | 41 | 1.7 s (2.4 s) |
+| iip3 | two-tone transient from the operating point, 3.95 and 4.05 GHz, -35 dBm each | iip3_dbm | 1 | 20 s |
+| powerdown | transient with the supply settled: en low, high, low with TEST raised, high | pd_ua, pd_test_ua, atest_off_mv, wake_us, settled_ratio | 5 | 10 s (10 s) |
+| pullup | operating point with en held at 0 V | en_pullup_ua | 5 | 0.8 s (0.9 s) |
+| headroom | operating point of the core alone, coils as their DC loss, with probe transistors | stack_headroom_v | 5 | 1.3 s (1.4 s) |
+| model | command: operating point and drain noise of the schematic core, scikit-rf model, .sp of the extracted circuit | s21_error_db, model_s21_db, model_s11_db, model_s22_db, model_nf_db | 5 | 1.8 s (2.1 s) |
+| kick | transient from the operating point, a 0.2 V, 20 ps kick at rfin, 30 ns | late_ratio_max, the late swing of g2, s2 and d1 over the first | 4 | 11 s (13 s) |
+| gateloop | .ac with a 0 V source in M2's gate loop, 3 to 7 GHz | re_z_min_ohm, re_z_min_ghz | 12 | 1.4 s (1.7 s) |
+| coils | .ac of each coil alone, one end grounded | srf_min_ghz and each coil's self-resonance | 1 | 0.4 s |
 | production | transient from the operating point, test high, no tone then -45 to -20 dBm (bench/passwindow.toml, `make pass-window` only) | rise_mv_N, gain_db_N, floor_rise_mv | | 385 s (410 s) in `make pass-window`, five at once |
 | enable | transient, TEST rising, no tone (bench/passwindow.toml, `make pass-window` only) | enable_settle_us, no_tone_mv | | 3.0 s (3.8 s) in `make pass-window` |
 | compression, blocking, sparam, noise, buffer | transients at 4 GHz with and without a 5.8 GHz blocker, .sp on a 10 MHz grid with a pad at rfin, .noise, and M4's operating point (bench/receiver.toml, `make receiver` only) | p1db_dbm, the blocker's loss of gain, group delay, S11 with a pad, sink_ma | | 19 s (76 s) in `make receiver`, 51 runs, three at once |
 
-The times are those of each simulation with its post in the closing `.ci/run` below, taken from the file times of its run folders, with eight runs at once on an 8-core machine, on the extracted core. Runs of the planted faults are not counted. The detector bench serves as the machine's speed reference: 71 s a run on that machine, where its earlier form took 1,262 s a run on a machine about 3.8 times slower. doc/detector_reference.md gives each cheaper transient bench beside its earlier form, run side by side, and the detector bench against a tight reference.
+The times are those of each simulation with its post in the closing `.ci/run` below, taken from the file times of its run folders, with eight runs at once on an 8-core machine, on the extracted core. Runs of the planted faults are not counted. The detector bench serves as the machine's speed reference: 54 s a run on that machine, where the bench of commit 4d0e0e3 took 1,262 s a run on a machine about 3.8 times slower. doc/detector_reference.md gives each cheaper transient bench beside its earlier form, run side by side, and the detector bench against a tight reference.
 
-`.ci/run` on a fresh clone of commit 7fd6768 with an empty HOME took 548 s (9.1 minutes) of wall time on 8 cores and 53.1 core-minutes of user and system time (51.0 and 2.1), with the package installs, the Python environment, 249 pytest cases, `make gds`, `make lef` and the three sign-off runs. Its `make test` is all of that but the package installs, so it stays within 20 minutes and 90 core-minutes. signoff/saruwb.toml ended SIGNOFF PASS (its rows took 317 s, its four faults 26 s), signoff/core.toml SIGNOFF PASS (42 s in all) and signoff/crossings.toml SIGNOFF PASS (129 s). No run took more than 87 s (the detector bench at ff_hot). At that load, a machine four times slower a core would need about 37 minutes on 8 cores, and one as fast as this on 2 cores about 27 minutes. A tight reference run of `make detector-reference` shared the machine during the first half of that CI run, so its times err long.
+`.ci/run` on a fresh clone of commit 6ddeaa6 beside the shared folder, with an empty HOME, took 430 s (7.2 minutes) of wall time on 8 cores and 47.0 core-minutes of user and system time (45.0 and 2.0), with the package installs, the Python environment, 338 pytest cases, `make gds`, `make lef` and the three sign-off runs. Its `make test` is all of that but the package installs, so it stays within 20 minutes and 90 core-minutes. signoff/saruwb.toml ended SIGNOFF PASS (its rows took 238 s, its four faults 19 s), signoff/core.toml SIGNOFF PASS and signoff/crossings.toml SIGNOFF OPEN (110 s), open only on row s21_above_band_coil_q16, which signoff/pending lists. No run took more than 63 s (the detector bench at ff with high resistors and MIM at -40 C). At that load, a machine four times slower a core would need about 29 minutes on 8 cores, and one as fast as this on 2 cores about 24 minutes.
