@@ -210,6 +210,22 @@ def read_operating_point(path):
 
 # Wiring capacitance of the extracted core
 
+def core_lines(lines):
+    """Yield each element line of the saruwb_core subcircuit, with its words."""
+    inside = False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1].lower() == "saruwb_core"
+        elif keyword == ".ends":
+            inside = False
+        elif inside:
+            yield line, words
+
+
 def read_wiring(path):
     """Return the signal nets' capacitance to ground and between them."""
     try:
@@ -220,19 +236,8 @@ def read_wiring(path):
         raise ModelError(f"{path} holds no saruwb_core")
     to_ground = defaultdict(float)
     between = defaultdict(float)
-    inside = False
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = words[1].lower() == "saruwb_core"
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if not inside or not keyword.startswith("c") or len(words) < 4:
+    for line, words in core_lines(lines):
+        if not words[0].lower().startswith("c") or len(words) < 4:
             continue
         try:
             value = float(words[3])

@@ -21,7 +21,7 @@ from saruwb import passwindow
 from saruwb.runs import CircuitError, read_circuit, record_circuit
 from saruwb.measure import (PASSBAND, MeasureError, band_mask, check_covered, dbm, decibels, read_number,
                             read_touchstone, read_traces, resolve_corner, supply_fault, tone_amplitudes)
-from saruwb.model import top_level
+from saruwb.model import core_lines, top_level
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIGURATION = "bench/receiver.toml"
@@ -202,19 +202,9 @@ def sink_in_schematic(buffer=BUFFER, core=CORE):
 def sink_in_netlist(path, sink):
     """Find M4's fingers in a flat netlist of saruwb_core, by their gate, source and size."""
     groups = {}
-    inside = False
-    for line in Path(path).read_text(encoding="ascii").splitlines():
-        words = line.split()
-        if not words:
-            continue
+    for _, words in core_lines(Path(path).read_text(encoding="ascii").splitlines()):
         keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = words[1].lower() == "saruwb_core"
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if not inside or not keyword.startswith("x") or len(words) < 6 or words[5].lower() != sink.model:
+        if not keyword.startswith("x") or len(words) < 6 or words[5].lower() != sink.model:
             continue
         drain, gate, source = (word.lower() for word in words[1:4])
         sizes = geometry(words[6:])
