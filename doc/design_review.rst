@@ -535,3 +535,9 @@ Findings of the review of the power-down, the crossings and the gain's shape
        kick_ringing, gate_loop_resistance, s21_below_band_coil_q16 and
        s21_above_band_coil_q16. The last is open at 0.50 dB and listed in
        signoff/pending.
+   * - D1
+     - The datasheet allowed a shared ground lead, en open with a pad, and
+       higher-Q coils, where rows fail.
+     - moderate
+     - Operating conditions, ports, Power-down and Coils now exclude them.
+     - Words only; no bench runs these cases.

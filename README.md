@@ -37,7 +37,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), is the user guide: ports, o
 
 ## Results
 
-Every figure below comes from the extracted core (the layout drawn by layout/saruwb_core.py, extracted with capacitance by the sign-off) with the coils and pin leads of ip/saruwb.spice, from `signoff sim signoff/saruwb.toml BENCH --corner C` (and `signoff/core.toml` for the headroom bench), the same runs that `signoff run` judges in CI. The figures are those of `signoff run signoff/saruwb.toml` and `signoff run signoff/core.toml` on the circuit of commit 359e612, where every row passed, and the closing `.ci/run` below ran the same circuit and repeated them. The mismatch rows use 30 fixed seeds at tt (20 for the detector slope).
+Every figure below comes from the extracted core (the layout drawn by layout/saruwb_core.py, extracted with capacitance by the sign-off) with the coils and pin leads of ip/saruwb.spice, from `signoff sim signoff/saruwb.toml BENCH --corner C` (and `signoff/core.toml` for the headroom bench), the same runs that `signoff run` judges in CI. The figures are those of `signoff run signoff/saruwb.toml` and `signoff run signoff/core.toml` on the circuit of commit 359e612, where every row passed, and the closing `.ci/run` below ran the same circuit and repeated them. The mismatch rows use 30 fixed seeds at tt (20 for the detector slope). They hold under the datasheet's operating conditions: the source at rfin and the load at rfout return to vss with no shared lead (every bench ties both ports and vss to one ideal node and holds vdd ideal), every coil has its stated Q of 8, and en is driven high, or left open only with nothing but the core's own pin on it.
 
 | Quantity | Bench | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ Every figure below comes from the extracted core (the layout drawn by layout/sar
 | Current after the second wake over the first | powerdown | 0.99 to 1.01 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
 | en pull-up into 0 V (uA) | pullup | at most 0.2 | 0.13 | 0.10 | 0.10 | 0.19 | 0.18 |
 
-The crossings (signoff/crossings.toml, doc/crossings.md) hold the specification's rows at every process with each resistor and MIM corner, at both supply ends and both temperature ends, and at the coils off their values, with rows of the project's own on the gain outside the band and on the interstage's damping, also with every coil at a Q of 16. In the sign-off run of the circuit of commit 359e612 every row of the specification holds at every crossing, with these least margins:
+The crossings (signoff/crossings.toml, doc/crossings.md) hold the specification's rows at every process with each resistor and MIM corner, at both supply ends and both temperature ends, and at the coils off their values, with rows of the project's own on the gain outside the band and on the interstage's damping, also with every coil at a Q of 16. In the sign-off run of the circuit of commit 359e612 every row of the specification holds at every crossing with the coils at their stated Q of 8, with these least margins:
 
 | Row at the crossings | Limit | Least margin | Where |
 |---|---|---|---|

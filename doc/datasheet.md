@@ -43,7 +43,7 @@ The core (`saruwb_core`) is drawn by layout/saruwb_core.py and contains only tra
 | rfout | output | 50 ohm RF output, AC coupled by Cout |
 | test | input | 1.8 V CMOS with a weak pull-down (about 4 uA). High enables the detector and the transmission gate to atest |
 | atest | analog output | Filtered detector voltage, rising with tone level, when test is high. High impedance when test is low |
-| en | input | 1.8 V CMOS with a weak pull-up (at most 0.2 uA). High or open runs the amplifier, low puts it in power-down |
+| en | input | 1.8 V CMOS with a weak pull-up (at most 0.2 uA). High runs the amplifier, low puts it in power-down. You can leave en open only where nothing but the core's own pin loads it. A pad or any added capacitance charges too slowly through the weak pull-up for the bias to settle in time after power-up, so drive en high or tie it to vdd there |
 | vdd | supply | 1.71 to 1.89 V |
 | vss | ground | |
 
@@ -58,8 +58,9 @@ The core's own pins are lg1, s1, d1, s2, cs1, g2, ld, rfout, test, atest, en, vd
 | Source and load at rfin and rfout | 50 ohm |
 | Load on atest | up to 10 pF, at least 1 Mohm (the benches use a tester pin of 10 pF and 1 Mohm) |
 | Supply current, test low, tt | 8.79 mA (limit 10 mA) |
+| Ground | The source at rfin and the load at rfout return to vss with no shared lead. Inductance shared with vss (a bond wire or package lead) feeds the output back into the input stage, and the amplifier can oscillate. Every bench returns both ports and vss to one ideal node and holds vdd ideal |
 
-The figures hold at the five sign-off corners of the table below, which cover these ranges at the process, resistor and MIM corners.
+The figures hold under these conditions at the five sign-off corners of the table below, which cover these ranges at the process, resistor and MIM corners.
 
 ## Coils
 
@@ -73,7 +74,7 @@ You supply the five coils. The design was simulated with lumped models (ip/coil.
 | Lg2 | cs1 to g2 | 5.24 nH | 5.8 | 66 fF | 8.6 GHz |
 | Ld | ld to vdd | 1.75 nH | 7.8 | 22 fF | 25.8 GHz |
 
-Each coil may be 5% below or above its value with its port capacitance 20% below or above. Every binding row holds with those tolerances at tt and at the ss_hot conditions on the extracted core (doc/crossings.md, from `make crossings`). Every coil self-resonates at 7.5 GHz, 1.5 times the band's top, or above with its value 5% high and its port capacitance 20% high (row coil_srf, 7.66 GHz for L1 and Lg2). The coils' loss is not what damps the interstage: with every coil at a Q of 16 the amplifier stays stable and a kick at rfin rings down, at the crossings where K is least. A drawn spiral with a better Q is therefore allowed, and it lifts S21 above the band as doc/crossings.md gives. Each lead from a core pin to its coil is estimated at 18 fF (ip/wires.spice), and longer leads must be added to that estimate.
+Each coil may be 5% below or above its value with its port capacitance 20% below or above. With every coil at its stated Q of 8, every binding row holds with those tolerances at tt and at the ss_hot conditions on the extracted core (doc/crossings.md, from `make crossings`). Every coil self-resonates at 7.5 GHz, 1.5 times the band's top, or above with its value 5% high and its port capacitance 20% high (row coil_srf, 7.66 GHz for L1 and Lg2). The coils' loss is not what damps the interstage: with every coil at a Q of 16 the amplifier stays stable and a kick at rfin rings down, at the crossings where K is least. A drawn spiral with a better Q keeps the amplifier stable and lifts S21 above the band as doc/crossings.md gives, but the input match is held only at the stated Q of 8. With every coil at a Q of 16, S11 fails -7 dB at ff with low resistors and MIM, at 1.71 V and -40 C. The crossings run the Q-16 case only for stability and the gain outside the band, never for S11, so no run of the project gives that figure. Each lead from a core pin to its coil is estimated at 18 fF (ip/wires.spice), and longer leads must be added to that estimate.
 
 ## Performance
 
@@ -148,7 +149,7 @@ The interstage's damping is held at the crossings too, with the coils at their s
 
 ## Power-down
 
-Drive en low to put the amplifier in power-down between exchanges, and high, or leave it open, to run it. With en low the beta multiplier stops, every bias line goes to its off rail, the vb2 divider's foot and the start-up pull-up are opened, the detector is off and atest is high impedance, whatever the level on test. The switches sit on bias lines only, so the RF figures above hold with en high. After en rises, the supply current settles within 5% of its final value in under a microsecond.
+Drive en low to put the amplifier in power-down between exchanges, and high to run it. You can leave en open only where nothing but the core's own pin loads it: the startup bench, which gives the bias settling above, leaves en open with nothing on the pin. A pad or any added capacitance charges too slowly through the weak pull-up for the bias to settle in time after power-up, so drive en high or tie it to vdd there. With en low the beta multiplier stops, every bias line goes to its off rail, the vb2 divider's foot and the start-up pull-up are opened, the detector is off and atest is high impedance, whatever the level on test. The switches sit on bias lines only, so the RF figures above hold with en high. After en rises, the supply current settles within 5% of its final value in under a microsecond.
 
 | Quantity | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -182,7 +183,7 @@ The model's figures are from `signoff sim signoff/saruwb.toml model --corner C`,
 
 The test screens the gain at 4 GHz. Run it at 27 C and 1.80 V, with rfin driven from a 50 ohm source and rfout loaded by 50 ohm.
 
-1. Power the part and wait for the bias to settle (it settles no later than 2 us after the end of a 10 us supply ramp, see bias settling above).
+1. Drive en high, power the part and wait for the bias to settle (it settles no later than 2 us after the end of a 10 us supply ramp, see bias settling above).
 2. Raise TEST. Wait at least 10 us, then read atest with no tone. This is the no-tone level.
 3. Apply a 4 GHz tone of -30 dBm available power. Wait at least 1 us, then read atest again.
 4. The part passes when atest has risen by at least 9.28 mV from the no-tone level.
@@ -224,4 +225,4 @@ signoff/pending lists every open item, and CI prints it.
 | IIP3 at tt, stretch | -17.0 dBm | at least -10 dBm |
 | S21 from 5.8 to 20 GHz less the band's greatest, every coil at a Q of 16 (row of the project's own at the crossings) | 0.50 dB | at most 0 dB |
 
-Flatness was taken to a decision in three recorded attempts and a search (doc/design_notes.md, "Gain peaked outside the band, and the noise figure at the hot fast crossing"). The damping across L1 that flattens the band costs S11 at 3 GHz and noise at 5 GHz, and the noise figure and S11 hold their margins at the crossings first. Every row of the specification holds at the 36 crossings of process, resistors and MIM, supply and temperature and at the coils' tolerances (doc/crossings.md), with the noise figure's 0.3 dB and S11's 0.5 dB aims met.
+Flatness was taken to a decision in three recorded attempts and a search (doc/design_notes.md, "Gain peaked outside the band, and the noise figure at the hot fast crossing"). The damping across L1 that flattens the band costs S11 at 3 GHz and noise at 5 GHz, and the noise figure and S11 hold their margins at the crossings first. Every row of the specification holds at the 36 crossings of process, resistors and MIM, supply and temperature and at the coils' tolerances, with the coils at their stated Q of 8 (doc/crossings.md), with the noise figure's 0.3 dB and S11's 0.5 dB aims met.
